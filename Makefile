@@ -1,0 +1,59 @@
+# sopclasram build and checks
+
+PYTHON   ?= python3
+VENV     := build/venv
+SIGNOFF  ?= signoff
+CORNER   ?= tt
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL      := rtl/sopc_clock_gate.sv rtl/sopc_ctrl.sv
+
+export TMPDIR := /tmp
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all logic generated regenerate top venv test pytest signoff clean
+
+all: top
+
+# LOGIC
+build/sopc_ctrl.json: $(RTL) synth/sopc_ctrl.tcl
+	@mkdir -p build
+	yosys -q -l build/sopc_ctrl.yosys.log -c synth/sopc_ctrl.tcl
+
+build/sopc_ctrl.spice: build/sopc_ctrl.json tools/netlist_spice.py circuits/gen_top.py
+	$(PYTHON) tools/netlist_spice.py $< $@ --top sopc_ctrl --ports "$$($(PYTHON) circuits/gen_top.py --ctrl-ports)"
+
+logic: build/sopc_ctrl.spice
+
+# GENERATED NETLISTS
+# The committed copies are compared with these by the sign-off's rebuilt check.
+generated:
+	@mkdir -p build/gen/state
+	$(PYTHON) cells/gen_array.py --out build/gen
+	$(PYTHON) circuits/gen_top.py --out build/gen
+
+regenerate:
+	$(PYTHON) cells/gen_array.py
+	$(PYTHON) circuits/gen_top.py
+
+# WHOLE CIRCUIT AT ONE CORNER
+top: logic generated
+	$(SIGNOFF) sim signoff/sopclasram.toml top --corner $(CORNER)
+
+# CHECKS
+venv: $(VENV)/bin/pytest
+
+$(VENV)/bin/pytest:
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check pytest matplotlib
+
+pytest: venv
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: logic generated
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,153 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import top_pattern  # noqa: E402
+import top_post  # noqa: E402
+
+VDD = 1.8
+NS = 1e-9
+
+
+def ramp(time, start, stop, low, high):
+    """low before start, high after stop, a straight line between."""
+    return low + (high - low) * np.clip((time - start) / (stop - start), 0.0, 1.0)
+
+
+def synthetic(delays=None, falling=False, differential=0.2, done_ns=700.0, code=5, last_code=1, early=False):
+    """A run of the whole circuit as the post sees it. delays gives each read's Q delay in ns."""
+    end = top_pattern.end_ns() + 5
+    time = np.arange(0.0, end, 0.01) * NS
+    data = {"time": time}
+    clock = np.zeros_like(time)
+    edge = top_pattern.FIRST_EDGE_NS - top_pattern.PERIOD_NS
+    while edge < end:
+        clock = np.maximum(clock, ramp(time, (edge - 0.05) * NS, (edge + 0.05) * NS, 0, VDD)
+                           * (time < (edge + 10) * NS))
+        edge += top_pattern.PERIOD_NS
+    data["v(clk)"] = clock
+    data["v(cal_done)"] = ramp(time, done_ns * NS, (done_ns + 0.1) * NS, 0, VDD)
+    data["v(cal_fail)"] = np.zeros_like(time)
+    for bit in range(4):
+        before = VDD * ((last_code >> bit) & 1)
+        after = VDD * ((code >> bit) & 1)
+        data[f"v(cal_code{bit})"] = ramp(time, done_ns * NS, (done_ns + 0.1) * NS, before, after)
+    reads = [(nominal, access) for nominal, access in top_pattern.pattern_edges() if not access.write]
+    delays = delays or [4.0] * len(reads)
+    q = np.zeros((8, time.size))
+    sae = np.zeros_like(time)
+    rdone = np.zeros_like(time)
+    bitlines = {f"v(xmacro.{name}{column})": np.full_like(time, VDD) for name in ("bl", "blb") for column in range(16)}
+    value = 0xFF if falling else 0x00
+    q[:] = VDD * np.array([[(value >> bit) & 1] for bit in range(8)])
+    for (nominal, access), delay in zip(reads, delays):
+        new = access.data ^ (0xFF if falling else 0)
+        for bit in range(8):
+            old_level, new_level = VDD * ((value >> bit) & 1), VDD * ((new >> bit) & 1)
+            window = time >= nominal * NS
+            q[bit][window] = ramp(time[window], (nominal + delay) * NS, (nominal + delay + 0.5) * NS, old_level, new_level)
+        value = new
+        rdone += ramp(time, (nominal + 2.0) * NS, (nominal + 2.1) * NS, 0, VDD) * (time < (nominal + 3.5) * NS)
+        if not early:
+            sae += ramp(time, (nominal + 3.0) * NS, (nominal + 3.1) * NS, 0, VDD) * (time < (nominal + 10) * NS)
+        for bit in range(8):
+            column = 2 * bit + (access.address & 1)
+            low = "bl" if not (access.data >> bit) & 1 else "blb"
+            inside = (time > (nominal + 1) * NS) & (time < (nominal + 9) * NS)
+            bitlines[f"v(xmacro.{low}{column})"][inside] = VDD - differential
+    if early:
+        sae += ramp(time, (reads[0][0] + 1.0) * NS, (reads[0][0] + 1.1) * NS, 0, VDD) * (time < (reads[0][0] + 10) * NS)
+        for nominal, _ in reads[1:]:
+            sae += ramp(time, (nominal + 3.0) * NS, (nominal + 3.1) * NS, 0, VDD) * (time < (nominal + 10) * NS)
+    for bit in range(8):
+        data[f"v(q{bit})"] = q[bit]
+    data["v(xmacro.sae)"], data["v(xmacro.rdone)"] = sae, rdone
+    data.update(bitlines)
+    data["i(vdd)"] = np.full_like(time, -100e-6)
+    return data
+
+
+def test_known_access_time():
+    figures = top_post.measure(synthetic(), VDD, "tt")
+    # The last bit enters the 10% band at 90% of its 0.5 ns ramp.
+    assert figures["t_access_ns"] == pytest.approx(4.45, abs=0.01)
+    assert figures["errors"] == 0
+
+
+def test_access_time_scales_and_falling_edge_is_the_same():
+    slow = top_post.measure(synthetic(delays=[8.0] * 24), VDD, "tt")
+    assert slow["t_access_ns"] == pytest.approx(8.45, abs=0.01)
+    falling = top_post.measure(synthetic(falling=True), VDD, "tt")
+    assert falling["t_access_ns"] == pytest.approx(4.45, abs=0.01)
+    assert falling["bit_errors"] > 0
+
+
+def test_worst_read_in_either_order():
+    delays = [4.0] * 24
+    delays[2] = 6.0
+    assert top_post.measure(synthetic(delays=delays), VDD, "tt")["t_access_ns"] == pytest.approx(6.45, abs=0.01)
+    delays = [6.0] + [4.0] * 23
+    assert top_post.measure(synthetic(delays=delays), VDD, "tt")["t_access_ns"] == pytest.approx(6.45, abs=0.01)
+
+
+def test_differential_sign_and_size():
+    assert top_post.measure(synthetic(differential=0.2), VDD, "tt")["dv_sae_mv"] == pytest.approx(200, abs=0.5)
+    # A column that moved the wrong way gives a negative differential.
+    assert top_post.measure(synthetic(differential=-0.05), VDD, "tt")["dv_sae_mv"] == pytest.approx(-50, abs=0.5)
+
+
+def test_calibration_figures():
+    figures = top_post.measure(synthetic(code=5, last_code=1), VDD, "ss")
+    assert (figures["cal_done"], figures["cal_fail"], figures["cal_code"], figures["first_fail_code"]) == (1, 0, 5, 1)
+    assert figures["search_errors"] == 0
+
+
+def test_search_without_failure_counts_at_tt_and_ss_only():
+    assert top_post.measure(synthetic(code=3, last_code=0), VDD, "tt")["search_errors"] == 1
+    assert top_post.measure(synthetic(code=3, last_code=0), VDD, "ff")["search_errors"] == 0
+
+
+def test_unfinished_calibration_is_an_error():
+    figures = top_post.measure(synthetic(done_ns=1700.0), VDD, "ff")
+    assert figures["cal_done"] == 0
+    assert figures["calibration_errors"] >= 1
+
+
+def test_power():
+    assert top_post.measure(synthetic(), VDD, "tt")["power_uw"] == pytest.approx(180.0, rel=1e-3)
+
+
+def test_early_sense_enable():
+    assert top_post.measure(synthetic(early=True), VDD, "tt")["early_sae"] == 1
+
+
+def run_post(folder):
+    environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "SIGNOFF_PROCESS": "tt"}
+    return subprocess.run([sys.executable, str(ROOT / "tools/top_post.py")], env=environment, capture_output=True, text=True)
+
+
+def small_raw(folder):
+    """A real ngspice raw file, too short to hold the pattern."""
+    deck = folder / "top_small.sp"
+    deck.write_text((ROOT / "tests/cases/top_small.sp").read_text().replace("$inputdir/", f"{folder}/"))
+    subprocess.run(["ngspice", "-b", str(deck)], check=True, capture_output=True)
+    return (folder / "top.raw").read_bytes()
+
+
+def test_missing_truncated_and_garbled_raw_fail(tmp_path):
+    assert run_post(tmp_path).returncode != 0
+    good = small_raw(tmp_path)
+    done = run_post(tmp_path)
+    assert done.returncode != 0 and "not saved" in done.stderr
+    (tmp_path / "top.raw").write_bytes(good[: len(good) - 200])
+    done = run_post(tmp_path)
+    assert done.returncode != 0 and "top_post" in done.stderr
+    (tmp_path / "top.raw").write_bytes(good.replace(b"Values:", b"Valuez:"))
+    assert run_post(tmp_path).returncode != 0

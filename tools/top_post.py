@@ -1,0 +1,181 @@
+#!/usr/bin/env python3
+"""Figures of the whole-circuit bench, from its raw file."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import rawfile
+import top_pattern
+
+
+class MeasureError(Exception):
+    pass
+
+
+def node(data, name):
+    for key in (f"v({name})", name):
+        if key in data:
+            return data[key]
+    raise MeasureError(f"node {name} was not saved")
+
+
+def supply_current(data, source):
+    for key in (f"i({source})", f"{source}#branch"):
+        if key in data:
+            return data[key]
+    raise MeasureError(f"the current of {source} was not saved")
+
+
+def crossings(time, wave, level, rising=True):
+    """Times at which the wave crosses the level in one direction, interpolated."""
+    above = wave > level
+    index = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def at(time, wave, moment):
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment * 1e9:.3f} ns is outside the run")
+    return float(np.interp(moment, time, wave))
+
+
+def settle_time(time, wave, start, stop, final, band):
+    """Last moment in (start, stop) at which the wave is outside final +- band, or start if never."""
+    window = (time > start) & (time < stop)
+    outside = np.nonzero(window & (np.abs(wave - final) > band))[0]
+    if outside.size == 0:
+        return start
+    last = outside[-1]
+    if last + 1 >= len(time):
+        raise MeasureError("the wave has not settled by the end of the run")
+    # Interpolate to the crossing of the band edge.
+    edge = final + band if wave[last] > final else final - band
+    step = wave[last + 1] - wave[last]
+    return time[last] + (edge - wave[last]) / step * (time[last + 1] - time[last]) if step else time[last]
+
+
+def word(levels, vdd):
+    return sum(1 << bit for bit, level in enumerate(levels) if level > vdd / 2)
+
+
+def measure(data, vdd, process):
+    time = data["time"]
+    if time.size < 10:
+        raise MeasureError("the run holds almost no points")
+    half, band = vdd / 2, 0.1 * vdd
+    clock = node(data, "clk")
+    q = [node(data, f"q{bit}") for bit in range(8)]
+    code_bits = [node(data, f"cal_code{bit}") for bit in range(4)]
+    done, failed = node(data, "cal_done"), node(data, "cal_fail")
+    sae, rdone = node(data, "xmacro.sae"), node(data, "xmacro.rdone")
+    edges = crossings(time, clock, half)
+    if edges.size < 2:
+        raise MeasureError("CLK has fewer than two rising edges")
+
+    def edge_near(nominal_ns):
+        found = edges[np.abs(edges - nominal_ns * 1e-9) < 2e-9]
+        if found.size != 1:
+            raise MeasureError(f"no single CLK edge near {nominal_ns} ns")
+        return float(found[0])
+
+    figures, errors = {}, {}
+
+    # RESET
+    reset_end = edge_near(top_pattern.edge_ns(2))
+    in_reset = (time > 0.5e-9) & (time < reset_end)
+    errors["reset_errors"] = sum(int(np.max(bit[in_reset]) > band) for bit in q)
+
+    # CALIBRATION
+    pattern = top_pattern.pattern_edges()
+    start = pattern[0][0] * 1e-9 - top_pattern.PERIOD_NS / 2 * 1e-9
+    figures["cal_done"] = int(at(time, done, start) > half)
+    figures["cal_fail"] = int(at(time, failed, start) > half)
+    figures["cal_code"] = word([at(time, bit, start) for bit in code_bits], vdd)
+    errors["calibration_errors"] = (1 - figures["cal_done"]) + figures["cal_fail"]
+    first_fail = -1
+    if figures["cal_fail"]:
+        first_fail = 15
+    elif figures["cal_done"] and figures["cal_code"] != 3:
+        rise = crossings(time, done, half)
+        if rise.size == 0:
+            raise MeasureError("CAL_DONE is high but never rose")
+        before = edges[edges < rise[0]]
+        if before.size < 2:
+            raise MeasureError("CAL_DONE rose before the calibration reads")
+        first_fail = word([at(time, bit, before[-2] + top_pattern.PERIOD_NS / 2 * 1e-9) for bit in code_bits], vdd)
+    figures["first_fail_code"] = first_fail
+    # A search that finds no failing code at tt or ss has not calibrated anything.
+    errors["search_errors"] = int(process in ("tt", "ss") and first_fail == -1)
+
+    # SENSE ENABLE ORDER
+    sae_rises, rdone_rises = crossings(time, sae, half), crossings(time, rdone, half)
+    early = 0
+    for moment in sae_rises:
+        cycle_start = edges[edges < moment]
+        since = cycle_start[-1] if cycle_start.size else 0.0
+        if not np.any((rdone_rises > since) & (rdone_rises < moment)):
+            early += 1
+    errors["early_sae"] = early
+
+    # PATTERN READS
+    bit_errors, missing_sae, accesses, differentials = 0, 0, [], []
+    for nominal, access in pattern:
+        if access.write:
+            continue
+        edge = edge_near(nominal)
+        sample = edge + (top_pattern.PERIOD_NS - 1) * 1e-9
+        levels = [at(time, bit, sample) for bit in q]
+        bit_errors += bin(word(levels, vdd) ^ access.data).count("1")
+        for bit, wave in enumerate(q):
+            if abs(levels[bit] - at(time, wave, edge)) > half:
+                accesses.append(settle_time(time, wave, edge, sample, levels[bit], band) - edge)
+        fired = sae_rises[(sae_rises > edge) & (sae_rises < sample)]
+        if fired.size == 0:
+            missing_sae += 1
+            continue
+        for bit in range(8):
+            column = 2 * bit + (access.address & 1)
+            bitline = at(time, node(data, f"xmacro.bl{column}"), fired[0])
+            complement = at(time, node(data, f"xmacro.blb{column}"), fired[0])
+            expected = (access.data >> bit) & 1
+            differentials.append(bitline - complement if expected else complement - bitline)
+    errors["bit_errors"], errors["missing_sae"] = bit_errors, missing_sae
+    if not accesses:
+        raise MeasureError("no read of the pattern changed a Q bit, so the access time can't be measured")
+    if not differentials:
+        raise MeasureError("no read of the pattern fired SAE")
+    figures["t_access_ns"] = max(accesses) * 1e9
+    figures["dv_sae_mv"] = min(differentials) * 1e3
+
+    # POWER
+    first, last = top_pattern.power_window_ns()
+    window = (time >= edge_near(first)) & (time <= edge_near(last))
+    current = -supply_current(data, "vdd")
+    span = time[window][-1] - time[window][0]
+    figures["power_uw"] = float(np.trapezoid(current[window], time[window]) / span * vdd * 1e6)
+
+    figures["errors"] = sum(errors.values())
+    return figures | errors
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        process = os.environ["SIGNOFF_PROCESS"]
+        data = rawfile.plot(folder / "top.raw", "transient")
+        figures = measure(data, vdd, process)
+    except KeyError as error:
+        sys.exit(f"top_post: {error} is not set")
+    except (OSError, ValueError, rawfile.RawError, MeasureError) as error:
+        sys.exit(f"top_post: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

@@ -30,10 +30,12 @@ generated:
 	@mkdir -p build/gen/state
 	$(PYTHON) cells/gen_array.py --out build/gen
 	$(PYTHON) circuits/gen_top.py --out build/gen
+	$(PYTHON) tools/top_pattern.py --out build/gen
 
 regenerate:
 	$(PYTHON) cells/gen_array.py
 	$(PYTHON) circuits/gen_top.py
+	$(PYTHON) tools/top_pattern.py
 
 # WHOLE CIRCUIT AT ONE CORNER
 top: logic generated

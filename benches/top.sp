@@ -71,8 +71,8 @@ cwcode3 cal_code3 0 10f
 + v(xmacro.bl12) v(xmacro.blb12) v(xmacro.bl13) v(xmacro.blb13) v(xmacro.bl14) v(xmacro.blb14)
 + v(xmacro.bl15) v(xmacro.blb15)
 
-.options klu
-.tran 10p {tstop}
+.options klu trtol=1
+.tran 0.1n {tstop}
 
 .control
 run

@@ -39,9 +39,11 @@ def lines():
         yield kit_gate(f"xrsel{half}", "nand2_4", [f"HSEL{half}", "RD"], f"RSEL{half}_N")
     yield ""
     yield "* SELF-TIMING"
-    yield "xtiming CLK ACC RD WR RSTB RDONE SAEIN PRE_N WLEN RWL WDEN CLEN SAE VDD VSS sopc_timing"
+    yield "xtiming CLK ACC RD WR RSTB RDONE SAEIN RMATCH PRE_N WLEN RWL WDEN CLEN SAE VDD VSS sopc_timing"
     yield "xreplica RWL RDONE VDD VSS sopc_replica"
     yield f"xdelay RDONE {bus('CAL_CODE', 4)} SAEIN VDD VSS sopc_delay_line"
+    yield "* The word line waits for RDONE through a second line held at code 0."
+    yield "xmatch RDONE VSS VSS VSS VSS RMATCH VDD VSS sopc_delay_line"
     yield ""
     yield "* WORD LINE DRIVERS"
     for row in range(ROWS):

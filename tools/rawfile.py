@@ -43,6 +43,14 @@ def _header(blob, start):
 
 def read(path):
     """Every plot in the file, as a list of dicts {name: array}, with 'title' and 'plotname'."""
+    try:
+        return _read(path)
+    except (ValueError, UnicodeDecodeError) as error:
+        # A count that is not a number or a byte outside ASCII in the header is a garbled file.
+        raise RawError(f"{path}: {error}") from error
+
+
+def _read(path):
     blob = Path(path).read_bytes()
     if not blob:
         raise RawError(f"{path} is empty")

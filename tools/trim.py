@@ -1,0 +1,200 @@
+"""Self-timing figures and the trim code sweep from the trim raw file."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import rawfile
+
+RAW_NAME = "trim.raw"
+PERIOD = 20e-9
+HALF = 10e-9
+EDGES = 22
+SWEEP = {edge: edge - 2 for edge in range(2, 18)}  # clock edge -> trim code
+SECOND_READ = 18
+WRITE = 19
+READ_AFTER_WRITE = 20
+IDLE = (0, 1, 21)
+DELAY_CODES = (0, 1, 8, 15)
+SIGNALS = ("v(clk)", "v(pre_n)", "v(rwl)", "v(wlen)", "v(wden)", "v(clen)", "v(sae)",
+           "v(rdone)", "v(saein)", "v(xreplica.rbl)", "v(wl0)", "v(bl)", "v(blb)")
+
+
+class TrimError(Exception):
+    pass
+
+
+def crossings(time, signal, level, rising):
+    """Times at which signal crosses level in the given direction, linearly interpolated."""
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def within(times, start, stop):
+    return [t for t in times if start <= t < stop]
+
+
+class Waves:
+    def __init__(self, plot):
+        self.time = rawfile.vector(plot, "time")
+        if len(self.time) < 100 or np.any(np.diff(self.time) < 0):
+            raise TrimError("time axis is short or not monotonic")
+        self.signals = {name: rawfile.vector(plot, name) for name in SIGNALS}
+        self.vdd = float(np.max(self.signals["v(clk)"]))
+        if not 1.0 < self.vdd < 2.5:
+            raise TrimError(f"CLK peaks at {self.vdd:.3f} V, not a supply level")
+
+    def edges(self, name, rising, level=0.5):
+        return crossings(self.time, self.signals[name], level * self.vdd, rising)
+
+    def value(self, name, at):
+        return float(np.interp(at, self.time, self.signals[name]))
+
+
+def first(times, what, edge):
+    if not times:
+        raise TrimError(f"no {what} in the cycle of clock edge {edge}")
+    return times[0]
+
+
+def cycle_events(waves, clock, edge):
+    """Edges of the control signals between CLK rising and CLK falling of one cycle."""
+    start = clock[edge]
+    stop = start + HALF
+    events = {}
+    for name in ("pre_n", "rwl", "wlen", "wden", "clen", "sae", "rdone", "saein", "wl0"):
+        events[name + "_rise"] = within(waves.edges(f"v({name})", True), start, stop)
+        events[name + "_fall"] = within(waves.edges(f"v({name})", False), start, stop)
+    return start, events
+
+
+def read_figures(waves, clock, edge):
+    start, ev = cycle_events(waves, clock, edge)
+    rwl = first(ev["rwl_rise"], "RWL rise", edge)
+    rdone = first(ev["rdone_rise"], "RDONE rise", edge)
+    saein = first(ev["saein_rise"], "SAEIN rise", edge)
+    sae = first(ev["sae_rise"], "SAE rise", edge)
+    pre = first(ev["pre_n_rise"], "end of precharge", edge)
+    if len(ev["sae_rise"]) != 1:
+        raise TrimError(f"SAE rose {len(ev['sae_rise'])} times in the read at edge {edge}")
+    rbl_start = waves.value("v(xreplica.rbl)", rwl)
+    figures = {
+        "t_pre": pre - start,
+        "t_replica": rdone - rwl,
+        "t_delay": saein - rdone,
+        "t_sae": sae - start,
+        "dv": waves.value("v(blb)", sae) - waves.value("v(bl)", sae),
+        "rbl_start": rbl_start,
+        "early": int(not rwl < rdone < saein < sae) + int(pre > rwl),
+    }
+    if ev["wlen_rise"] and ev["wlen_rise"][0] < sae:
+        figures["t_wlen"] = ev["wlen_rise"][0] - rwl
+    if ev["wl0_rise"] and ev["wl0_rise"][0] < sae:
+        figures["t_wl_sae"] = sae - ev["wl0_rise"][0]
+    if ev["wlen_fall"] and ev["clen_fall"]:
+        figures["clen_hold"] = ev["clen_fall"][-1] - ev["wlen_fall"][-1]
+    return figures
+
+
+def write_figures(waves, clock, edge):
+    start, ev = cycle_events(waves, clock, edge)
+    pre = first(ev["pre_n_rise"], "end of precharge", edge)
+    wlen_rise = first(ev["wlen_rise"], "WLEN rise", edge)
+    wlen_fall = first(ev["wlen_fall"], "WLEN fall", edge)
+    wden_rise = first(ev["wden_rise"], "WDEN rise", edge)
+    wden_fall = first(ev["wden_fall"], "WDEN fall", edge)
+    clen_fall = first(ev["clen_fall"], "CLEN fall", edge)
+    if ev["sae_rise"] or ev["rwl_rise"]:
+        raise TrimError(f"RWL or SAE rose in the write at edge {edge}")
+    if wden_rise < pre or wlen_rise < pre:
+        raise TrimError(f"WLEN or WDEN rose during precharge in the write at edge {edge}")
+    return {
+        "t_write": wlen_fall - wlen_rise,
+        "t_wden": wden_fall - wden_rise,
+        "wden_skew": abs(wden_fall - wlen_fall),
+        "clen_hold": clen_fall - wlen_fall,
+    }
+
+
+def idle_edges(waves, clock, edge):
+    _, ev = cycle_events(waves, clock, edge)
+    return sum(len(ev[name]) for name in ("rwl_rise", "wlen_rise", "wden_rise", "sae_rise"))
+
+
+def measure(path):
+    plot = rawfile.plot(path)
+    waves = Waves(plot)
+    clock = waves.edges("v(clk)", True)
+    if len(clock) < EDGES:
+        raise TrimError(f"{len(clock)} CLK edges, {EDGES} expected; the run ended early")
+    if np.any(np.abs(np.diff(clock[:EDGES]) - PERIOD) > 0.05 * PERIOD):
+        raise TrimError("CLK edges are not 20 ns apart")
+    if waves.time[-1] < clock[EDGES - 1] + HALF:
+        raise TrimError("the run ends inside the last cycle")
+
+    lines = []
+    sweep = {code: read_figures(waves, clock, edge) for edge, code in SWEEP.items()}
+    second = read_figures(waves, clock, SECOND_READ)
+    after_write = read_figures(waves, clock, READ_AFTER_WRITE)
+    write = write_figures(waves, clock, WRITE)
+    reads = list(sweep.values()) + [second, after_write]
+
+    lines.append(("t_pre_ns", max(r["t_pre"] for r in reads) * 1e9))
+    lines.append(("t_pre_first_ns", sweep[0]["t_pre"] * 1e9))
+    lines.append(("t_replica_ps", sweep[15]["t_replica"] * 1e12))
+    if "t_wlen" not in sweep[15]:
+        raise TrimError("WLEN did not rise at code 15")
+    lines.append(("t_wlen_rwl_ps", sweep[15]["t_wlen"] * 1e12))
+    for code in DELAY_CODES:
+        lines.append((f"t_delay_code{code}_ps", sweep[code]["t_delay"] * 1e12))
+    lines.append(("t_sae_code0_ns", sweep[0]["t_sae"] * 1e9))
+    lines.append(("t_sae_code15_ns", sweep[15]["t_sae"] * 1e9))
+    for code in range(16):
+        lines.append((f"dv_code{code}_mv", sweep[code]["dv"] * 1e3))
+    for code in range(16):
+        if "t_wl_sae" in sweep[code]:
+            lines.append((f"t_wl_sae_code{code}_ps", sweep[code]["t_wl_sae"] * 1e12))
+    steps = np.diff([sweep[code]["dv"] for code in range(16)]) * 1e3
+    lines.append(("dv_step_min_mv", float(np.min(steps))))
+    lines.append(("dv_step_max_mv", float(np.max(steps))))
+    lines.append(("dv_second_read_mv", second["dv"] * 1e3))
+    lines.append(("dv_after_write_mv", after_write["dv"] * 1e3))
+    lines.append(("t_write_ns", write["t_write"] * 1e9))
+    lines.append(("t_wden_ns", write["t_wden"] * 1e9))
+    lines.append(("wden_skew_ps", write["wden_skew"] * 1e12))
+    holds = [r["clen_hold"] for r in reads if "clen_hold" in r] + [write["clen_hold"]]
+    lines.append(("clen_hold_min_ps", min(holds) * 1e12))
+    lines.append(("rbl_start_min_v", min(r["rbl_start"] for r in reads)))
+    lines.append(("sae_early", sum(r["early"] for r in reads)))
+    lines.append(("idle_edges", sum(idle_edges(waves, clock, edge) for edge in IDLE)))
+    return lines
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("trim: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    path = Path(folder) / RAW_NAME
+    if not path.is_file():
+        print(f"trim: {path} is missing", file=sys.stderr)
+        return 1
+    try:
+        lines = measure(path)
+    except (rawfile.RawError, TrimError, KeyError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,67 @@
+# Design failures
+
+Each entry is a failure met in simulation, with its cause and the fix. Runs are named by
+bench and corner (`signoff sim signoff/sopclasram.toml BENCH --corner C`).
+
+## Delay line step three times too coarse
+
+The first delay line, with long starving legs, moved SAE by 27 ps a code at tt (trim, tt)
+while the read column falls at about 6 mV/ps, three times the slew of the plan. A code
+step was worth about 150 mV, so the search could only land on a code with several hundred
+millivolts or none. The fast legs now carry a smaller share of the stage current, which
+gives 5.6 ps a code at tt, 12.6 ps at ss and 3.1 ps at ff in a stand-alone sweep of the
+line, and 15 mV to 55 mV of differential a code in trim at tt and ss.
+
+## Precharge vanished at ss
+
+The precharge timer first ran from CLK alone, while PRE_N also waited for the registered
+ACC. At ss the flop output arrived so late that PRE_N only dipped to 1.59 V on the first
+read (trim, ss). The timer now starts from CLK and ACC together, so precharge lasts two
+delay gates however late ACC comes.
+
+## Enables rose before precharge ended
+
+The read and write phases started from the precharge timer directly, and RWL reached
+half supply about 20 ps before PRE_N did (trim, tt, `sae_early = 2`). PRE_N now gates the
+access phase.
+
+## Column lines released under a high word line
+
+CLEN fell about 100 ps before WLEN on reads (trim, tt and ss, `clen_hold_min_ps` below
+zero), so CL floated while the cell still drove it. WLEN now holds CLEN high, and SAEN
+cuts WLEN one gate sooner.
+
+## Coarse time steps in the transient benches
+
+With the default truncation error control, ngspice crossed fast edges of the trim bench in
+steps near 100 ps, which put SAE and the word line at the same sample. The transient
+benches now set `trtol=1`.
+
+## Stimulus edges lost after 1 us
+
+The pattern writer printed PWL times with four significant digits, so every edge after
+1000 ns had equal start and end times and ngspice warned of non-increasing points. Times
+now carry six digits.
+
+## Array leakage over the limit at ff
+
+The first bitcell leaked 503 nA for the array at ff, 1.98 V, 70 C (leak, ff), against
+500 nA. A one-column run with floating lines showed that the pull-up PMOS carried 1.65 nA
+of the 1.97 nA a cell. Its length went from 0.15 um to 0.18 um, which gives 79 nA at ff
+and 133 nA at fs, now the worst corner. The write trip point rose by 20 mV to 40 mV and
+the read noise margin fell by 5 mV to 10 mV. The access and column line devices are
+unchanged, so the read current is not affected.
+
+## Write trip point lost in trapezoidal ringing
+
+At sf, 2 of 50 samples of wtp gave no figure, because trapezoidal integration rang near
+the trip point, flipped the cell early and made Q - QB dither around zero. One sample
+tripped at 659 mV against 604.5 mV from a DC sweep. The bench now integrates with gear,
+which agrees with the DC sweep within 2 mV.
+
+## Leak and column benches printed nothing
+
+In batch mode a `.meas` line leaves no vector that the control section can use, and the
+analysis ran twice. The measures moved into the control section, and the worse of two
+values is taken as (a + b + |a - b|) / 2, since `max` of two scalars is not what ngspice
+computes.

@@ -5,6 +5,9 @@ VENV     := build/venv
 SIGNOFF  ?= signoff
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# A whole-circuit run holds about 4.3 GB, since every kit transistor carries its own copy
+# of the binned models, so more than four at once can exhaust a 24 GB machine.
+JOBS     ?= 4
 RTL      := rtl/sopc_clock_gate.sv rtl/sopc_ctrl.sv
 
 export TMPDIR := /tmp
@@ -46,13 +49,13 @@ venv: $(VENV)/bin/pytest
 
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check pytest matplotlib
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check pytest matplotlib
 
 pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
 
 signoff: logic generated
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest signoff

@@ -71,8 +71,10 @@ cwcode3 cal_code3 0 10f
 + v(xmacro.bl12) v(xmacro.blb12) v(xmacro.bl13) v(xmacro.blb13) v(xmacro.bl14) v(xmacro.blb14)
 + v(xmacro.bl15) v(xmacro.blb15)
 
+* The run starts from the .ic state with no operating point, which saves minutes of gmin
+* stepping; the reset phase settles every node long before the first edge.
 .options klu trtol=1
-.tran 0.1n {tstop}
+.tran 0.5n {tstop} uic
 
 .control
 run

@@ -64,10 +64,10 @@ def first(times, what, edge):
     return times[0]
 
 
-def cycle_events(waves, clock, edge):
-    """Edges of the control signals between CLK rising and CLK falling of one cycle."""
+def cycle_events(waves, clock, edge, length=HALF):
+    """Edges of the control signals from CLK rising, over half a cycle unless told."""
     start = clock[edge]
-    stop = start + HALF
+    stop = start + length
     events = {}
     for name in ("pre_n", "rwl", "wlen", "wden", "clen", "sae", "rdone", "saein", "wl0"):
         events[name + "_rise"] = within(waves.edges(f"v({name})", True), start, stop)
@@ -84,6 +84,8 @@ def read_figures(waves, clock, edge):
     pre = first(ev["pre_n_rise"], "end of precharge", edge)
     if len(ev["sae_rise"]) != 1:
         raise TrimError(f"SAE rose {len(ev['sae_rise'])} times in the read at edge {edge}")
+    if ev["wlen_rise"] and not (ev["wlen_fall"] and ev["clen_fall"]):
+        raise TrimError(f"WLEN or CLEN did not fall before CLK fell in the read at edge {edge}")
     rbl_start = waves.value("v(xreplica.rbl)", rwl)
     figures = {
         "t_pre": pre - start,
@@ -124,7 +126,7 @@ def write_figures(waves, clock, edge):
 
 
 def idle_edges(waves, clock, edge):
-    _, ev = cycle_events(waves, clock, edge)
+    _, ev = cycle_events(waves, clock, edge, PERIOD)
     return sum(len(ev[name]) for name in ("rwl_rise", "wlen_rise", "wden_rise", "sae_rise"))
 
 

@@ -1,0 +1,129 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+VDD = 1.8
+SLEW = 0.02  # ns for every logic edge
+STOP = 450.0
+NODES = ["clk", "pre_n", "rwl", "wlen", "wden", "clen", "sae", "rdone", "saein", "xreplica.rbl",
+         "wl0", "bl", "blb"]
+HIGH_AT_START = ("pre_n", "xreplica.rbl", "bl", "blb")
+
+
+def plan():
+    """Settings of each cycle by clock edge, in ns and mV, in the bench's order of reads and the write."""
+    cycles = {edge: {"code": edge - 2, "replica": 0.5 + 0.01 * (edge - 2), "dv": 40.0 + 10 * (edge - 2)}
+              for edge in range(2, 18)}
+    cycles[18] = {"code": 15, "replica": 0.65, "dv": 185.0}
+    cycles[19] = {"write": True}
+    cycles[20] = {"code": 15, "replica": 0.65, "dv": 175.0}
+    return cycles
+
+
+def step(points, at, level):
+    """A logic edge centred on at, so that its half-supply crossing falls exactly there."""
+    points += [(at - SLEW / 2, points[-1][1]), (at + SLEW / 2, level)]
+
+
+def pulse(points, rise, fall):
+    step(points, rise, VDD)
+    step(points, fall, 0.0)
+
+
+def read(traces, start, code, replica, dv, t_pre=0.8, rwl_after=0.1, delay=None, sae_after=0.1,
+         hold=0.3, rbl_start=VDD, falls="bl"):
+    """One read whose falling bitline is dv below VDD at SAE, with SAEIN at 0.2 ns plus 0.1 ns a code."""
+    rwl = start + t_pre + rwl_after
+    rdone = rwl + replica
+    saein = rdone + (0.2 + 0.1 * code if delay is None else delay)
+    sae = saein + sae_after
+    wlen = rdone + 0.1
+    end = max(wlen, saein, sae)
+
+    step(traces["pre_n"], start + 0.1, 0.0)
+    step(traces["pre_n"], start + t_pre, VDD)
+    pulse(traces["clen"], start + 0.05, end + 0.1 + hold)
+    pulse(traces["rwl"], rwl, end + 0.15)
+    pulse(traces["rdone"], rdone, end + 0.25)
+    pulse(traces["saein"], saein, end + 0.35)
+    pulse(traces["sae"], sae, start + 10.1)
+    pulse(traces["wlen"], wlen, end + 0.1)
+    pulse(traces["wl0"], wlen + 0.05, end + 0.15)
+
+    # Replica bitline
+    # A stale level is set just ahead of RWL and held, so the measure finds exactly rbl_start there.
+    replica_line = traces["xreplica.rbl"]
+    replica_line += [(rwl - 0.3, VDD), (rwl - 0.2, rbl_start), (rwl, rbl_start), (rdone + 0.05, 0.2)]
+    step(replica_line, end + 0.25, VDD)
+
+    # Read bitline
+    bitline = traces[falls]
+    bitline += [(rwl, VDD), (sae, VDD - dv / 1000)]
+    step(bitline, start + 12.0, VDD)
+
+
+def write(traces, start, t_pre=0.8, wden_at=None, width=1.2, skew=0.03, hold=0.35):
+    """One write pulse on WLEN and WDEN after precharge, or WDEN at wden_at ns after the edge."""
+    wlen = start + t_pre + 0.1
+    wden = wlen if wden_at is None else start + wden_at
+    step(traces["pre_n"], start + 0.1, 0.0)
+    step(traces["pre_n"], start + t_pre, VDD)
+    pulse(traces["clen"], start + 0.05, wlen + width + hold)
+    pulse(traces["wlen"], wlen, wlen + width)
+    pulse(traces["wden"], wden, wlen + width + skew)
+    pulse(traces["wl0"], wlen + 0.05, wlen + width + 0.05)
+
+
+def waveforms(cycles, stop=STOP):
+    """Rows of time in seconds and every node in NODES, for clock edges 0 to 21 from 10 ns."""
+    traces = {node: [(0.0, VDD if node in HIGH_AT_START else 0.0)] for node in NODES}
+    for edge in range(22):
+        start = 10.0 + 20.0 * edge
+        pulse(traces["clk"], start, start + 10.0)
+        settings = dict(cycles.get(edge, {}))
+        for node in settings.pop("pulse", ()):
+            pulse(traces[node], start + 2.0, start + 3.0)
+        if settings.pop("write", False):
+            write(traces, start, **settings)
+        elif settings:
+            read(traces, start, **settings)
+
+    corners = np.concatenate([[t for t, _ in points] for points in traces.values()])
+    time = np.unique(np.concatenate([np.arange(0.0, stop + 0.125, 0.25), corners]))
+    time = time[time <= stop]
+    columns = [time * 1e-9]
+    for node, points in traces.items():
+        at, level = np.array(points).T
+        if np.any(np.diff(at) <= 0):
+            raise ValueError(f"events on {node} are out of order")
+        columns.append(np.interp(time, at, level))
+    return np.column_stack(columns)
+
+
+def raw_bytes(rows, nodes=NODES, title="synthetic trim sweep"):
+    header = [f"Title: {title}", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(nodes) + 1}", f"No. Points: {len(rows)}", "Variables:",
+              "\t0\ttime\ttime"]
+    header += [f"\t{index}\tv({node})\tvoltage" for index, node in enumerate(nodes, start=1)]
+    header.append("Binary:")
+    return ("\n".join(header) + "\n").encode("ascii") + np.asarray(rows).astype("<f8").tobytes()
+
+
+def write_cases(folder):
+    """Every case as CASE.raw in folder; returns the folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    nominal = raw_bytes(waveforms(plan()))
+    (folder / "nominal.raw").write_bytes(nominal)
+    (folder / "truncated.raw").write_bytes(nominal[: len(nominal) * 2 // 3])
+    (folder / "garbled.raw").write_bytes(nominal.replace(b"\t5\tv(wden)\tvoltage", b"\t5 v(wden)#?!\x7f", 1))
+    data = nominal.index(b"Binary:\n") + len(b"Binary:\n")
+    (folder / "not_finite.raw").write_bytes(nominal[:data + 800] + b"\xff" * 8 + nominal[data + 808:])
+    (folder / "missing_vector.raw").write_bytes(raw_bytes(waveforms(plan())[:, :-1], nodes=NODES[:-1]))
+    (folder / "short_run.raw").write_bytes(raw_bytes(waveforms(plan(), stop=300.0)))
+    return folder
+
+
+if __name__ == "__main__":
+    write_cases(sys.argv[1] if len(sys.argv) > 1 else ".")

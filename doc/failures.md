@@ -65,3 +65,17 @@ In batch mode a `.meas` line leaves no vector that the control section can use, 
 analysis ran twice. The measures moved into the control section, and the worse of two
 values is taken as (a + b + |a - b|) / 2, since `max` of two scalars is not what ngspice
 computes.
+
+## Whole-circuit run over its time budget and out of memory
+
+The top bench did not finish within 40 minutes at tt with a 0.1 ns step limit, and a run
+of 300 ns measured 1.85 s of CPU a simulated nanosecond, about 50 minutes for the whole
+pattern. A profile of 100 ns showed three quarters of the time in device evaluation,
+about four Newton iterations a time point, and 2.5 minutes of gmin stepping before the
+first point. The bench now starts from its `.ic` state without an operating point and
+lets idle stretches take steps of up to 0.5 ns, with `trtol=1` holding the edges.
+
+Each run also holds about 4.3 GB, since every kit transistor carries its own copy of the
+binned models (800 kB a device in a run of 500 transistors). Six whole-circuit runs at
+once exhausted the 24 GB machine and the kernel killed one. `make test` therefore runs
+the sign-off on four cores.

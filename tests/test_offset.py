@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import offset  # noqa: E402
 import offset_make  # noqa: E402
 import rawfile  # noqa: E402
+import posts  # noqa: E402
 
 
 @pytest.fixture(scope="module")
@@ -21,18 +22,7 @@ def cases(tmp_path_factory):
 
 
 def run_post(tmp_path, source):
-    (tmp_path / offset.RAW_NAME).write_bytes(source.read_bytes())
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    return subprocess.run([sys.executable, str(ROOT / "tools" / "offset.py")], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, _, number = line.partition(" = ")
-        values[name] = float(number)
-    return values
+    return posts.run_post("offset.py", tmp_path, offset.RAW_NAME, source)
 
 
 # FLIP POINT ON ARRAYS
@@ -95,14 +85,14 @@ def test_positive_offset_and_skew(cases):
 def test_post_prints_negative_offset(cases, tmp_path):
     result = run_post(tmp_path, cases / "negative.raw")
     assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+    values = posts.figures(result.stdout)
     assert set(values) == {"offset_mv", "skew_mv"}
     assert values["offset_mv"] == pytest.approx(-12.6, abs=0.6)
     assert values["skew_mv"] == pytest.approx(45.2, abs=1.0)
 
 
 def test_post_prints_positive_offset(cases, tmp_path):
-    values = figures(run_post(tmp_path, cases / "positive.raw").stdout)
+    values = posts.figures(run_post(tmp_path, cases / "positive.raw").stdout)
     assert values["offset_mv"] == pytest.approx(7.3, abs=0.6)
     assert values["skew_mv"] == pytest.approx(60.0, abs=1.0)
 

@@ -1,5 +1,3 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +10,7 @@ sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 import snm  # noqa: E402
 import snm_make  # noqa: E402
+import posts  # noqa: E402
 
 # The transfer curves switch over two sweep steps, so a lobe comes out up to 1 mV short of its rectangle.
 CLOSE = 1.5e-3
@@ -29,19 +28,7 @@ def curves(rows):
 
 
 def run_post(folder, source=None):
-    if source is not None:
-        (folder / "rsnm.raw").write_bytes(source.read_bytes())
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "tools" / "snm.py")], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, _, number = line.partition(" = ")
-        values[name] = float(number)
-    return values
+    return posts.run_post("snm.py", folder, "rsnm.raw", source)
 
 
 # LOBES ON ARRAYS
@@ -107,7 +94,7 @@ def test_curves_that_miss_the_diagonal_fail():
 def test_post_prints_the_smaller_lobe(cases, case, tmp_path):
     result = run_post(tmp_path, cases / case)
     assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+    values = posts.figures(result.stdout)
     assert set(values) == {"rsnm_mv"}
     assert values["rsnm_mv"] == pytest.approx(700.0, abs=1e3 * CLOSE)
 
@@ -115,7 +102,7 @@ def test_post_prints_the_smaller_lobe(cases, case, tmp_path):
 def test_post_prints_a_negative_margin(cases, tmp_path):
     result = run_post(tmp_path, cases / "vanished.raw")
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["rsnm_mv"] == pytest.approx(-200.0, abs=1e3 * CLOSE)
+    assert posts.figures(result.stdout)["rsnm_mv"] == pytest.approx(-200.0, abs=1e3 * CLOSE)
 
 
 @pytest.mark.parametrize("case", ["truncated.raw", "ascii_truncated.raw", "garbled.raw", "missing_vector.raw"])

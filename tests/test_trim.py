@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import rawfile  # noqa: E402
 import trim  # noqa: E402
 import trim_make  # noqa: E402
+import posts  # noqa: E402
 
 NOMINAL = {
     "t_pre_ns": 0.8,
@@ -54,20 +55,7 @@ def measured(tmp_path, cycles):
 
 
 def run_post(folder, source=None, environment=None):
-    if source is not None:
-        (folder / trim.RAW_NAME).write_bytes(source.read_bytes())
-    if environment is None:
-        environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "tools" / "trim.py")], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, _, number = line.partition(" = ")
-        values[name] = float(number)
-    return values
+    return posts.run_post("trim.py", folder, trim.RAW_NAME, source, environment)
 
 
 def check(values, expected):
@@ -179,7 +167,7 @@ def test_enables_in_idle_cycles_are_counted(tmp_path):
 def test_post_prints_every_figure(cases, tmp_path):
     result = run_post(tmp_path, cases / "nominal.raw")
     assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+    values = posts.figures(result.stdout)
     check(values, NOMINAL)
     assert len(values) == len(trim.measure(cases / "nominal.raw"))
 

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import rawfile  # noqa: E402
 import wtp  # noqa: E402
 import wtp_make  # noqa: E402
+import posts  # noqa: E402
 
 ORDER = ["v(xc.q)", "v(xc.qb)", "v(bl)", "v(blb)", "v(cl)", "v(clb)", "v(vdd)"]
 
@@ -29,19 +30,7 @@ def vectors(rows):
 
 
 def run_post(folder, source=None):
-    if source is not None:
-        (folder / "wtp.raw").write_bytes(source.read_bytes())
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "tools" / "wtp.py")], cwd=ROOT,
-                          env=environment, capture_output=True, text=True)
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, _, number = line.partition(" = ")
-        values[name] = float(number)
-    return values
+    return posts.run_post("wtp.py", folder, "wtp.raw", source)
 
 
 # FLIPS ON ARRAYS
@@ -104,7 +93,7 @@ def test_empty_or_unequal_waveforms_fail():
 def test_post_prints_the_worse_side(cases, case, tmp_path):
     result = run_post(tmp_path, cases / case)
     assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+    values = posts.figures(result.stdout)
     assert set(values) == {"wtp_mv", "wtp_cl0_mv", "gain_mv"}
     assert values["wtp_mv"] == pytest.approx(380.0, abs=0.01)
     assert values["wtp_cl0_mv"] == pytest.approx(330.0, abs=0.01)

@@ -16,17 +16,6 @@ class OffsetError(Exception):
     pass
 
 
-def crossings(time, signal, level, rising):
-    """Times at which signal crosses level in the given direction, linearly interpolated."""
-    above = signal > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def flip_point(differential, decision):
     """Differential at which the decision turns from 0 to 1.
 
@@ -62,8 +51,8 @@ def decisions(time, sap, san, sae, calrd, q, vdd):
     slow resolution near the flip still counts as what the latch kept. The last pulse has
     no successor and is left out.
     """
-    starts = crossings(time, sae, 0.1 * vdd, rising=True)
-    ends = crossings(time, sae, 0.5 * vdd, rising=False)
+    starts = rawfile.crossings(time, sae, 0.1 * vdd, rising=True)
+    ends = rawfile.crossings(time, sae, 0.5 * vdd, rising=False)
     if len(starts) < 2:
         raise OffsetError("fewer than two SAE pulses")
     following = np.searchsorted(ends, starts[:-1])

@@ -129,6 +129,14 @@ def vector(data, name):
     return values.real if np.iscomplexobj(values) and not np.any(values.imag) else values
 
 
+
+def crossings(time, signal, level, rising=True):
+    """Times at which signal crosses level in one direction, linearly interpolated."""
+    above = signal > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
 if __name__ == "__main__":
     for one in read(sys.argv[1]):
         print(one["plotname"], len(one) - 2, "vectors,", len(next(iter(one.values()))), "points")

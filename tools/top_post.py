@@ -29,14 +29,6 @@ def supply_current(data, source):
     raise MeasureError(f"the current of {source} was not saved")
 
 
-def crossings(time, wave, level, rising=True):
-    """Times at which the wave crosses the level in one direction, interpolated."""
-    above = wave > level
-    index = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def at(time, wave, moment):
     if not time[0] <= moment <= time[-1]:
         raise MeasureError(f"{moment * 1e9:.3f} ns is outside the run")
@@ -72,7 +64,7 @@ def measure(data, vdd, process):
     code_bits = [node(data, f"cal_code{bit}") for bit in range(4)]
     done, failed = node(data, "cal_done"), node(data, "cal_fail")
     sae, rdone = node(data, "xmacro.sae"), node(data, "xmacro.rdone")
-    edges = crossings(time, clock, half)
+    edges = rawfile.crossings(time, clock, half)
     if edges.size < 2:
         raise MeasureError("CLK has fewer than two rising edges")
 
@@ -100,7 +92,7 @@ def measure(data, vdd, process):
     if figures["cal_fail"]:
         first_fail = 15
     elif figures["cal_done"] and figures["cal_code"] != 3:
-        rise = crossings(time, done, half)
+        rise = rawfile.crossings(time, done, half)
         if rise.size == 0:
             raise MeasureError("CAL_DONE is high but never rose")
         before = edges[edges < rise[0]]
@@ -112,7 +104,7 @@ def measure(data, vdd, process):
     errors["search_errors"] = int(process in ("tt", "ss") and first_fail == -1)
 
     # SENSE ENABLE ORDER
-    sae_rises, rdone_rises = crossings(time, sae, half), crossings(time, rdone, half)
+    sae_rises, rdone_rises = rawfile.crossings(time, sae, half), rawfile.crossings(time, rdone, half)
     early = 0
     for moment in sae_rises:
         cycle_start = edges[edges < moment]

@@ -26,17 +26,6 @@ class TrimError(Exception):
     pass
 
 
-def crossings(time, signal, level, rising):
-    """Times at which signal crosses level in the given direction, linearly interpolated."""
-    above = signal > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def within(times, start, stop):
     return [t for t in times if start <= t < stop]
 
@@ -52,7 +41,7 @@ class Waves:
             raise TrimError(f"CLK peaks at {self.vdd:.3f} V, not a supply level")
 
     def edges(self, name, rising, level=0.5):
-        return crossings(self.time, self.signals[name], level * self.vdd, rising)
+        return rawfile.crossings(self.time, self.signals[name], level * self.vdd, rising)
 
     def value(self, name, at):
         return float(np.interp(at, self.time, self.signals[name]))

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
+import raw_writer
+
 VDD = 1.8
 PERIOD = 2e-9
 NAMES = ["v(vdd)", "v(sap)", "v(san)", "v(sae)", "v(calrd)", "v(q)"]
@@ -26,12 +28,7 @@ def ramp(flips, spans, step=1e-3, inverted=False):
 
 
 def raw_bytes(rows, title="synthetic sa_offset ramp"):
-    header = [f"Title: {title}", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(NAMES) + 1}", f"No. Points: {len(rows)}", "Variables:",
-              "\t0\ttime\ttime"]
-    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(NAMES, start=1)]
-    header.append("Binary:")
-    return ("\n".join(header) + "\n").encode("ascii") + rows.astype("<f8").tobytes()
+    return raw_writer.raw_bytes(rows, NAMES, title)
 
 
 def write_cases(folder):

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
+import raw_writer
+
 VDD = 1.8
 STEP = 1e-3
 NAMES = ["v(v-sweep)", "v(in)", "v(q)", "v(qb)"]
@@ -25,11 +27,7 @@ def butterfly(trip_qb, trip_q, low_qb=0.0, low_q=0.0):
 
 
 def raw_bytes(rows, names=NAMES, plotname="DC transfer characteristic"):
-    header = ["Title: synthetic butterfly", "Date: none", f"Plotname: {plotname}", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
-    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    header.append("Binary:")
-    return ("\n".join(header) + "\n").encode("ascii") + np.asarray(rows).astype("<f8").tobytes()
+    return raw_writer.raw_bytes(rows, names, "synthetic butterfly", plotname)
 
 
 def ascii_bytes(rows, names=NAMES, plotname="DC transfer characteristic"):

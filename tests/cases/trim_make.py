@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
+import raw_writer
+
 VDD = 1.8
 SLEW = 0.02  # ns for every logic edge
 STOP = 450.0
@@ -102,12 +104,7 @@ def waveforms(cycles, stop=STOP):
 
 
 def raw_bytes(rows, nodes=NODES, title="synthetic trim sweep"):
-    header = [f"Title: {title}", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(nodes) + 1}", f"No. Points: {len(rows)}", "Variables:",
-              "\t0\ttime\ttime"]
-    header += [f"\t{index}\tv({node})\tvoltage" for index, node in enumerate(nodes, start=1)]
-    header.append("Binary:")
-    return ("\n".join(header) + "\n").encode("ascii") + np.asarray(rows).astype("<f8").tobytes()
+    return raw_writer.raw_bytes(rows, [f"v({node})" for node in nodes], title)
 
 
 def write_cases(folder):

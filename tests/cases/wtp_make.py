@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
+import raw_writer
+
 VDD = 1.8
 NAMES = ["v(vdd)", "v(bl)", "v(blb)", "v(cl)", "v(clb)", "v(xc.q)", "v(xc.qb)"]
 RAMP_POINTS = 1800  # 1 mV a point on the swept bitline
@@ -56,12 +58,7 @@ def waveforms(rise_assisted, fall_assisted, rise_grounded, fall_grounded):
 
 
 def raw_bytes(rows, names=NAMES, plotname="Transient Analysis"):
-    header = ["Title: synthetic write trip", "Date: none", f"Plotname: {plotname}", "Flags: real",
-              f"No. Variables: {len(names) + 1}", f"No. Points: {len(rows)}", "Variables:",
-              "\t0\ttime\ttime"]
-    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names, start=1)]
-    header.append("Binary:")
-    return ("\n".join(header) + "\n").encode("ascii") + np.asarray(rows).astype("<f8").tobytes()
+    return raw_writer.raw_bytes(rows, names, "synthetic write trip", plotname)
 
 
 def write_cases(folder):

@@ -39,8 +39,14 @@ XWPH PH WR D2N VSS VSS VDD VDD WPH sky130_fd_sc_hd__and3_1
 XWDEN WPH VSS VSS VDD VDD WDEN sky130_fd_sc_hd__buf_4
 
 * WORD LINE ENABLE
+* The sense amplifier settles its decision about 60 ps after SAE while the column keeps
+* falling, so RMATCH waits two more inverters. Without them every code, code 0 too, read
+* clean against the CALRD skew and the search found no failing code.
+XMD1 RMATCH VSS VSS VDD VDD RMATCHN sky130_fd_sc_hd__inv_1
+XMD2 RMATCHN VSS VSS VDD VDD RMATCH_LATE sky130_fd_sc_hd__inv_1
+
 * SAEN also cuts WLEN directly, which ends the word line pulse one gate sooner.
-XWLEN RMATCH RWL SAEN WPH VSS VSS VDD VDD WLEN_X sky130_fd_sc_hd__a31o_1
+XWLEN RMATCH_LATE RWL SAEN WPH VSS VSS VDD VDD WLEN_X sky130_fd_sc_hd__a31o_1
 XWLENB WLEN_X VSS VSS VDD VDD WLEN sky130_fd_sc_hd__buf_8
 
 * COLUMN LINE ENABLE

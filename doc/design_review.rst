@@ -95,8 +95,9 @@ built yet, the case stands on ``signoff/pending``.
      - WLEN and SAE both wait for RDONE, WLEN through a second delay line held at
        code 0, so the time the column has before SAE is the code's share of the line
        alone. In ``trim`` at tt, ss and ff, each at 1.98 V and 70 C and at 1.62 V and
-       0 C, the code that the search would pick at one point gives at least 119 mV at
-       the other (tt, calibrated hot and read cold).
+       0 C, the code that the search would pick at one point gave at least 119 mV at
+       the other (tt, calibrated hot and read cold). These runs were made before the
+       word line was delayed two inverters behind RMATCH and were not repeated.
      - ``trim`` runs with ``--at``. The top runs that ramp VDD after CAL_DONE are not
        built yet and stand on ``signoff/pending``.
    * - S2

@@ -98,8 +98,9 @@ built yet, the case stands on ``signoff/pending``.
        0 C, the code that the search would pick at one point gave at least 119 mV at
        the other (tt, calibrated hot and read cold). These runs were made before the
        word line was delayed two inverters behind RMATCH and were not repeated.
-     - ``trim`` runs with ``--at``. The top runs that ramp VDD after CAL_DONE are not
-       built yet and stand on ``signoff/pending``.
+     - ``trim`` runs with ``--at`` and CALRD high, outside CI. The top runs that ramp
+       VDD after CAL_DONE are not built yet, and the case stands on
+       ``signoff/pending``.
    * - S2
      - The logic is simulated without a clock tree. Once the flow adds one, ROW can
        change after sopc_timing, which runs from the CLK pin, has raised WLEN.
@@ -120,7 +121,8 @@ built yet, the case stands on ``signoff/pending``.
      - With WLEN and RWL rising together the column is fully discharged before SAE at
        every code, so the search never finds a failing code.
      - serious
-     - WLEN waits for RDONE through a second delay line at code 0, so at code 0 the
-       word line rises with SAE and the read fails against the skew.
+     - WLEN waits for RDONE through a second delay line at code 0 and two inverters,
+       so at code 0 the word line rises after SAE and the read fails against the skew.
+       The inverters cover the time the sense amplifier takes to settle after SAE.
      - ``top`` counts a search without a failing code at tt or ss in ``errors``.
        ``trim`` prints the differential at every code.

@@ -79,3 +79,25 @@ Each run also holds about 4.3 GB, since every kit transistor carries its own cop
 binned models (800 kB a device in a run of 500 transistors). Six whole-circuit runs at
 once exhausted the 24 GB machine and the kernel killed one. `make test` therefore runs
 the sign-off on four cores.
+
+## No failing code in the search
+
+In the first whole-circuit runs at every corner the search never failed, CAL_CODE was 3
+and the differential at the rising SAE was -9 mV to -20 mV, yet every read of the pattern
+was right (top at tt, ss, ff, sf and fs, with WLEN following RMATCH directly). The trim
+bench with CALRD high and a stored 1 showed the cause: the StrongARM latch settles its
+decision about 60 ps after SAE, and the column falls at about 5 mV/ps meanwhile, so even
+code 0 read clean against the skew. Two inverters now delay RMATCH before WLEN. In the
+same bench the first clean code is then 5 at tt, 2 at ss and 7 at ff, so the search
+fails at code 4, 1 and 6 and settles on codes 8, 5 and 10.
+
+The differential at the rising SAE is now only about 5 mV to 10 mV at these codes, so
+the dv_sae row is missed. The decision is made on the differential some 60 ps later,
+which is what the search calibrates. Isolating the latch inputs at SAE and slowing the
+column would bring the two together and are the next attempt.
+
+## Power over the limit at tt
+
+The whole circuit drew 311.7 uW at tt in the alternating pattern, against 300 uW
+(top at tt, before the word line was delayed). The same run at ss, sf and fs gave
+238 uW to 261 uW.

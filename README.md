@@ -100,3 +100,52 @@ that failed is on `signoff/pending`.
 | `make test` | the above, pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `.ci/run` | sets up a virtual environment under `build/` for pytest and matplotlib and calls `make test` |
 | `signoff sim signoff/sopclasram.toml BENCH --corner tt` | one bench at one corner while designing |
+
+## Results
+
+Every figure below is from the schematic (periphery and array as transistors, estimated
+wire loads, the logic as its sky130_fd_sc_hd netlist). No layout is drawn yet, so nothing
+is extracted. The top bench rows come from the whole-circuit runs of a `.ci/run` on a
+clean clone of this design; its fs run and its 1.3 V run had not finished when this was
+written, so those cells are empty. The cell rows (wtp, rsnm, leakage, gain, 50
+fixed-seed samples for the margins) come from `signoff sim signoff/sopclasram.toml BENCH
+--corner C` on the same bitcell, one corner at a time.
+
+| row | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| pattern errors (`top.errors`) | 0 | 0 | 1 (no failing code) | 0 | 0 | not finished |
+| calibration code, first failing code | reported | 9, 5 | 3, none | 13, 9 | 9, 5 | not finished |
+| access time (ns) | 7 max | 3.00 | 4.02 | 2.28 | 4.04 | not finished |
+| dv at SAE (mV) | 100 min | -16.2 | -22.5 | -19.3 | -10.1 | not finished |
+| power (uW) | 300 max, tt | 314.2 | 246.5 | 404.6 | 240.7 | not finished |
+| wtp, mean - 3 sigma (mV) | 150 min | 562.7 | 446.3 | 681.5 | 589.4 | 327.8 |
+| rsnm, mean - 3 sigma (mV) | 100 min | 338.3 | 323.5 | 307.3 | 256.2 | 346.3 |
+| array leakage (nA) | 500 max | 2.6 | 1.5 | 79.4 | 1.5 | 133.3 |
+| wtp gain of CLA (mV, stretch) | 20 min | 55.6 | 43.0 | 74.4 | 49.9 | 37.8 |
+
+Power is judged at tt alone; the other corners are printed for reference. The stretch
+row at tt and 1.3 V has no figure yet. The sense amplifier offset, untrimmed, has a mean
+of 1.75 mV and a sigma of 7.37 mV over 50 samples at tt (`signoff sim ... sa_offset`),
+and the CALRD skew is 72.8 mV on average (68.9 mV to 77.2 mV).
+
+The misses are on `signoff/pending` with their causes. The differential at the rising
+SAE is near zero because the StrongARM latch settles about 60 ps after SAE while the
+column falls at about 5 mV/ps, so the search calibrates the differential at the
+decision instead. At ss the search reads clean even at code 0, so it settles on code 3,
+which `top.errors` counts. Power at tt is 5% over its limit.
+
+## Run times
+
+Each whole-circuit run at tt takes about 42 minutes of one core with four or five runs
+side by side (2506 s measured at tt), against the 25 minutes budgeted, and holds about
+4.3 GB. The cell benches take 11 s to 21 s a sample (wtp, rsnm), about 5 minutes for 50
+samples of sa_offset on eight cores, about 3 minutes a corner for leak and trim, and 1.5
+minutes for column. With six whole-circuit runs on four cores the whole CI takes close
+to an hour and a half, three times its aim.
+
+## Documents
+
+- `doc/design_review.rst`: the faults found in the plan, with their fixes and the runs
+  that cover them.
+- `doc/failures.md`: design failures met so far, with cause and fix.
+- `signoff/pending`: every row and part not met or not built yet.

@@ -106,18 +106,17 @@ that failed is on `signoff/pending`.
 Every figure below is from the schematic (periphery and array as transistors, estimated
 wire loads, the logic as its sky130_fd_sc_hd netlist). No layout is drawn yet, so nothing
 is extracted. The top bench rows come from the whole-circuit runs of a `.ci/run` on a
-clean clone of this design; its fs run and its 1.3 V run had not finished when this was
-written, so those cells are empty. The cell rows (wtp, rsnm, leakage, gain, 50
+clean clone of this design; its 1.3 V run had not finished when this was written. The cell rows (wtp, rsnm, leakage, gain, 50
 fixed-seed samples for the margins) come from `signoff sim signoff/sopclasram.toml BENCH
 --corner C` on the same bitcell, one corner at a time.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| pattern errors (`top.errors`) | 0 | 0 | 1 (no failing code) | 0 | 0 | not finished |
-| calibration code, first failing code | reported | 9, 5 | 3, none | 13, 9 | 9, 5 | not finished |
-| access time (ns) | 7 max | 3.00 | 4.02 | 2.28 | 4.04 | not finished |
-| dv at SAE (mV) | 100 min | -16.2 | -22.5 | -19.3 | -10.1 | not finished |
-| power (uW) | 300 max, tt | 314.2 | 246.5 | 404.6 | 240.7 | not finished |
+| pattern errors (`top.errors`) | 0 | 0 | 1 (no failing code) | 0 | 0 | 0 |
+| calibration code, first failing code | reported | 9, 5 | 3, none | 13, 9 | 9, 5 | 4, 0 |
+| access time (ns) | 7 max | 3.00 | 4.02 | 2.28 | 4.04 | 3.74 |
+| dv at SAE (mV) | 100 min | -16.2 | -22.5 | -19.3 | -10.1 | -15.6 |
+| power (uW) | 300 max, tt | 314.2 | 246.5 | 404.6 | 240.7 | 262.7 |
 | wtp, mean - 3 sigma (mV) | 150 min | 562.7 | 446.3 | 681.5 | 589.4 | 327.8 |
 | rsnm, mean - 3 sigma (mV) | 100 min | 338.3 | 323.5 | 307.3 | 256.2 | 346.3 |
 | array leakage (nA) | 500 max | 2.6 | 1.5 | 79.4 | 1.5 | 133.3 |

@@ -106,7 +106,7 @@ that failed is on `signoff/pending`.
 Every figure below is from the schematic (periphery and array as transistors, estimated
 wire loads, the logic as its sky130_fd_sc_hd netlist). No layout is drawn yet, so nothing
 is extracted. The top bench rows come from the whole-circuit runs of a `.ci/run` on a
-clean clone of this design; its 1.3 V run had not finished when this was written. The cell rows (wtp, rsnm, leakage, gain, 50
+clean clone of this design, which ended SIGNOFF OPEN after 83 minutes. The cell rows (wtp, rsnm, leakage, gain, 50
 fixed-seed samples for the margins) come from `signoff sim signoff/sopclasram.toml BENCH
 --corner C` on the same bitcell, one corner at a time.
 
@@ -123,7 +123,7 @@ fixed-seed samples for the margins) come from `signoff sim signoff/sopclasram.to
 | wtp gain of CLA (mV, stretch) | 20 min | 55.6 | 43.0 | 74.4 | 49.9 | 37.8 |
 
 Power is judged at tt alone; the other corners are printed for reference. The stretch
-row at tt and 1.3 V has no figure yet. The sense amplifier offset, untrimmed, has a mean
+row at tt and 1.3 V is missed: 5 errors, all Q bits above 10% during reset. The sense amplifier offset, untrimmed, has a mean
 of 1.75 mV and a sigma of 7.37 mV over 50 samples at tt (`signoff sim ... sa_offset`),
 and the CALRD skew is 72.8 mV on average (68.9 mV to 77.2 mV).
 
@@ -139,8 +139,8 @@ Each whole-circuit run at tt takes about 42 minutes of one core with four or fiv
 side by side (2506 s measured at tt), against the 25 minutes budgeted, and holds about
 4.3 GB. The cell benches take 11 s to 21 s a sample (wtp, rsnm), about 5 minutes for 50
 samples of sa_offset on eight cores, about 3 minutes a corner for leak and trim, and 1.5
-minutes for column. With six whole-circuit runs on four cores the whole CI takes close
-to an hour and a half, three times its aim.
+minutes for column. With six whole-circuit runs on four cores the whole CI took 83 minutes,
+almost three times its aim.
 
 ## Documents
 

@@ -13,7 +13,7 @@ RTL      := rtl/sopc_clock_gate.sv rtl/sopc_ctrl.sv
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all logic generated regenerate top venv test pytest signoff clean
+.PHONY: all logic generated regenerate top venv test pytest signoff crossings clean
 
 all: top
 
@@ -43,6 +43,11 @@ regenerate:
 # WHOLE CIRCUIT AT ONE CORNER
 top: logic generated
 	$(SIGNOFF) sim signoff/sopclasram.toml top --corner $(CORNER)
+
+# CROSSINGS
+# Outside CI: the short block benches at every supply, temperature and passive crossing.
+crossings: logic generated
+	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
 # CHECKS
 venv: $(VENV)/bin/pytest

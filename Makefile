@@ -1,6 +1,7 @@
 # sopclasram build and checks
 
 PYTHON   ?= python3
+PYTHON_EXE ?= $(PYTHON)
 VENV     := build/venv
 SIGNOFF  ?= signoff
 CORNER   ?= tt
@@ -13,7 +14,7 @@ RTL      := rtl/sopc_clock_gate.sv rtl/sopc_ctrl.sv
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all logic generated regenerate top venv test pytest signoff clean
+.PHONY: all logic layout generated regenerate top venv test pytest signoff clean
 
 all: top
 
@@ -26,6 +27,12 @@ build/sopc_ctrl.spice: build/sopc_ctrl.json tools/netlist_spice.py circuits/gen_
 	$(PYTHON) tools/netlist_spice.py $< $@ --top sopc_ctrl --ports "$$($(PYTHON) circuits/gen_top.py --ctrl-ports)"
 
 logic: build/sopc_ctrl.spice
+
+# ARRAY LAYOUT
+build/gds/sopc_array.gds: layout/sopc_array.py
+	$(PYTHON_EXE) layout/sopc_array.py $@
+
+layout: build/gds/sopc_array.gds
 
 # GENERATED NETLISTS
 # The committed copies are compared with these by the sign-off's rebuilt check.
@@ -41,7 +48,7 @@ regenerate:
 	$(PYTHON) tools/top_pattern.py
 
 # WHOLE CIRCUIT AT ONE CORNER
-top: logic generated
+top: logic layout generated
 	$(SIGNOFF) sim signoff/sopclasram.toml top --corner $(CORNER)
 
 # CHECKS
@@ -54,7 +61,7 @@ $(VENV)/bin/pytest:
 pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: logic generated
+signoff: logic layout generated
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

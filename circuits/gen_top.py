@@ -51,7 +51,6 @@ def lines():
     yield ""
     yield "* ARRAY"
     yield f"xarray {array_lines} VDD VSS sopc_array"
-    yield f"xwire {array_lines} VSS sopc_wireload"
     yield ""
     yield "* COLUMNS"
     for column in range(COLUMNS):

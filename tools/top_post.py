@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 import rawfile
+import state_check
 import top_pattern
 
 
@@ -159,11 +160,12 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
         process = os.environ["SIGNOFF_PROCESS"]
+        state_check.check(folder)
         data = rawfile.plot(folder / "top.raw", "transient")
         figures = measure(data, vdd, process)
     except KeyError as error:
         sys.exit(f"top_post: {error} is not set")
-    except (OSError, ValueError, rawfile.RawError, MeasureError) as error:
+    except (OSError, ValueError, rawfile.RawError, MeasureError, state_check.StateError) as error:
         sys.exit(f"top_post: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -35,12 +35,18 @@ TOP_CONTACT = HEIGHT - 0.185
 # The pull-up sits 0.05 um above the n-channel rows to clear its well tap.
 PULLUP_LEVEL = [level + 0.05 for level in LEVEL[2:5]]
 
-# METAL 1 TRACKS (y centre, half width)
-VSS_RAIL = (0.0, 0.3)
+# METAL 1 TRACKS
+VSS_RAIL = (0.0, 0.3)  # y span
 VDD_RAIL = (0.5, 0.83)
-WL_TRACK = LEVEL[4]
+WL_TRACK = LEVEL[4]  # y centre
 CROSS = (1.525, 1.895)
 STRAP_PITCH = 0.6
+
+# Odd columns flip in x and odd rows in y: (flip x, flip y) to the rotation code.
+FLIPS = {
+    (False, False): db.Trans.R0, (True, False): db.Trans.M90,
+    (False, True): db.Trans.M0, (True, True): db.Trans.R180,
+}
 
 
 def um(value):
@@ -187,19 +193,10 @@ def array(layout, bitcell_cell):
     for row in range(ROWS):
         for column in range(COLUMNS):
             flip_x, flip_y = column % 2 == 1, row % 2 == 1
-            x = (column + flip_x) * WIDTH
-            y = (row + flip_y) * HEIGHT
-            # mirror about x then rotate by 180 degrees gives a flip in x alone
-            if flip_x and flip_y:
-                trans = db.Trans(db.Trans.R180, db.Vector(um(x), um(y)))
-            elif flip_x:
-                trans = db.Trans(db.Trans.M90, db.Vector(um(x), um(y)))
-            elif flip_y:
-                trans = db.Trans(db.Trans.M0, db.Vector(um(x), um(y)))
-            else:
-                trans = db.Trans(db.Vector(um(x), um(y)))
+            origin = db.Vector(um((column + flip_x) * WIDTH), um((row + flip_y) * HEIGHT))
+            trans = db.Trans(FLIPS[flip_x, flip_y], origin)
             instance = top.cell.insert(db.CellInstArray(bitcell_cell.cell_index(), trans))
-            instance.set_property(61, f"xr{row}c{column}")
+            instance.set_property(61, f"xr{row}c{column}")  # instance name that Magic reads
 
     # PORT LABELS
     for row in range(ROWS):
@@ -217,6 +214,7 @@ def array(layout, bitcell_cell):
         top.label("met2", f"CL{column}", left + sign * centre(COLUMN), top_edge)
         top.label("met2", f"BLB{column}", right - sign * centre(ACCESS), top_edge)
         top.label("met2", f"CLB{column}", right - sign * centre(COLUMN), top_edge)
+
     # SUPPLY STRAPS
     # The rails of each row are joined by met2 straps beside the array, at both ends.
     # A VSS rail is shared by two rows, so each merged rail gets one via.
@@ -244,7 +242,7 @@ def array(layout, bitcell_cell):
         top.box("nwell", span[0], -0.18, span[1], 0.0, False)
         top.box("nwell", span[0], ROWS * HEIGHT, span[1], ROWS * HEIGHT + 0.18, False)
 
-    top.label("met1", "VSS", -0.1, centre(VSS_RAIL) + 0.05)
+    top.label("met1", "VSS", -0.1, centre(VSS_RAIL))
     top.label("met1", "VDD", -0.1, centre(VDD_RAIL))
     return top.cell
 

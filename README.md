@@ -68,12 +68,60 @@ at codes 15, 14 and so on with CALRD high, which skews every sense amplifier by 
 failing code plus four, clamped at 15, or 3 when no code fails, and CAL_FAIL is raised
 when code 15 fails. CAL_DONE rises at most 37 cycles after reset is released.
 
+## Array layout
+
+The array is drawn by `layout/sopc_array.py` with klayout.db under the kit's ordinary
+logic rules, and `make layout` writes `build/gds/sopc_array.gds`. The bitcell is drawn
+once and tiled 16 x 16, mirrored about its edges in both directions, so neighbours share
+the bitline and column line diffusion at the top edge, the pull-down source and the well
+tap under the VSS rail at the bottom edge, and the substrate tap at the outer corners.
+
+![Four bitcells in the array's lower left corner](doc/sopc_array_corner.png)
+
+In each half the diffusion strips run up and the gates run across. From the outer edge
+to the middle they are the access pair (XA and XI in series), the column line device
+(XC), the pull-down (N) and the pull-up (P), whose n-well is shared by both halves in the
+middle of the cell. One poly line steps between the strips and gates XC, N and P. The
+right half is the mirror image of the left, so every matched pair has the same
+orientation and the same neighbours. The only difference is in the cross-coupling,
+where each output reaches the other half's gate on its own met1 track. Q and QB carry
+labels in the cell.
+
+| layer | runs | nets |
+|---|---|---|
+| met1 | across | WL (one track a row), VDD (mid cell), VSS (on the cell edge, shared by two rows) |
+| met2 | up | BL, CL, CLB, BLB of each column, and the VDD and VSS straps at both ends of the array |
+
+Every port is labelled in the top cell: WL0 to WL15 on met1 at the left edge, the column
+lines on met2 at the top edge, and VDD and VSS on the straps. Each cell holds its own
+substrate and well taps.
+
+| figure | value |
+|---|---|
+| bitcell | 9.30 um x 2.10 um, 19.5 um2 |
+| array of cells | 148.8 um x 33.6 um, 5000 um2 |
+| array with supply straps (`sopc_array.area_um2`) | 5173 um2, 20.2 um2 a cell |
+| extracted wiring, each bitline or column line | 6.5 fF to 6.9 fF |
+| extracted wiring, each word line | 37.8 fF |
+| extracted wiring, Q and QB of a cell | 1.80 fF and 1.81 fF |
+
+The cell is about 40% larger than the 4 um by 3.5 um guessed for the wire estimate. The
+word lines carry almost four times the estimated 10 fF, because each runs 149 um of met1
+between the rails. Magic extracts capacitance only, and netgen matches the layout
+against `cells/sopc_array.spice`. The top and leak benches simulate the extracted array,
+which replaces the schematic and its wire estimate. The extracted netlist is flat, so a
+cell's nodes are `xr0c0_q` and `xr0c0_qb`, and the state files under `benches/state/`
+use those names. `tools/state_check.py` fails a run whose `.ic` names a node that the
+simulated netlist does not have, because ngspice ignores such a line without a word.
+
 ## Files
 
 | path | content |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, with the reason for each size beside the device |
-| `cells/gen_array.py` | types `sopc_array.spice`, `sopc_wireload.spice` and the cell states under `benches/state/` |
+| `cells/gen_array.py` | types `sopc_array.spice` and the cell states under `benches/state/` |
+| `layout/sopc_array.py` | draws the bitcell and tiles it into the array's GDS in `build/gds/` (`make layout`) |
+| `layout/sopc_array_png.py` | draws the pictures of the array under `doc/` |
 | `rtl/` | `sopc_ctrl` and its clock gate in SystemVerilog |
 | `synth/sopc_ctrl.tcl` | Yosys script that maps the logic to sky130_fd_sc_hd |
 | `tools/netlist_spice.py` | writes the mapped logic as a SPICE netlist into `build/` |

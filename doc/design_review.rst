@@ -126,3 +126,14 @@ built yet, the case stands on ``signoff/pending``.
        The inverters cover the time the sense amplifier takes to settle after SAE.
      - ``top`` counts a search without a failing code at tt or ss in ``errors``.
        ``trim`` prints the differential at every code.
+   * - R17
+     - The extracted array is flat and names its nodes ``xr0c0_q`` and ``xr0c0_qb``,
+       while the state files named ``xr0c0.q``. ngspice ignores an ``.ic`` on a missing
+       node without a word, so every cell of the extracted array would start at mid-rail
+       or at Q = QB = 0.
+     - serious
+     - Q and QB are labelled in the drawn cell, ``cells/gen_array.py`` types the state
+       files with the extracted names, and ``tools/state_check.py`` fails any leak or top
+       run whose ``.ic`` names a node that the simulated netlist does not have.
+     - ``leak`` prints ``q_minus_qb_v`` of one cell of the checkerboard array, and
+       ``tests/test_state_check.py`` shows a schematic name failing the check.

@@ -151,9 +151,10 @@ that failed is on `signoff/pending`.
 
 ## Results
 
-Every figure below is from the schematic (periphery and array as transistors, estimated
-wire loads, the logic as its sky130_fd_sc_hd netlist). No layout is drawn yet, so nothing
-is extracted. The top bench rows come from the whole-circuit runs of a `.ci/run` on a
+Every figure in the first table is from the schematic (periphery and array as
+transistors, estimated wire loads, the logic as its sky130_fd_sc_hd netlist), from before
+the array was drawn. The figures of the extracted array follow in the second table. The
+top bench rows come from the whole-circuit runs of a `.ci/run` on a
 clean clone of this design, which ended SIGNOFF OPEN after 83 minutes. The cell rows (wtp, rsnm, leakage, gain, 50
 fixed-seed samples for the margins) come from `signoff sim signoff/sopclasram.toml BENCH
 --corner C` on the same bitcell, one corner at a time.
@@ -175,6 +176,28 @@ row at tt and 1.3 V is missed: 5 errors, all Q bits above 10% during reset. The 
 of 1.75 mV and a sigma of 7.37 mV over 50 samples at tt (`signoff sim ... sa_offset`),
 and the CALRD skew is 72.8 mV on average (68.9 mV to 77.2 mV).
 
+The extracted array was run with `signoff run signoff/sopc_array.toml` (DRC clean in the
+KLayout deck and in Magic, LVS match, leak at every corner) and once through the whole
+circuit with `signoff sim signoff/sopclasram.toml top --corner tt`. Every cell kept its
+state, and the top run read the whole pattern without an error.
+
+| row | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| array leakage, extracted (nA) | 500 max | 2.6 | 1.5 | 79.3 | 1.5 | 133.3 |
+| Q - QB of the cell xr0c1 in leak (V) | reported | 1.80 | 1.62 | 1.98 | 1.62 | 1.62 |
+| pattern errors (`top.errors`) | 0 | 0 | | | | |
+| calibration code, first failing code | reported | 13, 9 | | | | |
+| access time (ns) | 7 max | 3.04 | | | | |
+| dv at SAE (mV) | 100 min | -17.6 | | | | |
+| power (uW) | 300 max, tt | 325.9 | | | | |
+
+Leakage is worst at fs (1.62 V, 70 C), where the slow n-channel devices leave the fast
+pull-ups leaking, and the extracted figures equal the schematic ones within 0.1 nA.
+
+The extracted word lines carry 37.8 fF against the estimated 10 fF, so the word line
+rises later in each read. At tt the first failing code moved from 5 to 9 and the code in
+use from 9 to 13, which leaves only two codes of headroom, and power grew by 11.7 uW.
+
 The misses are on `signoff/pending` with their causes. The differential at the rising
 SAE is near zero because the StrongARM latch settles about 60 ps after SAE while the
 column falls at about 5 mV/ps, so the search calibrates the differential at the
@@ -189,6 +212,12 @@ side by side (2506 s measured at tt), against the 25 minutes budgeted, and holds
 samples of sa_offset on eight cores, about 3 minutes a corner for leak and trim, and 1.5
 minutes for column. With six whole-circuit runs on four cores the whole CI took 83 minutes,
 almost three times its aim.
+
+The whole-circuit run at tt on the extracted array took 3302 s against about 2500 s on
+the schematic, about a third longer, with up to six other simulations on the machine. A
+leak run of the extracted array takes about 9 minutes a corner and holds up to 5 GB. Of
+616 s at ff, ngspice spent 37 s in the analysis and the rest setting up the 5,120 kit
+transistors of its two arrays.
 
 ## Documents
 

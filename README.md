@@ -191,8 +191,8 @@ state, and the top run read the whole pattern without an error.
 | dv at SAE (mV) | 100 min | -17.6 | | | | |
 | power (uW) | 300 max, tt | 325.9 | | | | |
 
-Leakage is worst at fs (1.62 V, 70 C), where the slow n-channel devices leave the fast
-pull-ups leaking, and the extracted figures equal the schematic ones within 0.1 nA.
+Leakage is worst at fs (1.62 V, 70 C), as on the schematic, and the extracted figures
+equal the schematic ones within 0.1 nA.
 
 The extracted word lines carry 37.8 fF against the estimated 10 fF, so the word line
 rises later in each read. At tt the first failing code moved from 5 to 9 and the code in

@@ -68,12 +68,60 @@ at codes 15, 14 and so on with CALRD high, which skews every sense amplifier by 
 failing code plus four, clamped at 15, or 3 when no code fails, and CAL_FAIL is raised
 when code 15 fails. CAL_DONE rises at most 37 cycles after reset is released.
 
+## Array layout
+
+The array is drawn by `layout/sopc_array.py` with klayout.db under the kit's ordinary
+logic rules, and `make layout` writes `build/gds/sopc_array.gds`. The bitcell is drawn
+once and tiled 16 x 16, mirrored about its edges in both directions, so neighbours share
+the bitline and column line diffusion at the top edge, the pull-down source and the well
+tap under the VSS rail at the bottom edge, and the substrate tap at the outer corners.
+
+![Four bitcells in the array's lower left corner](doc/sopc_array_corner.png)
+
+In each half the diffusion strips run up and the gates run across. From the outer edge
+to the middle they are the access pair (XA and XI in series), the column line device
+(XC), the pull-down (N) and the pull-up (P), whose n-well is shared by both halves in the
+middle of the cell. One poly line steps between the strips and gates XC, N and P. The
+right half is the mirror image of the left, so every matched pair has the same
+orientation and the same neighbours. The only difference is in the cross-coupling,
+where each output reaches the other half's gate on its own met1 track. Q and QB carry
+labels in the cell.
+
+| layer | runs | nets |
+|---|---|---|
+| met1 | across | WL (one track a row), VDD (mid cell), VSS (on the cell edge, shared by two rows) |
+| met2 | up | BL, CL, CLB, BLB of each column, and the VDD and VSS straps at both ends of the array |
+
+Every port is labelled in the top cell: WL0 to WL15 on met1 at the left edge, the column
+lines on met2 at the top edge, and VDD and VSS on the straps. Each cell holds its own
+substrate and well taps.
+
+| figure | value |
+|---|---|
+| bitcell | 9.30 um x 2.10 um, 19.5 um2 |
+| array of cells | 148.8 um x 33.6 um, 5000 um2 |
+| array with supply straps (`sopc_array.area_um2`) | 5173 um2, 20.2 um2 a cell |
+| extracted wiring, each bitline or column line | 6.5 fF to 6.9 fF |
+| extracted wiring, each word line | 37.8 fF |
+| extracted wiring, Q and QB of a cell | 1.80 fF and 1.81 fF |
+
+The cell is about 40% larger than the 4 um by 3.5 um guessed for the wire estimate. The
+word lines carry almost four times the estimated 10 fF, because each runs 149 um of met1
+between the rails. Magic extracts capacitance only, and netgen matches the layout
+against `cells/sopc_array.spice`. The top and leak benches simulate the extracted array,
+which replaces the schematic and its wire estimate. The extracted netlist is flat, so a
+cell's nodes are `xr0c0_q` and `xr0c0_qb`, and the state files under `benches/state/`
+use those names. `tools/state_check.py` fails a run whose `.ic` names a node that the
+simulated netlist does not have, because ngspice ignores such a line without a word.
+
 ## Files
 
 | path | content |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, with the reason for each size beside the device |
-| `cells/gen_array.py` | types `sopc_array.spice`, `sopc_wireload.spice` and the cell states under `benches/state/` |
+| `cells/gen_array.py` | types `sopc_array.spice` and the cell states under `benches/state/` |
+| `layout/sopc_array.py` | draws the bitcell and tiles it into the array's GDS in `build/gds/` (`make layout`) |
+| `layout/sopc_array_png.py` | draws the pictures of the array under `doc/` |
 | `rtl/` | `sopc_ctrl` and its clock gate in SystemVerilog |
 | `synth/sopc_ctrl.tcl` | Yosys script that maps the logic to sky130_fd_sc_hd |
 | `tools/netlist_spice.py` | writes the mapped logic as a SPICE netlist into `build/` |
@@ -103,9 +151,10 @@ that failed is on `signoff/pending`.
 
 ## Results
 
-Every figure below is from the schematic (periphery and array as transistors, estimated
-wire loads, the logic as its sky130_fd_sc_hd netlist). No layout is drawn yet, so nothing
-is extracted. The top bench rows come from the whole-circuit runs of a `.ci/run` on a
+Every figure in the first table is from the schematic (periphery and array as
+transistors, estimated wire loads, the logic as its sky130_fd_sc_hd netlist), from before
+the array was drawn. The figures of the extracted array follow in the second table. The
+top bench rows come from the whole-circuit runs of a `.ci/run` on a
 clean clone of this design, which ended SIGNOFF OPEN after 83 minutes. The cell rows (wtp, rsnm, leakage, gain, 50
 fixed-seed samples for the margins) come from `signoff sim signoff/sopclasram.toml BENCH
 --corner C` on the same bitcell, one corner at a time.
@@ -127,6 +176,28 @@ row at tt and 1.3 V is missed: 5 errors, all Q bits above 10% during reset. The 
 of 1.75 mV and a sigma of 7.37 mV over 50 samples at tt (`signoff sim ... sa_offset`),
 and the CALRD skew is 72.8 mV on average (68.9 mV to 77.2 mV).
 
+The extracted array was run with `signoff run signoff/sopc_array.toml` (DRC clean in the
+KLayout deck and in Magic, LVS match, leak at every corner) and once through the whole
+circuit with `signoff sim signoff/sopclasram.toml top --corner tt`. Every cell kept its
+state, and the top run read the whole pattern without an error.
+
+| row | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| array leakage, extracted (nA) | 500 max | 2.6 | 1.5 | 79.3 | 1.5 | 133.3 |
+| Q - QB of the cell xr0c1 in leak (V) | reported | 1.80 | 1.62 | 1.98 | 1.62 | 1.62 |
+| pattern errors (`top.errors`) | 0 | 0 | | | | |
+| calibration code, first failing code | reported | 13, 9 | | | | |
+| access time (ns) | 7 max | 3.04 | | | | |
+| dv at SAE (mV) | 100 min | -17.6 | | | | |
+| power (uW) | 300 max, tt | 325.9 | | | | |
+
+Leakage is worst at fs (1.62 V, 70 C), as on the schematic, and the extracted figures
+equal the schematic ones within 0.1 nA.
+
+The extracted word lines carry 37.8 fF against the estimated 10 fF, so the word line
+rises later in each read. At tt the first failing code moved from 5 to 9 and the code in
+use from 9 to 13, which leaves only two codes of headroom, and power grew by 11.7 uW.
+
 The misses are on `signoff/pending` with their causes. The differential at the rising
 SAE is near zero because the StrongARM latch settles about 60 ps after SAE while the
 column falls at about 5 mV/ps, so the search calibrates the differential at the
@@ -141,6 +212,12 @@ side by side (2506 s measured at tt), against the 25 minutes budgeted, and holds
 samples of sa_offset on eight cores, about 3 minutes a corner for leak and trim, and 1.5
 minutes for column. With six whole-circuit runs on four cores the whole CI took 83 minutes,
 almost three times its aim.
+
+The whole-circuit run at tt on the extracted array took 3302 s against about 2500 s on
+the schematic, about a third longer, with up to six other simulations on the machine. A
+leak run of the extracted array takes about 9 minutes a corner and holds up to 5 GB. Of
+616 s at ff, ngspice spent 37 s in the analysis and the rest setting up the 5,120 kit
+transistors of its two arrays.
 
 ## Documents
 

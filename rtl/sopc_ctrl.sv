@@ -132,21 +132,28 @@ module sopc_ctrl (
 
     // ROW AND HALF SELECT
     // The row is decoded ahead of its register, so each word line driver sees one change
-    // at clock to output. These registers and the write data are clocked only when needed.
-    logic address_clock;
+    // at clock to output. Both selects are one-hot, so a select whose new bit is already
+    // set holds its value, and its register is clocked only when an access changes it.
+    logic row_change;
+    logic half_change;
+    logic row_clock;
+    logic half_clock;
     logic data_clock;
 
-    sopc_clock_gate address_gate (.CLK(CLK), .ENABLE(access_next), .GCLK(address_clock));
+    assign row_change  = access_next && !ROW[address_next[4:1]];
+    assign half_change = access_next && !HSEL[address_next[0]];
+
+    sopc_clock_gate row_gate (.CLK(CLK), .ENABLE(row_change), .GCLK(row_clock));
+    sopc_clock_gate half_gate (.CLK(CLK), .ENABLE(half_change), .GCLK(half_clock));
     sopc_clock_gate data_gate (.CLK(CLK), .ENABLE(access_next && write_next), .GCLK(data_clock));
 
-    always_ff @(posedge address_clock or negedge RSTB)
-        if (!RSTB) begin
-            ROW  <= 16'd0;
-            HSEL <= 2'b00;
-        end else begin
-            ROW  <= 16'd1 << address_next[4:1];
-            HSEL <= address_next[0] ? 2'b10 : 2'b01;
-        end
+    always_ff @(posedge row_clock or negedge RSTB)
+        if (!RSTB) ROW <= 16'd0;
+        else       ROW <= 16'd1 << address_next[4:1];
+
+    always_ff @(posedge half_clock or negedge RSTB)
+        if (!RSTB) HSEL <= 2'b00;
+        else       HSEL <= address_next[0] ? 2'b10 : 2'b01;
 
     always_ff @(posedge data_clock or negedge RSTB)
         if (!RSTB) DIN <= 8'd0;

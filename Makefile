@@ -13,7 +13,7 @@ RTL      := rtl/sopc_clock_gate.sv rtl/sopc_ctrl.sv
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all logic generated regenerate top venv test pytest signoff clean
+.PHONY: all logic generated regenerate top power-groups venv test pytest signoff clean
 
 all: top
 
@@ -43,6 +43,11 @@ regenerate:
 # WHOLE CIRCUIT AT ONE CORNER
 top: logic generated
 	$(SIGNOFF) sim signoff/sopclasram.toml top --corner $(CORNER)
+
+# POWER BY GROUP AT TT
+# The same pattern with a supply for each group; not part of the sign-off run.
+power-groups: logic generated
+	$(SIGNOFF) sim benches/top_groups.toml top_groups --corner tt --at vdd=1.8 --out build/power-groups
 
 # CHECKS
 venv: $(VENV)/bin/pytest

@@ -124,6 +124,23 @@ def test_power():
     assert top_post.measure(synthetic(), VDD, "tt")["power_uw"] == pytest.approx(180.0, rel=1e-3)
 
 
+def test_power_by_group():
+    data = synthetic()
+    shares = {"vdd_array": -50e-6, "vdd_column": -25e-6, "vdd_timing": -15e-6, "vdd_logic": -10e-6}
+    for source, current in shares.items():
+        data[f"i({source})"] = np.full_like(data["time"], current)
+    del data["i(vdd)"]
+    figures = top_post.measure(data, VDD, "tt", top_post.GROUP_SUPPLIES)
+    assert figures["power_array_uw"] == pytest.approx(90.0, rel=1e-3)
+    assert figures["power_logic_uw"] == pytest.approx(18.0, rel=1e-3)
+    assert figures["power_uw"] == pytest.approx(180.0, rel=1e-3)
+
+
+def test_missing_group_supply_fails():
+    with pytest.raises(top_post.MeasureError):
+        top_post.measure(synthetic(), VDD, "tt", top_post.GROUP_SUPPLIES)
+
+
 def test_early_sense_enable():
     assert top_post.measure(synthetic(early=True), VDD, "tt")["early_sae"] == 1
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the whole-circuit bench, from its raw file."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -54,7 +55,10 @@ def word(levels, vdd):
     return sum(1 << bit for bit, level in enumerate(levels) if level > vdd / 2)
 
 
-def measure(data, vdd, process):
+GROUP_SUPPLIES = ("vdd_array", "vdd_column", "vdd_timing", "vdd_logic")
+
+
+def measure(data, vdd, process, supplies=("vdd",)):
     time = data["time"]
     if time.size < 10:
         raise MeasureError("the run holds almost no points")
@@ -146,21 +150,30 @@ def measure(data, vdd, process):
     # POWER
     first, last = top_pattern.power_window_ns()
     window = (time >= edge_near(first)) & (time <= edge_near(last))
-    current = -supply_current(data, "vdd")
     span = time[window][-1] - time[window][0]
-    figures["power_uw"] = float(np.trapezoid(current[window], time[window]) / span * vdd * 1e6)
+    total = 0.0
+    for source in supplies:
+        current = -supply_current(data, source)
+        power = float(np.trapezoid(current[window], time[window]) / span * vdd * 1e6)
+        if len(supplies) > 1:
+            figures[f"power_{source.removeprefix('vdd_')}_uw"] = power
+        total += power
+    figures["power_uw"] = total
 
     figures["errors"] = sum(errors.values())
     return figures | errors
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--groups", action="store_true", help="the macro has a supply for each power group")
+    supplies = GROUP_SUPPLIES if parser.parse_args().groups else ("vdd",)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
         process = os.environ["SIGNOFF_PROCESS"]
         data = rawfile.plot(folder / "top.raw", "transient")
-        figures = measure(data, vdd, process)
+        figures = measure(data, vdd, process, supplies)
     except KeyError as error:
         sys.exit(f"top_post: {error} is not set")
     except (OSError, ValueError, rawfile.RawError, MeasureError) as error:

@@ -44,6 +44,7 @@ module sopc_ctrl (
 
     // CALIBRATION SEARCH
     // The search registers run on a gated clock that stops once the search has ended.
+    // CALRD is among them, since its last update, on entry to DONE, clears it.
     state_t     state, state_next;
     logic [3:0] code, code_next;
     logic       fail_next;
@@ -90,11 +91,13 @@ module sopc_ctrl (
             code     <= 4'd15;
             CAL_FAIL <= 1'b0;
             CAL_DONE <= 1'b0;
+            CALRD    <= 1'b0;
         end else begin
             state    <= state_next;
             code     <= code_next;
             CAL_FAIL <= fail_next;
             CAL_DONE <= (state_next == DONE);
+            CALRD    <= (state_next == READ0 || state_next == READ1);
         end
 
     assign CAL_CODE = code;
@@ -119,15 +122,13 @@ module sopc_ctrl (
 
     always_ff @(posedge CLK or negedge RSTB)
         if (!RSTB) begin
-            ACC   <= 1'b0;
-            RD    <= 1'b0;
-            WR    <= 1'b0;
-            CALRD <= 1'b0;
+            ACC <= 1'b0;
+            RD  <= 1'b0;
+            WR  <= 1'b0;
         end else begin
-            ACC   <= access_next;
-            RD    <= access_next && !write_next;
-            WR    <= access_next && write_next;
-            CALRD <= !user_access && searching && (state_next == READ0 || state_next == READ1);
+            ACC <= access_next;
+            RD  <= access_next && !write_next;
+            WR  <= access_next && write_next;
         end
 
     // ROW AND HALF SELECT

@@ -21,7 +21,7 @@ xqb in qb blb clb wl vdd 0 sopc_bitcell_half
 xc bl blb cl clb wl vdd 0 sopc_bitcell
 .nodeset v(xc.q)=0 v(xc.qb)={vdd}
 
-.dc vin 0 {vdd} 1m
+.dc vin 0 {vdd} 5m
 
 .control
 run

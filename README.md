@@ -137,9 +137,14 @@ which `top.errors` counts. Power at tt is 5% over its limit.
 
 Each whole-circuit run at tt takes about 42 minutes of one core with four or five runs
 side by side (2506 s measured at tt), against the 25 minutes budgeted, and holds about
-4.3 GB. The cell benches take 11 s to 21 s a sample (wtp, rsnm), about 5 minutes for 50
-samples of sa_offset on eight cores, about 3 minutes a corner for leak and trim, and 1.5
-minutes for column. With six whole-circuit runs on four cores the whole CI took 83 minutes,
+4.3 GB. Measured with `signoff sim ... --corner tt -j 1` on one core, one corner with all
+50 samples takes 46 s for wtp, 49 s for rsnm and 469 s for sa_offset. The cell benches
+take about 3 minutes a corner for leak and trim, and 1.5 minutes for column.
+
+sa_offset finds each flip in a coarse pass at 3.2 mV and 4.8 mV a cycle, then ramps
+0.5 mV a cycle over 20 mV around it, which cut its time from 1821 s to 469 s with the same
+seeds (offset mean 1.75 and 1.73 mV, sigma 7.37 and 7.40 mV). rsnm sweeps in 5 mV steps
+instead of 1 mV (87 s before, mean - 3 sigma 338.27 and 338.25 mV). With six whole-circuit runs on four cores the whole CI took 83 minutes,
 almost three times its aim.
 
 ## Documents

@@ -101,3 +101,31 @@ column would bring the two together and are the next attempt.
 The whole circuit drew 311.7 uW at tt in the alternating pattern, against 300 uW
 (top at tt, before the word line was delayed). The same run at ss, sf and fs gave
 238 uW to 261 uW.
+
+## bypass=1 moved the search at tt
+
+The option set of the top bench is changed only when whole runs at tt, ss and ff agree
+with the `trtol=1` runs in errors, CAL_CODE and first failing code, and within 2% in
+access time and power and 10 mV in dv_sae. bypass=1 passed at ff and ss but not at tt,
+where the search failed first at code 4 instead of 5 (top at tt). The read at the first
+failing code sits at the flip of the latch by construction, so a small numerical change
+can move it by one code. The bench keeps `trtol=1` without bypass.
+
+| run (schematic, old row register) | options | CPU s | errors | code, first fail | t_access ns | dv_sae mV | power uW |
+|---|---|---|---|---|---|---|---|
+| top, tt, CI reference | trtol=1 | 2506 | 0 | 9, 5 | 3.00 | -16.2 | 314.2 |
+| top, tt | trtol=1 bypass=1 | 2135 | 0 | 8, 4 | 3.002 | -16.4 | 314.1 |
+| top, ss, CI reference | trtol=1 | | 1 | 3, none | 4.02 | -22.5 | 246.5 |
+| top, ss | trtol=1 bypass=1 | 2055 | 1 | 3, none | 4.016 | -23.1 | 246.5 |
+| top, ff | trtol=1 bypass=1 | | 0 | 13, 9 | 2.279 | -19.5 | 404.5 |
+
+CPU seconds are from runs that shared the machine with four to six others, so they
+compare only roughly.
+
+## First sa_offset decision biased by the latch's start
+
+The two-pass offset bench first ramped the fine window from its lower end at the first
+SAE pulse. In 3 of 50 samples (sa_offset at tt) the first decision after the start read 1
+at -18 mV, 5 mV below a flip of -13 mV, so the post found the flip out of range. The first
+pulse is now always taken at -64 mV, and the fine window is centred on SAP - SAN as read
+at SAE rather than on the programmed ramp, which differs from it by a few millivolts.

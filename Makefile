@@ -14,7 +14,7 @@ RTL      := rtl/sopc_clock_gate.sv rtl/sopc_ctrl.sv
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all logic layout generated regenerate top venv test pytest signoff crossings clean
+.PHONY: all logic layout generated regenerate top power-groups venv test pytest signoff crossings clean
 
 all: top
 
@@ -55,6 +55,11 @@ top: logic layout generated
 # Outside CI: the short block benches at every supply, temperature and passive crossing.
 crossings: logic layout generated
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
+
+# POWER BY GROUP AT TT
+# The same pattern with a supply for each group; not part of the sign-off run.
+power-groups: logic layout generated
+	$(SIGNOFF) sim benches/top_groups.toml top_groups --corner tt --at vdd=1.8 --out build/power-groups
 
 # CHECKS
 venv: $(VENV)/bin/pytest

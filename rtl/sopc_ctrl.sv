@@ -44,6 +44,7 @@ module sopc_ctrl (
 
     // CALIBRATION SEARCH
     // The search registers run on a gated clock that stops once the search has ended.
+    // CALRD is among them, since its last update, on entry to DONE, clears it.
     state_t     state, state_next;
     logic [3:0] code, code_next;
     logic       fail_next;
@@ -90,11 +91,13 @@ module sopc_ctrl (
             code     <= 4'd15;
             CAL_FAIL <= 1'b0;
             CAL_DONE <= 1'b0;
+            CALRD    <= 1'b0;
         end else begin
             state    <= state_next;
             code     <= code_next;
             CAL_FAIL <= fail_next;
             CAL_DONE <= (state_next == DONE);
+            CALRD    <= (state_next == READ0 || state_next == READ1);
         end
 
     assign CAL_CODE = code;
@@ -119,34 +122,39 @@ module sopc_ctrl (
 
     always_ff @(posedge CLK or negedge RSTB)
         if (!RSTB) begin
-            ACC   <= 1'b0;
-            RD    <= 1'b0;
-            WR    <= 1'b0;
-            CALRD <= 1'b0;
+            ACC <= 1'b0;
+            RD  <= 1'b0;
+            WR  <= 1'b0;
         end else begin
-            ACC   <= access_next;
-            RD    <= access_next && !write_next;
-            WR    <= access_next && write_next;
-            CALRD <= !user_access && searching && (state_next == READ0 || state_next == READ1);
+            ACC <= access_next;
+            RD  <= access_next && !write_next;
+            WR  <= access_next && write_next;
         end
 
     // ROW AND HALF SELECT
     // The row is decoded ahead of its register, so each word line driver sees one change
-    // at clock to output. These registers and the write data are clocked only when needed.
-    logic address_clock;
+    // at clock to output. Both selects are one-hot, so a select whose new bit is already
+    // set holds its value, and its register is clocked only when an access changes it.
+    logic row_change;
+    logic half_change;
+    logic row_clock;
+    logic half_clock;
     logic data_clock;
 
-    sopc_clock_gate address_gate (.CLK(CLK), .ENABLE(access_next), .GCLK(address_clock));
+    assign row_change  = access_next && !ROW[address_next[4:1]];
+    assign half_change = access_next && !HSEL[address_next[0]];
+
+    sopc_clock_gate row_gate (.CLK(CLK), .ENABLE(row_change), .GCLK(row_clock));
+    sopc_clock_gate half_gate (.CLK(CLK), .ENABLE(half_change), .GCLK(half_clock));
     sopc_clock_gate data_gate (.CLK(CLK), .ENABLE(access_next && write_next), .GCLK(data_clock));
 
-    always_ff @(posedge address_clock or negedge RSTB)
-        if (!RSTB) begin
-            ROW  <= 16'd0;
-            HSEL <= 2'b00;
-        end else begin
-            ROW  <= 16'd1 << address_next[4:1];
-            HSEL <= address_next[0] ? 2'b10 : 2'b01;
-        end
+    always_ff @(posedge row_clock or negedge RSTB)
+        if (!RSTB) ROW <= 16'd0;
+        else       ROW <= 16'd1 << address_next[4:1];
+
+    always_ff @(posedge half_clock or negedge RSTB)
+        if (!RSTB) HSEL <= 2'b00;
+        else       HSEL <= address_next[0] ? 2'b10 : 2'b01;
 
     always_ff @(posedge data_clock or negedge RSTB)
         if (!RSTB) DIN <= 8'd0;

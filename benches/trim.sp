@@ -189,11 +189,13 @@ cwl14 wl14 0 10f
 cwl15 wl15 0 10f
 
 * SENSE PATH
-* Column 0 of the pair is selected on reads. Seven more amplifiers load SAE.
+* Column 0 of the pair is selected on reads. The mux is crossed and CALRD is high, so the
+* stored 0 reaches the amplifier as a 1 against the skew, as in the search, and Q shows
+* whether the read at each code passes. Seven more amplifiers load SAE.
 xrsel0 high rd 0 0 vdd vdd rsel0_n sky130_fd_sc_hd__nand2_4
 xrsel1 low rd 0 0 vdd vdd rsel1_n sky130_fd_sc_hd__nand2_4
-xmux bl blb dbl dblb rsel0_n rsel1_n sap san vdd sopc_colmux
-xsa sap san sae low rstb q vdd 0 sopc_sense_amp
+xmux blb bl dblb dbl rsel0_n rsel1_n sap san vdd sopc_colmux
+xsa sap san sae high rstb q vdd 0 sopc_sense_amp
 xqload q 0 0 vdd vdd q_load sky130_fd_sc_hd__inv_2
 cq q 0 10f
 xsa1 vdd vdd sae low rstb q1 vdd 0 sopc_sense_amp

@@ -1,6 +1,6 @@
 * Kit cells placed by hand. RMATCH is RDONE through a second delay line held at code 0,
-* so the word line rises after the same replica trip and fixed delay as SAE and the trim
-* code alone sets the time the column has before SAE.
+* so the word line rises at the same point of the chain for every code and the trim code
+* alone sets how long the column develops before the word line is cut.
 .subckt sopc_timing CLK ACC RD WR RSTB RDONE SAEIN RMATCH PRE_N WLEN RWL WDEN CLEN SAE VDD VSS
 
 * ACCESS GATE
@@ -15,10 +15,10 @@ XD1B D1A VSS VSS VDD VDD D1 sky130_fd_sc_hd__dlygate4sd3_1
 XD1N D1 VSS VSS VDD VDD D1N sky130_fd_sc_hd__inv_1
 
 * WRITE TIMER
-* Two more gates from the start of the access phase end the write pulse, at least three
-* flip times at sf.
-XD2A PH VSS VSS VDD VDD D2A sky130_fd_sc_hd__dlygate4sd3_1
-XD2B D2A VSS VSS VDD VDD D2 sky130_fd_sc_hd__dlygate4sd3_1
+* One delay gate from the start of the access phase ends the write pulse, about three flip
+* times of the cell at sf. Half-selected columns discharge through the whole pulse, so it
+* is kept no longer.
+XD2 PH VSS VSS VDD VDD D2 sky130_fd_sc_hd__dlygate4sd3_1
 XWEND WR D2 VSS VSS VDD VDD WENDN sky130_fd_sc_hd__nand2_1
 XD2N D2 VSS VSS VDD VDD D2N sky130_fd_sc_hd__inv_1
 
@@ -39,14 +39,12 @@ XWPH PH WR D2N VSS VSS VDD VDD WPH sky130_fd_sc_hd__and3_1
 XWDEN WPH VSS VSS VDD VDD WDEN sky130_fd_sc_hd__buf_4
 
 * WORD LINE ENABLE
-* The sense amplifier settles its decision about 60 ps after SAE while the column keeps
-* falling, so RMATCH waits two more inverters. Without them every code, code 0 too, read
-* clean against the CALRD skew and the search found no failing code.
-XMD1 RMATCH VSS VSS VDD VDD RMATCHN sky130_fd_sc_hd__inv_1
-XMD2 RMATCHN VSS VSS VDD VDD RMATCH_LATE sky130_fd_sc_hd__inv_1
-
-* SAEN also cuts WLEN directly, which ends the word line pulse one gate sooner.
-XWLEN RMATCH_LATE RWL SAEN WPH VSS VSS VDD VDD WLEN_X sky130_fd_sc_hd__a31o_1
+* RMATCH raises WLEN and the trimmed SAEIN ends it. The buffer on the cut sets the pulse at
+* code 0 short of what the word line drivers pass, so the lowest codes develop almost no
+* differential and each code above adds one stage of the trimmed line.
+XCUT1 SAEIN VSS VSS VDD VDD SAEIN_D sky130_fd_sc_hd__buf_1
+XCUT2 SAEIN_D VSS VSS VDD VDD CUTN sky130_fd_sc_hd__inv_1
+XWLEN RMATCH RWL CUTN WPH VSS VSS VDD VDD WLEN_X sky130_fd_sc_hd__a31o_1
 XWLENB WLEN_X VSS VSS VDD VDD WLEN sky130_fd_sc_hd__buf_8
 
 * COLUMN LINE ENABLE
@@ -59,9 +57,19 @@ XCLEN START SAEN_LATE WENDN_LATE WLEN VSS VSS VDD VDD CLEN_X sky130_fd_sc_hd__a3
 XCLENB CLEN_X VSS VSS VDD VDD CLEN sky130_fd_sc_hd__buf_8
 
 * SENSE ENABLE
-* SAE is set only by a rising SAEIN while RWL is high, and is held clear while CLK is low
-* or RSTB is low, so a late SAEIN from the last access can never fire it.
+* SAE waits until WLEN has been low for a delay gate after the cut, which covers the fall
+* of every word line below the access threshold, so the amplifiers decide on a frozen
+* differential. WLUP remembers that WLEN rose. At the lowest codes WLEN may never rise,
+* and RMATCH_LATE then stands in for WLUP, late enough that WLEN would have risen by then.
+XWLUP WLEN WLUP RWL VSS VSS VDD VDD WLUP sky130_fd_sc_hd__o21a_1
+XMD RMATCH VSS VSS VDD VDD RMATCH_LATE sky130_fd_sc_hd__dlygate4sd3_1
+XWLD WLEN VSS VSS VDD VDD WLEN_LATE sky130_fd_sc_hd__dlygate4sd1_1
+XWLOFF WLEN WLEN_LATE VSS VSS VDD VDD WLOFF sky130_fd_sc_hd__nor2_1
+XARM WLUP RMATCH_LATE WLOFF SAEIN_D VSS VSS VDD VDD ARM sky130_fd_sc_hd__o211a_1
+
+* SAE holds itself through the o21a until CLK or RSTB falls.
 XSCLR CLK RSTB VSS VSS VDD VDD SCLRN sky130_fd_sc_hd__and2_1
-XSAE SAEIN RWL SCLRN VSS VSS VDD VDD SAE sky130_fd_sc_hd__dfrtp_4
+XSHOLD ARM SAE SCLRN VSS VSS VDD VDD SAE_X sky130_fd_sc_hd__o21a_1
+XSAE SAE_X VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_8
 XSAEN SAE VSS VSS VDD VDD SAEN sky130_fd_sc_hd__inv_2
 .ends sopc_timing

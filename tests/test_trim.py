@@ -23,12 +23,19 @@ NOMINAL = {
     "t_delay_code1_ps": 300.0,
     "t_delay_code8_ps": 1000.0,
     "t_delay_code15_ps": 1700.0,
-    "t_sae_code0_ns": 1.7,
-    "t_sae_code15_ns": 3.35,
+    "t_sae_code0_ns": 1.85,
+    "t_sae_code15_ns": 3.5,
     "dv_code0_mv": 40.0,
     "dv_code5_mv": 90.0,
     "dv_code15_mv": 190.0,
-    "t_wl_sae_code15_ps": 1650.0,
+    "pass_code3": 0,
+    "pass_code4": 1,
+    "first_fail_code": 3,
+    "chosen_code": 7,
+    "dv_chosen_mv": 110.0,
+    "t_wl_sae_min_ps": 143.333,
+    "wl_pulses": 18,
+    "kick_max_mv": 50.0,
     "dv_step_min_mv": 10.0,
     "dv_step_max_mv": 10.0,
     "dv_second_read_mv": 185.0,
@@ -69,7 +76,7 @@ def test_nominal_figures(cases):
     values = dict(trim.measure(cases / "nominal.raw"))
     check(values, NOMINAL)
     assert all(f"dv_code{code}_mv" in values for code in range(16))
-    assert all(f"t_wl_sae_code{code}_ps" in values for code in range(16))
+    assert all(f"pass_code{code}" in values for code in range(16))
 
 
 def test_synthetic_file_holds_the_chosen_levels(cases):
@@ -123,6 +130,85 @@ def test_differential_step_is_the_smallest(tmp_path, drop_code3, drop_code12):
     values = measured(tmp_path, cycles)
     assert values["dv_step_min_mv"] == pytest.approx(3.0, abs=0.01)
     assert values["dv_step_max_mv"] == pytest.approx(17.0, abs=0.01)
+
+
+# WORD LINE CUT
+
+def test_sense_before_the_word_line_falls_is_negative(tmp_path):
+    cycles = trim_make.plan()
+    cycles[9]["sae_after"] = 0.02
+    assert measured(tmp_path, cycles)["t_wl_sae_min_ps"] == pytest.approx(-86.667, abs=0.01)
+
+
+@pytest.mark.parametrize("worse, milder", [(4, 17), (17, 4), (20, 2)])
+def test_word_line_cut_is_the_shortest(tmp_path, worse, milder):
+    cycles = trim_make.plan()
+    cycles[worse]["sae_after"] = 0.15
+    cycles[milder]["sae_after"] = 0.2
+    assert measured(tmp_path, cycles)["t_wl_sae_min_ps"] == pytest.approx(43.333, abs=0.01)
+
+
+def test_runt_word_line_is_left_out(tmp_path):
+    cycles = trim_make.plan()
+    cycles[2].update(wl_peak=0.25, sae_after=0.02)
+    values = measured(tmp_path, cycles)
+    assert values["wl_pulses"] == 17
+    assert values["t_wl_sae_min_ps"] == pytest.approx(143.333, abs=0.01)
+
+
+def test_no_word_line_pulse_fails(tmp_path):
+    cycles = trim_make.plan()
+    for settings in cycles.values():
+        if "code" in settings:
+            settings["wl_peak"] = 0.25
+    with pytest.raises(trim.TrimError, match="never rose"):
+        measured(tmp_path, cycles)
+
+
+def test_word_line_left_high_fails(tmp_path):
+    cycles = trim_make.plan()
+    cycles[12]["wl_stays"] = True
+    with pytest.raises(trim.TrimError, match="stayed high"):
+        measured(tmp_path, cycles)
+
+
+@pytest.mark.parametrize("larger, smaller", [(5, 14), (14, 5)])
+def test_kickback_is_the_largest(tmp_path, larger, smaller):
+    cycles = trim_make.plan()
+    cycles[larger]["kick"] = 300.0
+    cycles[smaller]["kick"] = 120.0
+    assert measured(tmp_path, cycles)["kick_max_mv"] == pytest.approx(300.0, abs=0.01)
+
+
+# SEARCH
+
+def test_search_takes_the_first_failure_from_the_top(tmp_path):
+    cycles = trim_make.plan()
+    cycles[10]["passes"] = False
+    cycles[4]["passes"] = True
+    values = measured(tmp_path, cycles)
+    assert values["first_fail_code"] == 8
+    assert values["chosen_code"] == 12
+    assert values["dv_chosen_mv"] == pytest.approx(160.0, abs=0.01)
+
+
+def test_search_clamps_at_code_15(tmp_path):
+    cycles = trim_make.plan()
+    cycles[15]["passes"] = False
+    values = measured(tmp_path, cycles)
+    assert values["first_fail_code"] == 13
+    assert values["chosen_code"] == 15
+
+
+def test_search_without_a_failure_settles_on_3(tmp_path):
+    cycles = trim_make.plan()
+    for settings in cycles.values():
+        if "code" in settings:
+            settings["passes"] = True
+    values = measured(tmp_path, cycles)
+    assert values["first_fail_code"] == -1
+    assert values["chosen_code"] == 3
+    assert values["dv_chosen_mv"] == pytest.approx(70.0, abs=0.01)
 
 
 # EDGE ORDER

@@ -19,7 +19,13 @@ READ_AFTER_WRITE = 20
 IDLE = (0, 1, 21)
 DELAY_CODES = (0, 1, 8, 15)
 SIGNALS = ("v(clk)", "v(pre_n)", "v(rwl)", "v(wlen)", "v(wden)", "v(clen)", "v(sae)",
-           "v(rdone)", "v(saein)", "v(xreplica.rbl)", "v(wl0)", "v(bl)", "v(blb)")
+           "v(rdone)", "v(saein)", "v(xreplica.rbl)", "v(wl0)", "v(bl)", "v(blb)", "v(q)")
+
+# The access devices (0.6/0.15 nfets) pass 400 nA at 0.63 V at ff and 70 C, their lowest
+# threshold, and under 1 nA at 0.3 V, so a word line below 0.3 V no longer moves the column.
+WORD_LINE_OFF = 0.3
+KICK_WINDOW = 1e-9
+CLEAN_STEPS = 4  # the search settles on its first failing code plus four
 
 
 class TrimError(Exception):
@@ -43,6 +49,15 @@ class Waves:
     def edges(self, name, rising, level=0.5):
         return rawfile.crossings(self.time, self.signals[name], level * self.vdd, rising)
 
+    def volt_edges(self, name, rising, volts):
+        return rawfile.crossings(self.time, self.signals[name], volts, rising)
+
+    def lowest(self, name, start, stop):
+        inside = (self.time >= start) & (self.time <= stop)
+        if not np.any(inside):
+            raise TrimError(f"no samples of {name} between {start:.4g} s and {stop:.4g} s")
+        return float(np.min(self.signals[name][inside]))
+
     def value(self, name, at):
         return float(np.interp(at, self.time, self.signals[name]))
 
@@ -64,6 +79,17 @@ def cycle_events(waves, clock, edge, length=HALF):
     return start, events
 
 
+def word_line_off(waves, start, stop, edge):
+    """The word line's fall through WORD_LINE_OFF after its first rise, or None without a pulse."""
+    rises = within(waves.volt_edges("v(wl0)", True, WORD_LINE_OFF), start, stop)
+    if not rises:
+        return None
+    falls = [t for t in waves.volt_edges("v(wl0)", False, WORD_LINE_OFF) if rises[0] < t < stop]
+    if not falls:
+        raise TrimError(f"the word line stayed high in the read at edge {edge}")
+    return falls[0]
+
+
 def read_figures(waves, clock, edge):
     start, ev = cycle_events(waves, clock, edge)
     rwl = first(ev["rwl_rise"], "RWL rise", edge)
@@ -76,22 +102,34 @@ def read_figures(waves, clock, edge):
     if ev["wlen_rise"] and not (ev["wlen_fall"] and ev["clen_fall"]):
         raise TrimError(f"WLEN or CLEN did not fall before CLK fell in the read at edge {edge}")
     rbl_start = waves.value("v(xreplica.rbl)", rwl)
+    high_side = waves.value("v(blb)", sae)
     figures = {
         "t_pre": pre - start,
         "t_replica": rdone - rwl,
         "t_delay": saein - rdone,
         "t_sae": sae - start,
-        "dv": waves.value("v(blb)", sae) - waves.value("v(bl)", sae),
+        "dv": high_side - waves.value("v(bl)", sae),
+        "kick": high_side - waves.lowest("v(blb)", sae, sae + KICK_WINDOW),
+        "passes": waves.value("v(q)", start + HALF) > 0.5 * waves.vdd,
         "rbl_start": rbl_start,
         "early": int(not rwl < rdone < saein < sae) + int(pre > rwl),
     }
     if ev["wlen_rise"] and ev["wlen_rise"][0] < sae:
         figures["t_wlen"] = ev["wlen_rise"][0] - rwl
-    if ev["wl0_rise"] and ev["wl0_rise"][0] < sae:
-        figures["t_wl_sae"] = sae - ev["wl0_rise"][0]
+    word_line_down = word_line_off(waves, start, start + HALF, edge)
+    if word_line_down is not None:
+        figures["t_wl_sae"] = sae - word_line_down
     if ev["wlen_fall"] and ev["clen_fall"]:
         figures["clen_hold"] = ev["clen_fall"][-1] - ev["wlen_fall"][-1]
     return figures
+
+
+def search(sweep):
+    """First failing code from 15 down and the code the search then settles on."""
+    failing = [code for code in range(15, -1, -1) if not sweep[code]["passes"]]
+    if not failing:
+        return -1, 3
+    return failing[0], min(failing[0] + CLEAN_STEPS, 15)
 
 
 def write_figures(waves, clock, edge):
@@ -150,8 +188,17 @@ def measure(path):
     for code in range(16):
         lines.append((f"dv_code{code}_mv", sweep[code]["dv"] * 1e3))
     for code in range(16):
-        if "t_wl_sae" in sweep[code]:
-            lines.append((f"t_wl_sae_code{code}_ps", sweep[code]["t_wl_sae"] * 1e12))
+        lines.append((f"pass_code{code}", int(sweep[code]["passes"])))
+    first_fail, chosen = search(sweep)
+    lines.append(("first_fail_code", first_fail))
+    lines.append(("chosen_code", chosen))
+    lines.append(("dv_chosen_mv", sweep[chosen]["dv"] * 1e3))
+    cut = [r["t_wl_sae"] for r in reads if "t_wl_sae" in r]
+    if not cut:
+        raise TrimError(f"the word line never rose above {WORD_LINE_OFF} V in a read")
+    lines.append(("t_wl_sae_min_ps", min(cut) * 1e12))
+    lines.append(("wl_pulses", len(cut)))
+    lines.append(("kick_max_mv", max(r["kick"] for r in reads) * 1e3))
     steps = np.diff([sweep[code]["dv"] for code in range(16)]) * 1e3
     lines.append(("dv_step_min_mv", float(np.min(steps))))
     lines.append(("dv_step_max_mv", float(np.max(steps))))

@@ -8,8 +8,9 @@ import raw_writer
 VDD = 1.8
 SLEW = 0.02  # ns for every logic edge
 STOP = 450.0
+SKEW = 72.0  # mV that a read must exceed to pass, as the CALRD skew
 NODES = ["clk", "pre_n", "rwl", "wlen", "wden", "clen", "sae", "rdone", "saein", "xreplica.rbl",
-         "wl0", "bl", "blb"]
+         "wl0", "bl", "blb", "q"]
 HIGH_AT_START = ("pre_n", "xreplica.rbl", "bl", "blb")
 
 
@@ -33,25 +34,32 @@ def pulse(points, rise, fall):
     step(points, fall, 0.0)
 
 
-def read(traces, start, code, replica, dv, t_pre=0.8, rwl_after=0.1, delay=None, sae_after=0.1,
-         hold=0.3, rbl_start=VDD, falls="bl"):
-    """One read whose falling bitline is dv below VDD at SAE, with SAEIN at 0.2 ns plus 0.1 ns a code."""
+def read(traces, start, code, replica, dv, t_pre=0.8, rwl_after=0.1, delay=None, sae_after=0.25,
+         hold=0.3, rbl_start=VDD, falls="bl", wl_peak=VDD, wl_stays=False, passes=None, kick=50.0):
+    """One read whose falling bitline is dv below VDD at SAE, with SAEIN at 0.2 ns plus 0.1 ns a code.
+
+    WLEN rises 0.1 ns after RDONE and falls 0.05 ns after SAEIN, CLEN hold after that, the word line follows WLEN
+    by 0.05 ns up to wl_peak, and the high bitline dips by kick mV in the 0.4 ns after SAE.
+    """
     rwl = start + t_pre + rwl_after
     rdone = rwl + replica
     saein = rdone + (0.2 + 0.1 * code if delay is None else delay)
     sae = saein + sae_after
     wlen = rdone + 0.1
-    end = max(wlen, saein, sae)
+    wlen_end = max(saein, wlen) + 0.05
+    end = max(wlen_end, saein, sae)
 
     step(traces["pre_n"], start + 0.1, 0.0)
     step(traces["pre_n"], start + t_pre, VDD)
-    pulse(traces["clen"], start + 0.05, end + 0.1 + hold)
+    pulse(traces["clen"], start + 0.05, wlen_end + hold)
     pulse(traces["rwl"], rwl, end + 0.15)
     pulse(traces["rdone"], rdone, end + 0.25)
     pulse(traces["saein"], saein, end + 0.35)
     pulse(traces["sae"], sae, start + 10.1)
-    pulse(traces["wlen"], wlen, end + 0.1)
-    pulse(traces["wl0"], wlen + 0.05, end + 0.15)
+    pulse(traces["wlen"], wlen, wlen_end)
+    word_line = traces["wl0"]
+    step(word_line, wlen + 0.05, wl_peak)
+    step(word_line, start + 10.5 if wl_stays else wlen_end + 0.05, 0.0)
 
     # Replica bitline
     # A stale level is set just ahead of RWL and held, so the measure finds exactly rbl_start there.
@@ -59,10 +67,17 @@ def read(traces, start, code, replica, dv, t_pre=0.8, rwl_after=0.1, delay=None,
     replica_line += [(rwl - 0.3, VDD), (rwl - 0.2, rbl_start), (rwl, rbl_start), (rdone + 0.05, 0.2)]
     step(replica_line, end + 0.25, VDD)
 
-    # Read bitline
+    # Read bitlines
     bitline = traces[falls]
     bitline += [(rwl, VDD), (sae, VDD - dv / 1000)]
     step(bitline, start + 12.0, VDD)
+    high_side = traces["blb" if falls == "bl" else "bl"]
+    high_side += [(sae, VDD), (sae + 0.2, VDD - kick / 1000), (sae + 0.4, VDD)]
+
+    # Output
+    if passes is None:
+        passes = dv > SKEW
+    step(traces["q"], sae + 0.3, VDD if passes else 0.0)
 
 
 def write(traces, start, t_pre=0.8, wden_at=None, width=1.2, skew=0.03, hold=0.35):

@@ -13,7 +13,7 @@ RTL      := rtl/sopc_clock_gate.sv rtl/sopc_ctrl.sv
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all logic generated regenerate top venv test pytest signoff clean
+.PHONY: all logic generated regenerate top venv test pytest signoff tracking mismatch clean
 
 all: top
 
@@ -59,6 +59,22 @@ signoff: logic generated
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest signoff
+
+# RECORDS OUTSIDE CI
+# Results go to doc/tracking.md. A trim run takes about 5 minutes a corner.
+TRACKING_CORNERS := tt ss ff
+
+tracking: logic generated
+	@for corner in $(TRACKING_CORNERS); do \
+	  $(SIGNOFF) sim signoff/sopclasram.toml trim --corner $$corner --at vdd=1.98 --at temp=70 \
+	    --out build/tracking/$${corner}_hot || exit 1; \
+	  $(SIGNOFF) sim signoff/sopclasram.toml trim --corner $$corner --at vdd=1.62 --at temp=0 \
+	    --out build/tracking/$${corner}_cold || exit 1; \
+	done
+	$(PYTHON) tools/tracking.py build/tracking $(TRACKING_CORNERS)
+
+mismatch: logic generated
+	$(SIGNOFF) sim signoff/records/trim_records.toml trim --samples 20 -j 2 --out build/mismatch
 
 clean:
 	rm -rf build

@@ -3,6 +3,8 @@ column: one column slice, two columns of 16 cells, write and read through the pe
 * SUPPLY
 vdd vdd 0 {vdd}
 .param early=0.05n
+* Write pulse as short as the self-timing gives at any corner (trim, ff).
+.param write=0.29n
 
 * ARRAY, TWO COLUMNS
 * Word lines 3 and 4 are accessed, the other 14 are held low by one buffer.
@@ -73,11 +75,11 @@ cq q 0 10f
 * the sa_offset figure.
 vpre pre_in 0 pulse({vdd} 0 10.8n 100p 100p 0.4n 20n)
 vclen clen_in 0 pulse(0 {vdd} 10.8n 100p 100p 2.6n 20n)
-vwl3 wl3_in 0 pwl(0 0 11.35n 0 11.45n {vdd} 12.85n {vdd} 12.95n 0 31.35n 0 31.45n {vdd} 31.6n {vdd} 31.7n 0
-+ 51.35n 0 51.45n {vdd} 52.85n {vdd} 52.95n 0 71.35n 0 71.45n {vdd} 71.6n {vdd} 71.7n 0)
+vwl3 wl3_in 0 pwl(0 0 11.35n 0 11.45n {vdd} {11.35n+write} {vdd} {11.45n+write} 0 31.35n 0 31.45n {vdd} 31.6n {vdd} 31.7n 0
++ 51.35n 0 51.45n {vdd} {51.35n+write} {vdd} {51.45n+write} 0 71.35n 0 71.45n {vdd} 71.6n {vdd} 71.7n 0)
 vwl4 wl4_in 0 pwl(0 0 91.35n 0 91.45n {vdd} 91.55n 0 111.35n 0 111.45n {vdd} 111.55n 0
 + 131.35n 0 131.45n {vdd} 131.6n {vdd} 131.7n 0)
-vwden wden_in 0 pwl(0 0 11.35n 0 11.45n {vdd} 12.85n {vdd} 12.95n 0 51.35n 0 51.45n {vdd} 52.85n {vdd} 52.95n 0)
+vwden wden_in 0 pwl(0 0 11.35n 0 11.45n {vdd} {11.35n+write} {vdd} {11.45n+write} 0 51.35n 0 51.45n {vdd} {51.35n+write} {vdd} {51.45n+write} 0)
 vwsel0 wsel0_in 0 pwl(0 0 10.8n 0 10.9n {vdd} 20n {vdd} 20.1n 0 50.8n 0 50.9n {vdd} 60n {vdd} 60.1n 0)
 vd d_in 0 pwl(0 0 10.8n 0 10.9n {vdd} 50.8n {vdd} 50.9n 0)
 vrsel rsel_in 0 pwl(0 {vdd} 30.8n {vdd} 30.9n 0 40n 0 40.1n {vdd} 70.8n {vdd} 70.9n 0 80n 0 80.1n {vdd} 90.8n {vdd} 90.9n 0)

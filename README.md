@@ -55,12 +55,13 @@ write driver serve a pair of columns.
 An access is timed by `sopc_timing` inside the high phase of CLK. Precharge runs for two
 delay gates after the edge (about 0.8 ns at tt), while the CL drivers hold every column
 line low. A read then raises RWL, the replica bitline trips RDONE, and RDONE starts two
-delay lines: the trimmed one gives SAEIN, which clocks SAE, and a copy held at code 0
-gives RMATCH, which raises WLEN. The word line therefore rises at the same point in the
-chain as SAE would at code 0, and the trim code alone sets how long the column develops.
-SAE ends the word line pulse and the StrongARM latch resolves into an output latch that
-RSTB clears. A write raises WLEN and WDEN for two delay gates, and the selected column
-lines follow the data.
+delay lines whose stages copy the cell's read stack: the trimmed one gives SAEIN and a
+copy held at code 0 gives RMATCH. RMATCH raises WLEN and SAEIN ends it, so the trim code
+alone sets how long the column develops. SAE rises only after WLEN has been low for one
+delay gate, when every word line is below 0.3 V, so the StrongARM latch decides on a
+frozen bitline differential through the still conducting read mux, and resolves into an
+output latch that RSTB clears. A write raises WLEN and WDEN for one delay gate (0.29 ns
+at ff to 0.66 ns at sf), and the selected column lines follow the data.
 
 After reset, `sopc_ctrl` writes 0x55 and 0xAA to the two words of row 0 and reads both
 at codes 15, 14 and so on with CALRD high, which skews every sense amplifier by about

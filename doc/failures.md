@@ -101,3 +101,36 @@ column would bring the two together and are the next attempt.
 The whole circuit drew 311.7 uW at tt in the alternating pattern, against 300 uW
 (top at tt, before the word line was delayed). The same run at ss, sf and fs gave
 238 uW to 261 uW.
+
+## Word line pulse swallowed at the low codes
+
+In the first circuit with the word line cut by the trimmed edge, SAEIN reached WLEN through
+three inverters while RMATCH took about 250 ps through the a31o and the WLEN buffer. The
+cut therefore arrived first up to code 9, the word line never rose and the differential
+stayed near 0 mV, and code 10 jumped to 259 mV (trim, tt). Five inverters on the cut went
+too far the other way, with 670 mV at code 0 and no failing code (trim, tt). A buffer
+and an inverter on the cut now put the first usable pulse at code 6 at tt.
+
+## SAE armed before the word line rose
+
+SAE was first armed by WLEN low together with RMATCH through one delay gate. That gate
+and the rise of WLEN took about the same time, so SAE fired at a fixed point of every read
+and the word line fell up to 97 ps after SAE (trim, tt, `t_wl_sae_min_ps = -97`). SAE now
+waits for WLUP, which latches that WLEN rose, and for WLEN to have been low for one delay
+gate.
+
+## SAE missing at the codes without a word line pulse
+
+With WLUP as the only arming condition, the reads at codes 0 to 5 never raised WLEN, so
+SAE never fired and the post stopped at the first read (trim, tt). RMATCH through a long
+delay gate now stands in for WLUP, late enough that WLEN would have risen before it.
+
+## Steep knee of the word line pulse
+
+The word line drivers pass no WLEN pulse shorter than about 80 ps, and the column then
+falls about 300 mV within the next 20 ps of pulse. Near that knee one code step is worth
+150 mV to 400 mV, against 15 mV to 55 mV a step once the word line reaches the supply
+(trim at tt, ss, ff, sf and fs). The search therefore fails at the last code below the
+knee and settles four codes above it, where the column holds 640 mV to 720 mV, well above
+the 100 mV the specification asks for but far above the skew. A finer landing needs a
+word line driver whose pulse grows more gradually, which is not attempted yet.

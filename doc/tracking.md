@@ -1,0 +1,46 @@
+# Trim tracking and mismatch records
+
+The self-timing develops the read column for a pulse that RMATCH (the code-0 delay line)
+starts and the trimmed SAEIN ends, and SAE rises only once the word line is below 0.3 V.
+Every trimmed stage starves its falling output through a copy of the cell's read stack,
+so the line should follow the read current over supply and temperature. The search finds
+its code once, after reset, and the part may then move across the whole range. These
+records show how far a code found at one extreme holds at the other. They take too long
+for CI, so they are make targets, and every figure below is from the schematic.
+
+## Trim sweep at the corners
+
+`signoff sim signoff/sopclasram.toml trim --corner C`, one column with CALRD high, so a
+read passes only when the differential at SAE beats the skew. The search fails at the
+first failing code from 15 down and settles four codes above it.
+
+| corner | dv at codes 0 to 15 (mV) | first failing code | code chosen | dv there (mV) | word line below 0.3 V to SAE (ps) | write pulse (ns) |
+|---|---|---|---|---|---|---|
+| tt | 0 2 1 1 1 1 7 153 309 546 637 680 730 774 803 846 | 6 | 10 | 637 | 357 | 0.42 |
+| ss | 0 2 0 0 0 22 302 612 622 718 751 864 871 852 891 1043 | 5 | 9 | 718 | 66 | 0.35 |
+| ff | 0 1 1 1 1 1 1 1 1 23 37 428 564 671 718 813 | 10 | 14 | 718 | 262 | 0.29 |
+| sf | 0 2 1 1 218 503 630 690 895 899 1049 1104 1149 1199 1239 1297 | 3 | 7 | 690 | 535 | 0.66 |
+| fs | 0 2 0 0 0 0 0 0 12 260 383 446 459 515 558 592 | 8 | 12 | 459 | 426 | 0.48 |
+
+Code 0 stays under 30 mV and code 15 is far above the skew at every corner. The word line
+drivers pass no pulse shorter than about 80 ps, so the lowest codes give no differential
+and one step near the knee is worth 150 mV to 400 mV. The chosen code therefore holds 460
+mV to 720 mV instead of a few steps above the skew. The cell flips in 174 ps at sf (column,
+sf), so the write pulse there is 3.8 flip times.
+
+The high bitline sags by 580 mV to 870 mV within 1 ns of SAE (`kick_max_mv`), because the
+read mux stays conducting and the frozen bitlines carry the charge that the StrongARM
+input pair draws as TAIL falls. The sag is common to both lines and every read at or
+above the knee resolves correctly.
+
+## Code reuse across supply and temperature
+
+`make tracking` runs the trim bench at 1.98 V, 70 C and at 1.62 V, 0 C for tt, ss and ff,
+and `tools/tracking.py` takes the code chosen at each extreme and looks up its differential
+at the other. Each must give at least 100 mV.
+
+## Mismatch
+
+`make mismatch` runs 20 fixed-seed samples of the trim bench at tt and at ss through
+`signoff/records/trim_records.toml`. Each sample must give at least 100 mV at the code
+that its own search chooses.

@@ -134,3 +134,12 @@ falls about 300 mV within the next 20 ps of pulse. Near that knee one code step 
 knee and settles four codes above it, where the column holds 640 mV to 720 mV, well above
 the 100 mV the specification asks for but far above the skew. A finer landing needs a
 word line driver whose pulse grows more gradually, which is not attempted yet.
+
+## Code found cold fails hot
+
+A code found at 1.62 V, 0 C (code 8) gave 16 mV at 1.98 V, 70 C (trim at tt with
+`--at vdd=1.62 --at temp=0` and `--at vdd=1.98 --at temp=70`). The knee of the word line
+pulse moved from code 5 cold to code 9 hot, although the delay stages now copy the read
+stack, because the knee is set by the logic of the WLEN path and the word line drivers.
+The reverse direction passed with 752 mV. This is the first recorded attempt at the
+tracking row with the cut word line.

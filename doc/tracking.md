@@ -37,10 +37,22 @@ above the knee resolves correctly.
 
 `make tracking` runs the trim bench at 1.98 V, 70 C and at 1.62 V, 0 C for tt, ss and ff,
 and `tools/tracking.py` takes the code chosen at each extreme and looks up its differential
-at the other. Each must give at least 100 mV.
+at the other. Each must give at least 100 mV. Only tt has been run so far, and it fails.
+
+| corner | code found at | code | dv at the other extreme (mV) | result |
+|---|---|---|---|---|
+| tt | 1.98 V, 70 C | 12 | 752 | pass |
+| tt | 1.62 V, 0 C | 8 | 16 | fail |
+| ss, ff | both | | not run yet | open |
+
+At tt the knee sits at code 9 when hot (first failing code 8) and at code 5 when cold
+(first failing code 4). A code found cold is four codes above its knee but one code below
+the hot knee. The delay stages track the cell's read current, but the knee is set by the
+word line drivers and the WLEN path, which are plain logic and move by four codes over
+the range.
 
 ## Mismatch
 
 `make mismatch` runs 20 fixed-seed samples of the trim bench at tt and at ss through
 `signoff/records/trim_records.toml`. Each sample must give at least 100 mV at the code
-that its own search chooses.
+that its own search chooses. It has not been run yet.

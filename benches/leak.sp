@@ -66,6 +66,8 @@ xdriverz15 vdd_driver 0 0 vdd_driver vdd_driver wlz15 sky130_fd_sc_hd__inv_2
 
 * The operating point under .ic solves the floating lines to the voltages where their
 * leakage balances, so they start settled; the current is still read late, from 0.8 us to 1 us.
+* KLU solves the two extracted arrays in 87 s where the default solver took 631 s.
+.options klu
 .tran 10n 1u
 
 * Measures are control commands, because ngspice in batch mode keeps no vector of a

@@ -126,6 +126,65 @@ built yet, the case stands on ``signoff/pending``.
        The inverters cover the time the sense amplifier takes to settle after SAE.
      - ``top`` counts a search without a failing code at tt or ss in ``errors``.
        ``trim`` prints the differential at every code.
+   * - R11
+     - The StrongARM latch settles about 60 ps after SAE while the column falls at
+       about 5 mV/ps, so the search calibrated the differential at the decision and the
+       column held only 10 mV to 23 mV at the rising SAE (top at every corner).
+     - serious
+     - RMATCH raises WLEN and the trimmed SAEIN ends it, and SAE rises only once WLEN
+       has been low for one delay gate, so the amplifier decides on a frozen bitline
+       differential. The read mux stays conducting through the decision (R16).
+     - The row ``wl_cut`` of ``signoff/sopclasram.toml`` holds ``trim.t_wl_sae_min_ps``
+       (word line below 0.3 V to SAE rising) above zero at every corner, and the planted
+       fault ``sae_set_from_saein`` is caught by it. ``top`` prints ``dv_sae_mv`` at the
+       rising SAE, and ``trim`` prints the kickback sag ``kick_max_mv``.
+   * - R12
+     - At ss the read at code 0 was still clean against the skew, so the search never
+       failed and set code 3.
+     - serious
+     - The word line pulse runs from RMATCH to SAEIN, so at code 0 it is swallowed by
+       the word line drivers and the column keeps under 30 mV at every corner, while code
+       15 gives far more than three steps above the skew.
+     - ``trim`` prints the differential at every code and ``first_fail_code``, ``top``
+       prints ``first_fail_code`` and counts a search without a failing code at tt or
+       ss in ``errors``.
+   * - R13
+     - A code found at 1.98 V and 70 C moved by two codes when read at 1.62 V and 0 C,
+       because the delay stages were starved by pfets while the cell reads through
+       nfets.
+     - serious
+     - Each trimmed stage starves only its falling output, through a copy of the cell's
+       read stack, and returns unstarved.
+     - ``make tracking`` (trim at 1.98 V, 70 C and at 1.62 V, 0 C for tt, ss and ff,
+       recorded in ``doc/tracking.md``). The code found cold still fails hot at tt, so
+       the case stands on ``signoff/pending``.
+   * - R14
+     - Power at tt was 314 uW against 300 uW, and nothing showed which group spent it.
+     - serious
+     - The read swing ends with the word line (R11), the write pulse is one delay gate
+       (0.29 ns at ff to 0.66 ns at sf, 3.8 flip times of the cell at sf), and the row
+       and half select registers are clocked only when an access changes them.
+       ``benches/top_groups.sp`` gives each of four groups its own supply.
+     - The ``power`` row, and ``make power-groups`` for the figures of each group in
+       the README.
+   * - R15
+     - Each whole-circuit run took about 42 minutes and six of them made CI 5555 s,
+       before the array was extracted.
+     - serious
+     - The leak bench solves with KLU (87 s instead of 631 s a corner on the extracted
+       arrays), sa_offset searches in a coarse and a fine pass (469 s instead of
+       1821 s), rsnm sweeps in 5 mV steps, and the option set of the top bench is
+       changed only after the whole-run comparison of R18.
+     - The README gives every bench's run time from the CI run on a clean clone.
+   * - R16
+     - A read mux opened at the sense edge leaves about 2 fF on each latch input
+       against some 17 fF of gate, so the held differential collapses when the tail
+       switches on.
+     - serious
+     - The mux stays conducting and the differential is frozen on the bitlines by the
+       end of the word line (R11).
+     - ``sa_offset`` drives the amplifier's inputs through the mux as the bitlines do,
+       and ``trim`` prints the skew at every code.
    * - R17
      - The extracted array is flat and names its nodes ``xr0c0_q`` and ``xr0c0_qb``,
        while the state files named ``xr0c0.q``. ngspice ignores an ``.ic`` on a missing
@@ -137,3 +196,11 @@ built yet, the case stands on ``signoff/pending``.
        run whose ``.ic`` names a node that the simulated netlist does not have.
      - ``leak`` prints ``q_minus_qb_v`` of one cell of the checkerboard array, and
        ``tests/test_state_check.py`` shows a schematic name failing the check.
+   * - R18
+     - A faster option set was first judged on the first 200 ns at tt. trtol=7 then
+       left SAE unfired on 9 reads at ff, and bypass=1 moved the search by one code at tt.
+     - serious
+     - An option of the top bench changes only when whole runs at tt, ss and ff agree
+       with the ``trtol=1`` runs in errors, code and first failing code, within 2% in
+       access time and power and within 10 mV in dv_sae.
+     - The side-by-side runs in ``doc/failures.md``.

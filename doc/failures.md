@@ -175,3 +175,11 @@ pulse moved from code 5 cold to code 9 hot, although the delay stages now copy t
 stack, because the knee is set by the logic of the WLEN path and the word line drivers.
 The reverse direction passed with 752 mV. This is the first recorded attempt at the
 tracking row with the cut word line.
+
+## Leak runs of the extracted array took ten minutes a corner
+
+A leak run of the two extracted arrays took 631 s at tt, although its transient needed
+only 108 time points. The deck computes an operating point under `.ic` to settle the
+floating lines, and without `.options klu` ngspice solved the 28,455 equations with its
+default sparse solver. With KLU the same run took 87 s and gave 2.598 nA against 2.597 nA
+(leak at tt, extracted array).

@@ -91,7 +91,7 @@ tracking: logic layout generated
 	$(PYTHON) tools/tracking.py build/tracking $(TRACKING_CORNERS)
 
 mismatch: logic layout generated
-	$(SIGNOFF) sim benches/trim_records.toml trim --samples 20 -j 2 --out build/mismatch
+	$(SIGNOFF) sim benches/trim_records.toml trim --corner tt,ss --samples 20 -j 2 --out build/mismatch
 
 clean:
 	rm -rf build

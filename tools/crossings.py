@@ -11,6 +11,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 BENCHES = ("trim", "column", "sa_offset", "wtp", "rsnm", "leak")
+# Figures shown for each bench, ahead of any others it prints
+SHOWN = {
+    "trim": ("first_fail_code", "chosen_code", "dv_chosen_mv", "dv_code0_mv", "dv_code15_mv", "t_wl_sae_min_ps",
+             "kick_max_mv", "t_write_ns", "sae_early"),
+    "column": ("errors", "dv_sae_mv", "t_pre_ns", "t_write_ns", "t_flip_ns", "t_sae_q_ns", "half_bl_min_v"),
+    "sa_offset": ("offset_mv", "skew_mv"),
+    "wtp": ("wtp_mv", "wtp_cl0_mv", "gain_mv"),
+    "rsnm": ("rsnm_mv",),
+    "leak": ("i_checker_na", "i_zero_na", "i_array_na", "q_minus_qb_v"),
+}
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
@@ -85,8 +95,8 @@ def report(out, names):
                     misses.append("printed no figure")
                 result = "; ".join(misses + [f"{name} = {values[name]:g}" for name in error]) or "met"
                 failed += result != "met"
-                shown = [name for name in values if name.endswith(("_mv", "_ns", "_ps", "_na", "errors"))]
-                text = ", ".join(f"{name} {values[name]:.4g}" for name in shown[:12])
+                shown = [name for name in SHOWN[bench] if name in values]
+                text = ", ".join(f"{name} {values[name]:.4g}" for name in shown)
             lines.append(f"| {corner} | {result} | {text} |")
         lines.append("")
     lines.append(f"{failed} of {len(BENCHES) * len(names)} bench runs missed a row or did not run.")

@@ -126,15 +126,36 @@ simulated netlist does not have, because ngspice ignores such a line without a w
 | `rtl/` | `sopc_ctrl` and its clock gate in SystemVerilog |
 | `synth/sopc_ctrl.tcl` | Yosys script that maps the logic to sky130_fd_sc_hd |
 | `tools/netlist_spice.py` | writes the mapped logic as a SPICE netlist into `build/` |
-| `circuits/gen_top.py` | types the top netlist `circuits/sopclasram.spice` |
-| `benches/` | ngspice decks, one a bench |
-| `tools/` | measurements that read ngspice raw files, and the pattern of the top bench |
-| `tests/` | pytest tests of the measurements, inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and the record of design failures |
+| `circuits/gen_top.py` | types the top netlist `circuits/sopclasram.spice` and its variant with a supply for each power group |
+| `benches/` | ngspice decks, one a bench, and the configurations of the records outside CI |
+| `tools/` | measurements that read ngspice raw files, the pattern of the top bench, and the scripts of the records |
+| `tests/` | pytest tests of the measurements, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review, design failures, and the records below |
 
 Generated netlists are committed beside their generators and typed again into `build/gen`
 by `make`; the sign-off compares the two.
+
+### Benches
+
+| bench | kind | what it shows |
+|---|---|---|
+| `top` | whole circuit | reset, calibration and a write and read pattern on the extracted array, at every corner and at tt, 1.3 V |
+| `trim` | design bench | one column with CALRD high swept over all 16 codes, the search's choice, word line cut to SAE, write pulse, kickback |
+| `column` | design bench | one column slice writing and reading both values, early and late calibration reads |
+| `sa_offset` | cell | offset and CALRD skew of the sense amplifier, 50 samples |
+| `wtp`, `rsnm` | cell | write trip point with and without CLA, read static noise margin, 50 samples, schematic bitcell |
+| `leak` | array | standby current of the extracted array in checkerboard and all-zero states |
+| `top_groups` | record | `top` at tt with a supply for each power group (`make power-groups`) |
+
+### Records outside CI
+
+| target | result |
+|---|---|
+| `make crossings` | each short bench at tt, ss and ff crossed with 1.62 V and 1.98 V, 0 C and 70 C, and the passives against the transistors, in `doc/crossings.md` |
+| `make tracking` | trim calibrated at one end of the supply and temperature range and read at the other, in `doc/tracking.md` |
+| `make mismatch` | 20 fixed-seed mismatch samples of the trim bench at tt and ss, in `doc/tracking.md` |
+| `make power-groups` | power of the array, column, self-timing and logic groups at tt |
 
 ## Building and testing
 

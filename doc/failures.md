@@ -183,3 +183,27 @@ only 108 time points. The deck computes an operating point under `.ic` to settle
 floating lines, and without `.options klu` ngspice solved the 28,455 equations with its
 default sparse solver. With KLU the same run took 87 s and gave 2.598 nA against 2.597 nA
 (leak at tt, extracted array).
+
+## Knee drift traced to the logic offset of the cut
+
+Trim at tt at both extremes, repeated on the same line, gave the recorded codes again (12
+found hot with first failing code 8, 8 found cold with first failing code 4). From
+1.98 V, 70 C to 1.62 V, 0 C a delay stage slows by 1.37 times (51.8 ps to 70.6 ps) and a
+code step by the same (4.3 ps to 5.9 ps), but the part of the WLEN pulse that the code does
+not set grows from 68 ps to 112 ps, 1.64 times. That part is the buf_1 and inv_1 on the cut,
+which are plain logic, less the pulse that the word line drivers pass. The knee in codes is
+that offset divided by the step, so it drifts by four codes.
+
+## Longer delay step for code reuse, not taken
+
+As the third attempt at the tracking row, the fast leg of each delay stage was widened
+from 0.42 um to 2 um on a branch, which made a code step 8.1 ps hot and 11.3 ps cold at tt.
+The knee then moved by one or two codes between the extremes, and every direction passed
+at tt, ss and ff (trim with `--at vdd=1.98 --at temp=70` and `--at vdd=1.62 --at temp=0`,
+schematic; the weakest was 615 mV at tt for the code found cold). The price was swing. The
+knee still jumps by 240 mV to 520 mV in one code and the codes above it were twice as long,
+so the chosen code held 600 mV to 950 mV instead of 460 mV to 720 mV (761 mV at tt, 946 mV
+at sf, 599 mV at fs). The macro is already over its power limit at tt, and the whole circuit
+was not run with the longer step, so the macro keeps the 0.42 um legs. The next attempt is
+gates of the same kind on the RMATCH and cut paths, so that the offset follows the drivers'
+minimum pulse, with the longer step only if the swing stays near its present value.

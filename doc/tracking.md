@@ -37,7 +37,7 @@ above the knee resolves correctly.
 
 `make tracking` runs the trim bench at 1.98 V, 70 C and at 1.62 V, 0 C for tt, ss and ff,
 and `tools/tracking.py` takes the code chosen at each extreme and looks up its differential
-at the other. Each must give at least 100 mV. Only tt has been run so far, and it fails.
+at the other. Each must give at least 100 mV. On the macro's delay line only tt has been run, and it fails.
 
 | corner | code found at | code | dv at the other extreme (mV) | result |
 |---|---|---|---|---|
@@ -46,10 +46,30 @@ at the other. Each must give at least 100 mV. Only tt has been run so far, and i
 | ss, ff | both | | not run yet | open |
 
 At tt the knee sits at code 9 when hot (first failing code 8) and at code 5 when cold
-(first failing code 4). A code found cold is four codes above its knee but one code below
-the hot knee. The delay stages track the cell's read current, but the knee is set by the
-word line drivers and the WLEN path, which are plain logic and move by four codes over
-the range.
+(first failing code 4). The delay stages slow by 1.37 times from hot to cold, and so does
+a code step (4.3 ps to 5.9 ps), but the part of the WLEN pulse that the code does not set
+grows from 68 ps to 112 ps, because it is the buf_1 and inv_1 on the cut less the pulse
+that the word line drivers pass. A code found cold is four codes above its knee but one
+code below the hot knee.
+
+A branch with fast legs of 2 um instead of 0.42 um (8.1 ps a code hot and 11.3 ps cold at
+tt) passed both directions at tt, ss and ff, with 615 mV at the weakest:
+
+| corner | code found at | code | dv at the other extreme (mV) | result |
+|---|---|---|---|---|
+| tt | 1.98 V, 70 C | 8 | 968.7 | pass |
+| tt | 1.62 V, 0 C | 6 | 615.0 | pass |
+| ss | 1.98 V, 70 C | 7 | 1008.9 | pass |
+| ss | 1.62 V, 0 C | 6 | 682.3 | pass |
+| ff | 1.98 V, 70 C | 9 | 921.4 | pass |
+| ff | 1.62 V, 0 C | 7 | 651.9 | pass |
+
+It raised the differential at the chosen code to 600 mV to 950 mV (761 mV at tt, 946 mV at
+sf, 599 mV at fs), because the knee still jumps in one code and the codes above it were
+twice as long. The macro keeps the 0.42 um legs, because it is over its power limit at tt
+and the whole circuit was not run with the longer step. A knee offset that follows the
+drivers' minimum pulse, from gates of the same kind on the RMATCH and cut paths, would let
+the step stay short.
 
 ## Mismatch
 

@@ -73,7 +73,8 @@ cwcode3 cal_code3 0 10f
 
 * The run starts from the .ic state with no operating point, which saves minutes of gmin
 * stepping; the reset phase settles every node long before the first edge.
-.options klu trtol=1
+* bypass=1 saves a fifth of the run; trtol above 1 moves the search (doc/failures.md).
+.options klu trtol=1 bypass=1
 .tran 0.5n {tstop} uic
 
 .control

@@ -173,8 +173,9 @@ built yet, the case stands on ``signoff/pending``.
      - serious
      - The leak bench solves with KLU (87 s instead of 631 s a corner on the extracted
        arrays), sa_offset searches in a coarse and a fine pass (469 s instead of
-       1821 s), rsnm sweeps in 5 mV steps, and the option set of the top bench is
-       changed only after the whole-run comparison of R18.
+       1821 s), rsnm sweeps in 5 mV steps, and the top bench runs with bypass=1, a
+       fifth faster. CI still takes longer than its aim, and the case stands on
+       ``signoff/pending``.
      - The README gives every bench's run time from the CI run on a clean clone.
    * - R16
      - A read mux opened at the sense edge leaves about 2 fF on each latch input
@@ -202,5 +203,8 @@ built yet, the case stands on ``signoff/pending``.
      - serious
      - An option of the top bench changes only when whole runs at tt, ss and ff agree
        with the ``trtol=1`` runs in errors, code and first failing code, within 2% in
-       access time and power and within 10 mV in dv_sae.
-     - The side-by-side runs in ``doc/failures.md``.
+       access time and power and within 10 mV in dv_sae. trtol=3 moved the search at
+       tt by three codes and was dropped. bypass=1 moved it at ss by one code and dv_sae
+       at tt by 14.8 mV, and is used only because CI can't fit without it, so the case
+       stands on ``signoff/pending``.
+     - The side-by-side runs on the extracted array in ``doc/failures.md``.

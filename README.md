@@ -159,8 +159,9 @@ by `make`; the sign-off compares the two.
 
 ## Building and testing
 
-The project needs ngspice 45, Yosys with `read_slang`, the sky130A kit under `$PDK_ROOT`,
-Python 3 with numpy, and the `signoff` command, which is the project's sign-off. Only a
+The project needs ngspice 45, Yosys with `read_slang`, Magic, Netgen, KLayout with its
+Python module (`$PYTHON_EXE`), the sky130A kit under `$PDK_ROOT`, Python 3 with numpy,
+and the `signoff` command, which is the project's sign-off. Only a
 run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on `signoff/pending`.
 
@@ -173,82 +174,85 @@ that failed is on `signoff/pending`.
 
 ## Results
 
-Every figure in the first table is from the schematic (periphery and array as
-transistors, estimated wire loads, the logic as its sky130_fd_sc_hd netlist), from before
-the array was drawn. The figures of the extracted array follow in the second table. The
-top bench rows come from the whole-circuit runs of a `.ci/run` on a
-clean clone of this design, which ended SIGNOFF OPEN after 83 minutes. The cell rows (wtp, rsnm, leakage, gain, 50
-fixed-seed samples for the margins) come from `signoff sim signoff/sopclasram.toml BENCH
---corner C` on the same bitcell, one corner at a time.
+The whole-circuit figures below come from `signoff sim signoff/sopclasram.toml top
+--corner C` on this design, with the array as its extracted layout and the periphery and
+logic as schematic transistors (the logic as its sky130_fd_sc_hd netlist). tt, ss and ff
+are the `trtol=1` runs of the option comparison, and sf and fs ran with `bypass=1`, the
+option set that the bench now uses. The CI run of this design gives the same rows again
+at every corner (see Run times).
+
+| row (top, extracted array) | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| pattern errors (`top.errors`) | 0 | 0 | 0 | 0 | 0 | 0 |
+| calibration code, first failing code | reported | 10, 6 | 8, 4 | 14, 10 | 7, 3 | 12, 8 |
+| access time (ns) | 7 max | 3.94 | 5.47 | 2.98 | 5.25 | 4.91 |
+| dv at SAE (mV) | 100 min | 332.6 | 307.2 | 443.6 | 275.3 | 287.8 |
+| power (uW) | 300 max, tt | 312.7 | 245.0 | 402.9 | 236.2 | 263.5 |
+
+Power is judged at tt alone and is 4% over its limit; the other corners are printed for
+reference. With the supply of each group brought out (`make power-groups`, top_groups at
+tt with `bypass=1`, where the search settled one code higher, on 11), the 313.8 uW at tt
+divide as follows. The self-timing group, which holds both delay lines and the word line
+drivers, is the largest.
+
+| group | contents | power at tt (uW) |
+|---|---|---|
+| array | cells, precharge, CL drivers, write select gates | 93.2 |
+| column | write drivers, read mux, sense amplifiers, read select gates | 48.3 |
+| timing | sopc_timing, replica, both delay lines, word line drivers | 119.7 |
+| logic | sopc_ctrl | 52.5 |
+
+The bitcell rows come from `signoff sim signoff/sopclasram.toml BENCH --corner C` on the
+schematic bitcell with 50 fixed-seed samples, and leakage from `signoff run
+signoff/sopc_array.toml` on the extracted array.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| pattern errors (`top.errors`) | 0 | 0 | 1 (no failing code) | 0 | 0 | 0 |
-| calibration code, first failing code | reported | 9, 5 | 3, none | 13, 9 | 9, 5 | 4, 0 |
-| access time (ns) | 7 max | 3.00 | 4.02 | 2.28 | 4.04 | 3.74 |
-| dv at SAE (mV) | 100 min | -16.2 | -22.5 | -19.3 | -10.1 | -15.6 |
-| power (uW) | 300 max, tt | 314.2 | 246.5 | 404.6 | 240.7 | 262.7 |
-| wtp, mean - 3 sigma (mV) | 150 min | 562.7 | 446.3 | 681.5 | 589.4 | 327.8 |
-| rsnm, mean - 3 sigma (mV) | 100 min | 338.3 | 323.5 | 307.3 | 256.2 | 346.3 |
-| array leakage (nA) | 500 max | 2.6 | 1.5 | 79.4 | 1.5 | 133.3 |
-| wtp gain of CLA (mV, stretch) | 20 min | 55.6 | 43.0 | 74.4 | 49.9 | 37.8 |
+| wtp, mean - 3 sigma (mV, schematic) | 150 min | 562.7 | 446.3 | 681.5 | 589.4 | 327.8 |
+| rsnm, mean - 3 sigma (mV, schematic) | 100 min | 338.3 | 323.5 | 307.3 | 256.2 | 346.3 |
+| wtp gain of CLA (mV, stretch, schematic) | 20 min | 55.6 | 43.0 | 74.4 | 49.9 | 37.8 |
+| array leakage (nA, extracted) | 500 max | 2.6 | 1.5 | 79.3 | 1.5 | 133.3 |
+| Q - QB of the cell xr0c1 in leak (V, extracted) | reported | 1.80 | 1.62 | 1.98 | 1.62 | 1.62 |
 
-Power is judged at tt alone; the other corners are printed for reference. The stretch
-row at tt and 1.3 V is missed: 5 errors, all Q bits above 10% during reset. The sense amplifier offset, untrimmed, has a mean
-of 1.75 mV and a sigma of 7.37 mV over 50 samples at tt (`signoff sim ... sa_offset`),
-and the CALRD skew is 72.8 mV on average (68.9 mV to 77.2 mV).
+The sense amplifier offset, untrimmed, has a mean of 1.75 mV and a sigma of 7.37 mV over
+50 samples at tt (`signoff sim ... sa_offset`), and the CALRD skew is 72.8 mV on average.
 
-The extracted array was run with `signoff run signoff/sopc_array.toml` (DRC clean in the
-KLayout deck and in Magic, LVS match, leak at every corner) and once through the whole
-circuit with `signoff sim signoff/sopclasram.toml top --corner tt`. Every cell kept its
-state, and the top run read the whole pattern without an error.
+The trim design bench sweeps one column over all 16 codes with CALRD high (schematic,
+`doc/tracking.md` has every code). The code that its search picks matches the whole circuit
+at tt and ff, and is one code higher at ss.
 
-| row | limit | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| array leakage, extracted (nA) | 500 max | 2.6 | 1.5 | 79.3 | 1.5 | 133.3 |
-| Q - QB of the cell xr0c1 in leak (V) | reported | 1.80 | 1.62 | 1.98 | 1.62 | 1.62 |
-| pattern errors (`top.errors`) | 0 | 0 | | | | |
-| calibration code, first failing code | reported | 13, 9 | | | | |
-| access time (ns) | 7 max | 3.04 | | | | |
-| dv at SAE (mV) | 100 min | -17.6 | | | | |
-| power (uW) | 300 max, tt | 325.9 | | | | |
+| trim (schematic) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| first failing code, code chosen | 6, 10 | 5, 9 | 10, 14 | 3, 7 | 8, 12 |
+| dv at the chosen code (mV) | 637 | 718 | 718 | 690 | 459 |
+| word line below 0.3 V to SAE (ps, row `wl_cut`) | 357 | 66 | 262 | 535 | 426 |
+| write pulse (ns) | 0.42 | 0.35 | 0.29 | 0.66 | 0.48 |
 
-Leakage is worst at fs (1.62 V, 70 C), as on the schematic, and the extracted figures
-equal the schematic ones within 0.1 nA.
+`make crossings` ran trim, column, sa_offset, wtp, rsnm and leak once at each of the 14
+crossings of process, supply, temperature and passives, and every run met its rows
+(`doc/crossings.md`). The 20-sample mismatch record of trim (`make mismatch`) is in
+`doc/tracking.md`.
 
-The extracted word lines carry 37.8 fF against the estimated 10 fF, so the word line
-rises later in each read. At tt the first failing code moved from 5 to 9 and the code in
-use from 9 to 13, which leaves only two codes of headroom, and power grew by 11.7 uW.
-
-The misses are on `signoff/pending` with their causes. The differential at the rising
-SAE is near zero because the StrongARM latch settles about 60 ps after SAE while the
-column falls at about 5 mV/ps, so the search calibrates the differential at the
-decision instead. At ss the search reads clean even at code 0, so it settles on code 3,
-which `top.errors` counts. Power at tt is 5% over its limit.
+The misses are on `signoff/pending` with their causes and attempts. Power at tt is over its
+limit. A code found at 1.62 V, 0 C fails at 1.98 V, 70 C at tt, because the logic offset
+of the word line cut moves the knee of the word line pulse by four codes.
 
 ## Run times
 
-Each whole-circuit run at tt takes about 42 minutes of one core with four or five runs
-side by side (2506 s measured at tt), against the 25 minutes budgeted, and holds about
-4.3 GB. Measured with `signoff sim ... --corner tt -j 1` on one core, one corner with all
-50 samples takes 46 s for wtp, 49 s for rsnm and 469 s for sa_offset. The cell benches
-take about 3 minutes a corner for leak and trim, and 1.5 minutes for column.
-
-sa_offset finds each flip in a coarse pass at 3.2 mV and 4.8 mV a cycle, then ramps
-0.5 mV a cycle over 20 mV around it, which cut its time from 1821 s to 469 s with the same
-seeds (offset mean 1.75 and 1.73 mV, sigma 7.37 and 7.40 mV). rsnm sweeps in 5 mV steps
-instead of 1 mV (87 s before, mean - 3 sigma 338.27 and 338.25 mV). With six whole-circuit runs on four cores the whole CI took 83 minutes,
-almost three times its aim.
-
-The whole-circuit run at tt on the extracted array took 3302 s against about 2500 s on
-the schematic, about a third longer, with up to six other simulations on the machine. A
-leak run of the extracted array takes about 9 minutes a corner and holds up to 5 GB. Of
-616 s at ff, ngspice spent 37 s in the analysis and the rest setting up the 5,120 kit
-transistors of its two arrays.
+The top bench runs with `bypass=1`, which saved a fifth of the wall time against
+`trtol=1` in the side-by-side runs (3659 s against 4556 s at tt with seven other
+simulations on the machine). Each whole-circuit run holds about 4.5 GB, so CI runs four
+benches at a time. The leak bench solves the operating point of the two extracted arrays
+with KLU, 87 s a corner instead of 631 s. On one core, one corner with all 50 samples
+takes 46 s for wtp, 49 s for rsnm and 469 s for sa_offset, and trim takes about 4 minutes
+a corner.
 
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan, with their fixes and the runs
   that cover them.
-- `doc/failures.md`: design failures met so far, with cause and fix.
+- `doc/failures.md`: design failures met so far, with cause and fix, and the option
+  comparisons of the top bench.
+- `doc/tracking.md`: the trim records (corner sweeps, code reuse, mismatch).
+- `doc/crossings.md`: the short benches at every crossing of the specification's ranges.
 - `signoff/pending`: every row and part not met or not built yet.

@@ -207,3 +207,37 @@ at sf, 599 mV at fs). The macro is already over its power limit at tt, and the w
 was not run with the longer step, so the macro keeps the 0.42 um legs. The next attempt is
 gates of the same kind on the RMATCH and cut paths, so that the offset follows the drivers'
 minimum pulse, with the longer step only if the swing stays near its present value.
+
+## Option set of the top bench on the cut word line
+
+The comparison of R18 was repeated on the present netlist (word line cut by the trimmed
+edge, gated row register, extracted array). All runs shared the machine with three other
+whole-circuit runs and two or three trim runs, so their wall times compare with each other
+but not with CI.
+
+| run (extracted array) | options | wall s | errors | code, first fail | t_access ns | dv_sae mV | power uW |
+|---|---|---|---|---|---|---|---|
+| top, tt | trtol=1 | 4556 | 0 | 10, 6 | 3.937 | 332.6 | 312.7 |
+| top, tt | trtol=1 bypass=1 | 3659 | 0 | 10, 6 | 3.937 | 347.5 | 312.6 |
+| top, tt | trtol=3 bypass=1 | 1907 | 0 | 13, 9 | 4.217 | 536.8 | 317.5 |
+| top, ss | trtol=1 | 4559 | 0 | 8, 4 | 5.474 | 307.2 | 245.0 |
+| top, ss | trtol=1 bypass=1 | 3243 | 0 | 9, 5 | 5.487 | 376.3 | 244.8 |
+| top, ff | trtol=1 | 4098 | 0 | 14, 10 | 2.979 | 443.6 | 402.9 |
+
+trtol=3 with bypass took 2.4 times less wall time but moved the search at tt by three
+codes, so it was dropped and its runs at ss and ff were stopped. bypass=1 alone took a
+fifth less wall time and gave the same errors at both corners, access time within 0.3%
+and power within 0.1%. It misses the comparison twice. At ss the search failed first at
+code 5 instead of 4 and settled on 9 instead of 8, and at tt the smallest dv_sae was
+14.8 mV above the `trtol=1` run, more than the 10 mV that the comparison allows. Read by read, the 192 differentials of the
+pattern differ by up to 50 mV between the two runs with a mean of 1.9 mV, so the smallest
+of them moves with whichever read the few picoseconds of numerical error favour, and the
+bound of 10 mV is tighter than the `trtol=1` run resolves. The first failing code
+is where the word line pulse first passes the drivers, and one code is 5 ps there, so the
+search result is as sensitive. The trim bench with `trtol=1` also found 9 and 5 at ss.
+The bench takes bypass=1 with both misses recorded and listed on `signoff/pending`,
+because with `trtol=1` the six whole-circuit runs of CI on the extracted array need two
+waves of about 55 minutes each, which leaves no room inside the 120 minutes that CI may
+take. Every row of the top bench had the same verdict in both option sets.
+ff was compared on the earlier netlist only (same errors, code and first failing code,
+access within 0.2%).

@@ -74,5 +74,31 @@ the step stay short.
 ## Mismatch
 
 `make mismatch` runs 20 fixed-seed samples of the trim bench at tt and at ss through
-`benches/trim_records.toml`. Each sample must give at least 100 mV at the code
-that its own search chooses. It has not been run yet.
+`benches/trim_records.toml` (row `trim_mismatch`). Each sample must give at least 100 mV
+at the code that its own search chooses. The table gives the chosen code and its
+differential for each sample (schematic). An empty cell is a run whose post failed.
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt code | 10 | 14 | 5 | 13 | 7 | 11 | 9 | 9 | 9 | 9 | 9 | 9 | 9 | 11 | 11 | 9 | 12 | 8 | 13 | 6 |
+| tt dv (mV) | 586 | 573 | 697 | 661 | 705 | 626 | 544 | 667 | 605 | 665 | 668 | 668 | 679 | 700 | 691 | 709 | 655 | 653 | 611 | 687 |
+| ss code | 7 | 13 | 3 | 13 | 3 | 7 | 8 | 8 | 7 | 7 | 7 | 5 |  | 7 | 11 |  | 11 | 5 | 12 | 4 |
+| ss dv (mV) | 553 | 611 | 921 | 784 | 672 | 457 | 718 | 767 | 654 | 666 | 697 | 660 |  | 546 | 808 |  | 783 | 647 | 609 | 784 |
+
+At tt every sample passed, with 544 mV to 709 mV at codes 5 to 14. The first failing code
+runs from 1 to 10 over the samples, because mismatch between the stages of the RMATCH
+line and the SAEIN line shifts the pulse by several 5 ps steps.
+
+At ss the record fails in three ways:
+
+- samples 3 and 5 found no failing code, because code 0 already gave 695 mV and 320 mV,
+  so the search set code 3 by rule, which the whole circuit counts as a pattern error
+  at ss;
+- samples 13 and 16 fired SAE twice in one read, and trim stopped there;
+- sample 14 raised SAE 174 ps before the word line was below 0.3 V, against the `wl_cut`
+  row's bound of zero.
+
+The other 16 samples gave 457 mV to 921 mV. The longer step of the 2 um fast legs would
+make the knee move by fewer codes, but the double SAE and the early SAE need the timing
+of the cut and of SAE to be looked at under mismatch first. The row stays on
+`signoff/pending`.

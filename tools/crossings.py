@@ -79,7 +79,9 @@ def report(out, names):
              "folders under `build/crossings`). Every figure is from the schematic unless the bench",
              "simulates the extracted array (leak). A row judged here is the nominal value against the",
              "limit; the margins' own rows take mean minus three sigma over 50 samples in CI. This file",
-             "is typed by `python3 tools/crossings.py` from the run folders.", ""]
+             "is typed by `python3 tools/crossings.py` from the run folders.", "",
+             "None of these benches holds a kit resistor or capacitor, so a crossing with the passives",
+             "high or low gives the same figures as its process, supply and temperature alone.", ""]
     failed = 0
     for bench in BENCHES:
         lines += [f"## {bench}", "", "| crossing | result | figures |", "|---|---|---|"]

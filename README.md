@@ -178,8 +178,10 @@ The whole-circuit figures below come from `signoff sim signoff/sopclasram.toml t
 --corner C` on this design, with the array as its extracted layout and the periphery and
 logic as schematic transistors (the logic as its sky130_fd_sc_hd netlist). tt, ss and ff
 are the `trtol=1` runs of the option comparison, and sf and fs ran with `bypass=1`, the
-option set that the bench now uses. The CI run of this design gives the same rows again
-at every corner (see Run times).
+option set that the bench now uses. The CI run of this design on a clean clone repeated
+tt, ss, ff and sf with `bypass=1` (see Run times) and gave the sf figures below exactly,
+the `bypass=1` figures at tt and ss (10, 6 and 347.5 mV at tt, 9, 5 and 376.3 mV at ss),
+and at ff 14, 10, 2.98 ns, 443.8 mV and 402.6 uW.
 
 | row (top, extracted array) | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -239,13 +241,27 @@ of the word line cut moves the knee of the word line pulse by four codes.
 
 ## Run times
 
-The top bench runs with `bypass=1`, which saved a fifth of the wall time against
-`trtol=1` in the side-by-side runs (3659 s against 4556 s at tt with seven other
-simulations on the machine). Each whole-circuit run holds about 4.5 GB, so CI runs four
-benches at a time. The leak bench solves the operating point of the two extracted arrays
-with KLU, 87 s a corner instead of 631 s. On one core, one corner with all 50 samples
-takes 46 s for wtp, 49 s for rsnm and 469 s for sa_offset, and trim takes about 4 minutes
-a corner.
+A `.ci/run` on a clean clone of this design with an empty HOME was started and had not
+finished when these notes were written, so it gives no verdict and no total time here.
+What it had done by then:
+
+| step | wall time | result |
+|---|---|---|
+| pytest, synthesis, layout, generated netlists | about 1 min | 113 tests passed |
+| `signoff run signoff/sopc_array.toml` | about 4 min | SIGNOFF PASS (DRC, LVS, extraction, leak at five corners, planted fault) |
+| top at tt, ss, ff and sf, four side by side | 3632 s, 3529 s, 3279 s and 3860 s | every figure equal to the `bypass=1` runs of the Results table, and ff within 0.3 mV of its `trtol=1` run |
+
+Each whole-circuit run on the extracted array takes 55 to 65 minutes with four side by
+side, against the 20 minutes budgeted, and holds about 4.5 GB, so only four run at once.
+The sign-off starts the fifth and sixth (fs and tt at 1.3 V) only as slots free up, and
+the 1.3 V run comes after the cell benches, so the whole CI will take over two hours,
+past its limit of 120 minutes. This is on `signoff/pending` (`ci_run_time`).
+
+`bypass=1` saved a fifth of the wall time of a top run against `trtol=1` (3659 s against
+4556 s at tt, with seven other simulations on the machine). The leak bench solves the
+operating point of the two extracted arrays with KLU, 87 s a corner instead of 631 s. On
+one core, one corner with all 50 samples takes 46 s for wtp, 49 s for rsnm and 469 s for
+sa_offset, and trim takes about 4 minutes a corner.
 
 ## Documents
 

@@ -241,3 +241,15 @@ waves of about 55 minutes each, which leaves no room inside the 120 minutes that
 take. Every row of the top bench had the same verdict in both option sets.
 ff was compared on the earlier netlist only (same errors, code and first failing code,
 access within 0.2%).
+
+## CI past its time on the extracted array
+
+In the clean-clone CI run of this design the four whole-circuit runs of the first wave
+took 3279 s (ff), 3529 s (ss), 3632 s (tt) and 3860 s (sf) with `bypass=1`. The sign-off
+then gave the freed slots to fs and to the cell benches, and the 1.3 V run at tt waits
+behind them, so CI will take over two hours against its limit of 120 minutes and its aim
+of 75. The ff run of CI matched the `trtol=1` run at ff on this netlist (14 and 10, 2.979 ns
+both, 443.8 mV against 443.6 mV, 402.6 uW against 402.9 uW). The levers left are a top run
+of at most about 35 minutes (a shorter stimulus, fewer kit transistors in the logic, or an
+option set that passes the comparison at tt, ss and ff) and fewer than six whole-circuit
+runs on the critical path.

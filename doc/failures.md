@@ -239,8 +239,7 @@ The bench takes bypass=1 with both misses recorded and listed on `signoff/pendin
 because with `trtol=1` the six whole-circuit runs of CI on the extracted array need two
 waves of about 55 minutes each, which leaves no room inside the 120 minutes that CI may
 take. Every row of the top bench had the same verdict in both option sets.
-ff was compared on the earlier netlist only (same errors, code and first failing code,
-access within 0.2%).
+At ff the `bypass=1` run of the clean-clone CI matched the `trtol=1` run (section below).
 
 ## CI past its time on the extracted array
 

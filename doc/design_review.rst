@@ -174,7 +174,8 @@ built yet, the case stands on ``signoff/pending``.
      - The leak bench solves with KLU (87 s instead of 631 s a corner on the extracted
        arrays), sa_offset searches in a coarse and a fine pass (469 s instead of
        1821 s), rsnm sweeps in 5 mV steps, and the top bench runs with bypass=1, a
-       fifth faster. CI still takes longer than its aim, and the case stands on
+       fifth faster. Each whole-circuit run on the extracted array still takes 55 to 65
+       minutes in CI, which puts CI past its 120 minutes, and the case stands on
        ``signoff/pending``.
      - The README gives every bench's run time from the CI run on a clean clone.
    * - R16

@@ -253,9 +253,10 @@ What it had done by then:
 
 Each whole-circuit run on the extracted array takes 55 to 65 minutes with four side by
 side, against the 20 minutes budgeted, and holds about 4.5 GB, so only four run at once.
-The sign-off starts the fifth and sixth (fs and tt at 1.3 V) only as slots free up, and
-the 1.3 V run comes after the cell benches, so the whole CI will take over two hours,
-past its limit of 120 minutes. This is on `signoff/pending` (`ci_run_time`).
+The sign-off starts the fifth and sixth (fs and tt at 1.3 V) only as slots free up. The
+1.3 V run started 70 minutes after CI, behind wtp, rsnm and leak, so the whole CI will
+take about 130 minutes, past its limit of 120 minutes. This is on `signoff/pending`
+(`ci_run_time`).
 
 `bypass=1` saved a fifth of the wall time of a top run against `trtol=1` (3659 s against
 4556 s at tt, with seven other simulations on the machine). The leak bench solves the

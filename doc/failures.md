@@ -245,9 +245,9 @@ At ff the `bypass=1` run of the clean-clone CI matched the `trtol=1` run (sectio
 
 In the clean-clone CI run of this design the four whole-circuit runs of the first wave
 took 3279 s (ff), 3529 s (ss), 3632 s (tt) and 3860 s (sf) with `bypass=1`. The sign-off
-then gave the freed slots to fs and to the cell benches, and the 1.3 V run at tt waits
-behind them, so CI will take over two hours against its limit of 120 minutes and its aim
-of 75. The ff run of CI matched the `trtol=1` run at ff on this netlist (14 and 10, 2.979 ns
+then gave the freed slots to fs and to the cell benches, and the 1.3 V run at tt started
+70 minutes after CI, so CI will take about 130 minutes against its limit of 120 minutes
+and its aim of 75. The ff run of CI matched the `trtol=1` run at ff on this netlist (14 and 10, 2.979 ns
 both, 443.8 mV against 443.6 mV, 402.6 uW against 402.9 uW). The levers left are a top run
 of at most about 35 minutes (a shorter stimulus, fewer kit transistors in the logic, or an
 option set that passes the comparison at tt, ss and ff) and fewer than six whole-circuit

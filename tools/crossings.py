@@ -10,8 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
-BENCHES = ("trim", "column", "sa_offset", "wtp", "rsnm", "leak")
-# Figures shown for each bench, ahead of any others it prints
+# Figures shown for each bench
 SHOWN = {
     "trim": ("first_fail_code", "chosen_code", "dv_chosen_mv", "dv_code0_mv", "dv_code15_mv", "t_wl_sae_min_ps",
              "kick_max_mv", "t_write_ns", "sae_early"),
@@ -21,11 +20,30 @@ SHOWN = {
     "rsnm": ("rsnm_mv",),
     "leak": ("i_checker_na", "i_zero_na", "i_array_na", "q_minus_qb_v"),
 }
+BENCHES = tuple(SHOWN)
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
 def corners():
     return [corner["name"] for corner in tomllib.loads((ROOT / CONFIG).read_text())["corner"]]
+
+
+def passives_note(out):
+    """Whether each crossing with the passives moved gives the figures of its plain twin."""
+    plain, moved = {}, []
+    for corner in tomllib.loads((ROOT / CONFIG).read_text())["corner"]:
+        point = (corner["process"], corner["vdd"], corner["temp"])
+        if "res" in corner or "cap" in corner:
+            moved.append((corner["name"], point))
+        else:
+            plain[point] = corner["name"]
+    differ = [name for name, point in moved
+              if any(figures(out / "spec" / bench / name) != figures(out / "spec" / bench / plain[point])
+                     for bench in BENCHES)]
+    if differ:
+        return [f"The passives moved the figures at {', '.join(differ)}.", ""]
+    return ["Every crossing with the passives high or low gave the same figures as its process,",
+            "supply and temperature alone, since none of these benches holds a kit resistor or capacitor.", ""]
 
 
 def limits():
@@ -79,9 +97,8 @@ def report(out, names):
              "folders under `build/crossings`). Every figure is from the schematic unless the bench",
              "simulates the extracted array (leak). A row judged here is the nominal value against the",
              "limit; the margins' own rows take mean minus three sigma over 50 samples in CI. This file",
-             "is typed by `python3 tools/crossings.py` from the run folders.", "",
-             "None of these benches holds a kit resistor or capacitor, so a crossing with the passives",
-             "high or low gives the same figures as its process, supply and temperature alone.", ""]
+             "is typed by `python3 tools/crossings.py` from the run folders.", ""]
+    lines += passives_note(out)
     failed = 0
     for bench in BENCHES:
         lines += [f"## {bench}", "", "| crossing | result | figures |", "|---|---|---|"]

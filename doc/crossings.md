@@ -8,8 +8,8 @@ simulates the extracted array (leak). A row judged here is the nominal value aga
 limit; the margins' own rows take mean minus three sigma over 50 samples in CI. This file
 is typed by `python3 tools/crossings.py` from the run folders.
 
-None of these benches holds a kit resistor or capacitor, so a crossing with the passives
-high or low gives the same figures as its process, supply and temperature alone.
+Every crossing with the passives high or low gave the same figures as its process,
+supply and temperature alone, since none of these benches holds a kit resistor or capacitor.
 
 ## trim
 

@@ -252,3 +252,14 @@ both, 443.8 mV against 443.6 mV, 402.6 uW against 402.9 uW). The levers left are
 of at most about 35 minutes (a shorter stimulus, fewer kit transistors in the logic, or an
 option set that passes the comparison at tt, ss and ff) and fewer than six whole-circuit
 runs on the critical path.
+
+## Self-timing under mismatch at ss
+
+In 20 fixed-seed samples of trim at ss (`make mismatch`), samples 3 and 5 read clean at
+code 0 (695 mV and 320 mV), so the search found no failing code and set code 3. Mismatch
+between the stages of the RMATCH line and the SAEIN line shifts the word line pulse by
+several 5 ps codes, enough to move the knee below code 0. Samples 13 and 16 fired SAE twice
+in one read, and sample 14 raised SAE 174 ps before the word line fell below 0.3 V; their
+cause is not traced yet. No fix is in place. A longer code step would move the knee by
+fewer codes, and the SAE arming needs a look under mismatch. The record stays on
+`signoff/pending` (`trim_mismatch`).

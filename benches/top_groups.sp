@@ -65,7 +65,7 @@ cwcode1 cal_code1 0 10f
 cwcode2 cal_code2 0 10f
 cwcode3 cal_code3 0 10f
 
-.save v(clk) v(rst_n) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+.save v(clk) v(rst_n) v(ce) v(we) v(pattern_end) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(cal_done) v(cal_fail) v(cal_code0) v(cal_code1) v(cal_code2) v(cal_code3)
 + i(vdd_array) i(vdd_column) i(vdd_timing) i(vdd_logic)
 + v(xmacro.sae) v(xmacro.rdone) v(xmacro.wlen) v(xmacro.rwl) v(xmacro.pre_n)
@@ -83,6 +83,7 @@ cwcode3 cal_code3 0 10f
 .tran 0.5n {tstop} uic
 
 .control
+stop when v(pattern_end) > 0.5
 run
 write top.raw
 .endc

@@ -66,9 +66,12 @@ built yet, the case stands on ``signoff/pending``.
      - The calibration was counted as 35 cycles, so a bench timed on it would write
        while CE is still ignored, unseen.
      - minor
-     - The RTL fixes the bound at 37 cycles, and the pattern starts after it with the
-       inverse of the calibration words.
-     - ``top``.
+     - The RTL fixes the bound at 37 cycles. The top bench drives CE, WE, A and D from
+       a clocked sequencer (an XSPICE state machine typed by ``tools/top_pattern.py``),
+       which holds CE and WE high until it sees CAL_DONE on a falling clock edge and
+       then plays the pattern, starting with the inverse of the calibration words.
+     - ``top``, which fails a run whose CE and WE at a pattern edge differ from the
+       access expected there, and ``tests/test_top_post.py``.
    * - R8
      - At ss the decoded row settles after WLEN, so a write reaches a word of the
        previous row.

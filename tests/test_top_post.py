@@ -23,7 +23,8 @@ def ramp(time, start, stop, low, high):
 
 def synthetic(delays=None, falling=False, differential=0.2, done_ns=700.0, code=5, last_code=1, early=False):
     """A run of the whole circuit as the post sees it. delays gives each read's Q delay in ns."""
-    end = top_pattern.end_ns() + 5
+    end = top_pattern.bound_ns() + 5
+    first = top_pattern.first_access_ns(done_ns)
     time = np.arange(0.0, end, 0.01) * NS
     data = {"time": time}
     clock = np.zeros_like(time)
@@ -39,7 +40,12 @@ def synthetic(delays=None, falling=False, differential=0.2, done_ns=700.0, code=
         before = VDD * ((last_code >> bit) & 1)
         after = VDD * ((code >> bit) & 1)
         data[f"v(cal_code{bit})"] = ramp(time, done_ns * NS, (done_ns + 0.1) * NS, before, after)
-    reads = [(nominal, access) for nominal, access in top_pattern.pattern_edges() if not access.write]
+    enable, write_enable = np.full_like(time, VDD), np.full_like(time, VDD)
+    for nominal, access in top_pattern.pattern_edges(first):
+        window = (time >= (nominal - 10) * NS) & (time < (nominal + 10) * NS)
+        write_enable[window] = VDD * access.write
+    data["v(ce)"], data["v(we)"] = enable, write_enable
+    reads = [(nominal, access) for nominal, access in top_pattern.pattern_edges(first) if not access.write]
     delays = delays or [4.0] * len(reads)
     q = np.zeros((8, time.size))
     sae = np.zeros_like(time)
@@ -139,6 +145,18 @@ def test_power_by_group():
 def test_missing_group_supply_fails():
     with pytest.raises(top_post.MeasureError):
         top_post.measure(synthetic(), VDD, "tt", top_post.GROUP_SUPPLIES)
+
+
+def test_pattern_follows_cal_done():
+    early, late = top_post.measure(synthetic(done_ns=600.0), VDD, "tt"), top_post.measure(synthetic(done_ns=760.0), VDD, "tt")
+    assert early["errors"] == 0 and late["errors"] == 0
+
+
+def test_sequencer_out_of_step_fails():
+    data = synthetic()
+    data["v(we)"] = np.roll(data["v(we)"], int(20 / 0.01))
+    with pytest.raises(top_post.MeasureError):
+        top_post.measure(data, VDD, "tt")
 
 
 def test_early_sense_enable():

@@ -87,20 +87,25 @@ def measure(data, vdd, process, supplies=("vdd",)):
     errors["reset_errors"] = sum(int(np.max(bit[in_reset]) > band) for bit in q)
 
     # CALIBRATION
-    pattern = top_pattern.pattern_edges()
-    start = pattern[0][0] * 1e-9 - top_pattern.PERIOD_NS / 2 * 1e-9
-    figures["cal_done"] = int(at(time, done, start) > half)
+    # The bench starts its pattern on CAL_DONE, so the pattern's edges follow from its rise.
+    done_rises = rawfile.crossings(time, done, half)
+    figures["cal_done"] = int(done_rises.size > 0)
+    if not figures["cal_done"]:
+        # The pattern never started, so only the reset and the search can be judged.
+        errors["calibration_errors"] = 1
+        figures["errors"] = sum(errors.values())
+        return figures | errors
+    first = top_pattern.first_access_ns(done_rises[0] * 1e9)
+    pattern = top_pattern.pattern_edges(first)
+    start = (first - top_pattern.PERIOD_NS / 2) * 1e-9
     figures["cal_fail"] = int(at(time, failed, start) > half)
     figures["cal_code"] = word([at(time, bit, start) for bit in code_bits], vdd)
-    errors["calibration_errors"] = (1 - figures["cal_done"]) + figures["cal_fail"]
+    errors["calibration_errors"] = figures["cal_fail"]
     first_fail = -1
     if figures["cal_fail"]:
         first_fail = 15
-    elif figures["cal_done"] and figures["cal_code"] != 3:
-        rise = rawfile.crossings(time, done, half)
-        if rise.size == 0:
-            raise MeasureError("CAL_DONE is high but never rose")
-        before = edges[edges < rise[0]]
+    elif figures["cal_code"] != 3:
+        before = edges[edges < done_rises[0]]
         if before.size < 2:
             raise MeasureError("CAL_DONE rose before the calibration reads")
         first_fail = word([at(time, bit, before[-2] + top_pattern.PERIOD_NS / 2 * 1e-9) for bit in code_bits], vdd)
@@ -120,10 +125,14 @@ def measure(data, vdd, process, supplies=("vdd",)):
 
     # PATTERN READS
     bit_errors, missing_sae, accesses, differentials = 0, 0, [], []
+    enable, write_enable = node(data, "ce"), node(data, "we")
     for nominal, access in pattern:
+        edge = edge_near(nominal)
+        driven = (at(time, enable, edge) > half, at(time, write_enable, edge) > half)
+        if driven != (True, access.write):
+            raise MeasureError(f"the sequencer does not drive the access expected at {nominal:.6g} ns")
         if access.write:
             continue
-        edge = edge_near(nominal)
         sample = edge + (top_pattern.PERIOD_NS - 1) * 1e-9
         levels = [at(time, bit, sample) for bit in q]
         bit_errors += bin(word(levels, vdd) ^ access.data).count("1")
@@ -149,7 +158,7 @@ def measure(data, vdd, process, supplies=("vdd",)):
     figures["dv_sae_mv"] = min(differentials) * 1e3
 
     # POWER
-    first, last = top_pattern.power_window_ns()
+    first, last = top_pattern.power_window_ns(first)
     window = (time >= edge_near(first)) & (time <= edge_near(last))
     span = time[window][-1] - time[window][0]
     total = 0.0

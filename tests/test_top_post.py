@@ -88,7 +88,7 @@ def test_known_access_time():
 
 
 def test_access_time_scales_and_falling_edge_is_the_same():
-    slow = top_post.measure(synthetic(delays=[8.0] * 24), VDD, "tt")
+    slow = top_post.measure(synthetic(delays=[8.0] * 16), VDD, "tt")
     assert slow["t_access_ns"] == pytest.approx(8.45, abs=0.01)
     falling = top_post.measure(synthetic(falling=True), VDD, "tt")
     assert falling["t_access_ns"] == pytest.approx(4.45, abs=0.01)
@@ -96,10 +96,10 @@ def test_access_time_scales_and_falling_edge_is_the_same():
 
 
 def test_worst_read_in_either_order():
-    delays = [4.0] * 24
+    delays = [4.0] * 16
     delays[2] = 6.0
     assert top_post.measure(synthetic(delays=delays), VDD, "tt")["t_access_ns"] == pytest.approx(6.45, abs=0.01)
-    delays = [6.0] + [4.0] * 23
+    delays = [6.0] + [4.0] * 15
     assert top_post.measure(synthetic(delays=delays), VDD, "tt")["t_access_ns"] == pytest.approx(6.45, abs=0.01)
 
 

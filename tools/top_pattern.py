@@ -23,30 +23,28 @@ class Access:
 
 
 def inverse_pass():
-    """Even words 0xAA and odd words 0x55. After each write, the oldest word whose row is complete is read."""
+    """Even words 0xAA and odd words 0x55, written one after another."""
     data = {word: 0xAA if word % 2 == 0 else 0x55 for word in WORDS}
-    sequence, written, waiting = [], set(), []
-    for word in WORDS:
-        sequence.append(Access(True, word, data[word], "inverse"))
-        written.add(word)
-        waiting.append(word)
-        ready = [member for member in waiting if member ^ 1 in written]
-        if ready:
-            sequence.append(Access(False, ready[0], data[ready[0]], "inverse"))
-            waiting.remove(ready[0])
-    sequence += [Access(False, word, data[word], "inverse") for word in waiting]
-    return sequence, data
+    return [Access(True, word, data[word], "inverse") for word in WORDS], data
 
 
 def checker_pass(old):
-    """0x55 at even and 0xAA at odd words. Every word's old data is read just before it is overwritten."""
+    """0x55 at even and 0xAA at odd words, then every word read back.
+
+    Writes alternate with reads of the inverse data. Each of those reads, except the first
+    in each half, comes after a write of the opposite data to another row in the same half
+    of the array, which is the worst case for the half-selected cells. The rows change
+    every second cycle."""
     new = {word: 0x55 if word % 2 == 0 else 0xAA for word in WORDS}
+    rows = [WORDS[index:index + 2] for index in range(0, len(WORDS), 2)]
     sequence = []
-    for word in WORDS[::2]:
-        for member in (word, word + 1):
-            sequence.append(Access(False, member, old[member], "checker old"))
-            sequence.append(Access(True, member, new[member], "checker"))
-        sequence += [Access(False, word, new[word], "checker"), Access(False, word + 1, new[word + 1], "checker")]
+    for first, second in ((rows[0], rows[1]), (rows[2], rows[3])):
+        for half in (0, 1):
+            for row in (first, second):
+                word = row[half]
+                sequence.append(Access(False, word, old[word], "checker old"))
+                sequence.append(Access(True, word, new[word], "checker"))
+    sequence += [Access(False, word, new[word], "checker new") for word in WORDS]
     return sequence
 
 
@@ -77,8 +75,8 @@ def pattern_edges(first_ns):
 
 
 def power_window_ns(first_ns):
-    """The inverse pass, which alternates writes and reads."""
-    edges = [time for time, access in pattern_edges(first_ns) if access.phase == "inverse"]
+    """The part of the checker pass that alternates reads and writes."""
+    edges = [time for time, access in pattern_edges(first_ns) if access.phase in ("checker", "checker old")]
     return edges[0], edges[-1] + PERIOD_NS
 
 

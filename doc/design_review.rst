@@ -177,9 +177,11 @@ built yet, the case stands on ``signoff/pending``.
      - The leak bench solves with KLU (87 s instead of 631 s a corner on the extracted
        arrays), sa_offset searches in a coarse and a fine pass (469 s instead of
        1821 s), rsnm sweeps in 5 mV steps, and the top bench runs with bypass=1, a
-       fifth faster. Each whole-circuit run on the extracted array still takes 55 to 65
-       minutes in CI, which puts CI past its 120 minutes, and the case stands on
-       ``signoff/pending``.
+       fifth faster. The top bench starts its pattern on CAL_DONE, stops the run after
+       it, and plays 32 accesses instead of 40. A profile shows 0.17 s a time point,
+       set by 33,000 equations and 0.76 MB for each kit transistor, so four runs fit at
+       once and each still takes most of an hour. CI stays over its aim of 75 minutes,
+       and the case stands on ``signoff/pending``.
      - The README gives every bench's run time from the CI run on a clean clone.
    * - R16
      - A read mux opened at the sense edge leaves about 2 fF on each latch input
@@ -210,5 +212,6 @@ built yet, the case stands on ``signoff/pending``.
        access time and power and within 10 mV in dv_sae. trtol=3 moved the search at
        tt by three codes and was dropped. bypass=1 moved it at ss by one code and dv_sae
        at tt by 14.8 mV, and is used only because CI can't fit without it, so the case
-       stands on ``signoff/pending``.
+       stands on ``signoff/pending``. The least dv_sae scatters by about 20 mV under any
+       small change (``doc/failures.md``), more than the comparison allows.
      - The side-by-side runs on the extracted array in ``doc/failures.md``.

@@ -140,13 +140,23 @@ by `make`; the sign-off compares the two.
 
 | bench | kind | what it shows |
 |---|---|---|
-| `top` | whole circuit | reset, calibration and a write and read pattern on the extracted array, at every corner and at tt, 1.3 V |
+| `top` | whole circuit | reset, calibration and, from CAL_DONE, a write and read pattern of 32 accesses on the extracted array, at every corner and at tt, 1.3 V |
 | `trim` | design bench | one column with CALRD high swept over all 16 codes, the search's choice, word line cut to SAE, write pulse, kickback |
 | `column` | design bench | one column slice writing and reading both values, early and late calibration reads |
 | `sa_offset` | cell | offset and CALRD skew of the sense amplifier, 50 samples |
 | `wtp`, `rsnm` | cell | write trip point with and without CLA, read static noise margin, 50 samples, schematic bitcell |
 | `leak` | array | standby current of the extracted array in checkerboard and all-zero states |
 | `top_groups` | record | `top` at tt with a supply for each power group (`make power-groups`) |
+
+The top bench drives CE, WE, A and D from a clocked sequencer, an XSPICE state machine
+whose table `tools/top_pattern.py` types into `benches/top_pattern.state`. It holds CE and
+WE high with A and D at 0 until it sees CAL_DONE, to show that they are ignored, then
+writes the inverse of the calibration words (0xAA at even, 0x55 at odd words) to words 0,
+1, 10, 11, 20, 21, 30 and 31. The checkerboard pass alternates a read of each word's
+inverse data with a write of its new data (0x55 at even, 0xAA at odd words), so that most
+reads follow a write of the opposite data to another row of the same half, and then reads
+all eight words back. Power is averaged over the 16 alternating cycles, and the run stops
+30 ns after the edge of the last read.
 
 ### Records outside CI
 

@@ -253,6 +253,62 @@ of at most about 35 minutes (a shorter stimulus, fewer kit transistors in the lo
 option set that passes the comparison at tt, ss and ff) and fewer than six whole-circuit
 runs on the critical path.
 
+## Whole-circuit run time, where it goes
+
+A profile of the first 300 ns of the top bench at tt (ngspice `rusage`, `bypass=1`, one run
+alone) took 674 s for 3993 accepted and 1351 rejected time points, 24429 Newton
+iterations, 33484 equations and 283k matrix entries. Loading the devices took 65% of the
+time and factoring the matrix 20%. Every kit transistor has five inner nodes (the body
+network of `rbodymod=1`, and the drain and source resistors from the default `nrd` and
+`nrs`), which is why 6,000 transistors give 33,000 equations. Each kit transistor also costs
+about 0.76 MB (250 instances took 215 MB and 1000 took 785 MB), so a whole run holds
+4.5 GB and no more than four fit on the machine. A read costs about 350 points, because
+the self-timed chain keeps some edge moving through the whole 5 ns and the steps stay near
+15 ps with `trtol=1`, and a write about 200. The same window with other settings:
+
+| setting, first 300 ns at tt | points | analysis time | result |
+|---|---|---|---|
+| `bypass=1` (the bench) | 3993 | 674 s alone | reference |
+| `trtol=1` without bypass | 3984 | 867 s, four side by side | bypass saves 28% of the load time |
+| `itl4=30` | 3993 | 725 s, four side by side | the same iterations, so no step fails to converge |
+| `method=gear` | 5798 | 979 s, four side by side | more points, dropped |
+| a maximum step of 2 ns | 3717 | 687 s, four side by side | 7% fewer points; a numerical change that needs the comparison of R18, not taken |
+| every array cap to ground | 4062 | 543 s alone | 20% faster, but grounds the coupling of Q and QB inside each cell, not taken |
+| only the coupling between cells to ground, rail caps on VSS | 4026 | 586 s, three side by side | 10% faster, half the fill-in |
+
+The last line was taken to a whole run at tt (`layout/lump_coupling.py` on the branch
+`work/lump`, with `extracted` set for the array): 20118 points in 3104 s against 19926 points
+in 3518 s with Magic's netlist, the same errors (0), code and first failing code (10, 6),
+access time within 0.1% (3.939 ns against 3.935 ns) and power within 0.1% (310.3 uW against
+310.4 uW), but dv_sae 339.2 mV against 319.6 mV. It was not taken, because dv_sae moved by
+more than the 10 mV that R18 allows an option. Read by read, the differentials of the two
+runs differ by up to 37 mV in either direction with SAE within 11 ps, so the least of them
+scatters by about 20 mV under any small change of the netlist or the options. That scatter
+is larger than the 10 mV of the comparison, which is also why `bypass=1` missed it by
+4.8 mV at tt.
+
+## Pattern started on CAL_DONE, and 32 accesses
+
+The fixed stimulus waited 37 cycles for CAL_DONE at every corner, so a search that ended
+early left 6 (sf) to 20 (ff) cycles in which CE and WE, still held high, wrote 0 to word
+0, about 190 points each. An XSPICE state machine in the bench (`tools/top_pattern.py`
+types its state table) now samples CAL_DONE on the falling clock edge, starts the pattern
+at once, and raises PATTERN_END so that `stop when` ends the run. At tt this gave 19926
+points in 3518 s against 21473 in the `trtol=1` run of the fixed stimulus, with the same
+code (10, 6), 0 errors, 3.935 ns, 319.6 mV and 310.4 uW, and the run at 1.3 V took 15960
+points in 2831 s with 0 errors. That is 7% at tt, and an estimate from these run times
+still put a clean-clone CI run near 115 minutes.
+
+The pattern then lost the reads that repeated a check. The inverse pass read every word
+once and the checker pass read every word before and after its new data, 40 accesses with
+24 reads. Now the inverse data is written in one run of eight writes, and the checker
+pass alternates a read of a word's inverse data with a write of its new data, so that every
+inverse read but the first in each half follows a write of the opposite data to another
+row of its half, and then reads all eight words back. That is 32 accesses with 16 reads,
+every cell is still written both ways and read after each, and the half-select case is
+kept. The power window moved from the inverse pass to the 16 alternating cycles of the
+checker pass, in which the rows change every second cycle and every written bit flips.
+
 ## Self-timing under mismatch at ss
 
 In 20 fixed-seed samples of trim at ss (`make mismatch`), samples 3 and 5 read clean at

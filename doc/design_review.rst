@@ -180,8 +180,9 @@ built yet, the case stands on ``signoff/pending``.
        fifth faster. The top bench starts its pattern on CAL_DONE, stops the run after
        it, and plays 32 accesses instead of 40. A profile shows 0.17 s a time point,
        set by 33,000 equations and 0.76 MB for each kit transistor, so four runs fit at
-       once and each still takes most of an hour. CI stays over its aim of 75 minutes,
-       and the case stands on ``signoff/pending``.
+       once and each takes 38 to 55 minutes. The clean-clone CI run took 110 minutes,
+       inside its limit of 120 but over the 75 asked for, and the case stands on
+       ``signoff/pending``.
      - The README gives every bench's run time from the CI run on a clean clone.
    * - R16
      - A read mux opened at the sense edge leaves about 2 fF on each latch input

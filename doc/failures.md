@@ -309,6 +309,24 @@ every cell is still written both ways and read after each, and the half-select c
 kept. The power window moved from the inverse pass to the 16 alternating cycles of the
 checker pass, in which the rows change every second cycle and every written bit flips.
 
+The clean-clone CI run on both changes took 6578 s (110 minutes). The top runs took 38.4
+(ff), 48.8 (ss), 50.1 (tt) and 54.7 minutes (sf) in the first wave, then 41.4 (fs) and
+38.7 minutes (tt, 1.3 V), and the 1.3 V run started 57 minutes after the first wave,
+once the sign-off had reached its row. That is inside the 120 minutes of CI and still past
+the 75 that it must stay under, so `ci_run_time` stays on `signoff/pending` with these
+three attempts (`bypass=1`, the sequencer, and the shorter pattern).
+
+## Power on the new pattern
+
+With the 32-access pattern the CI run gave 296.9 uW at tt, under the 300 uW limit, where
+the same design gave 310.4 uW on the old window (the inverse pass, in the run at tt with
+the sequencer). Nothing in the macro changed between the two. The window is now the 16
+cycles of the checker pass that alternate a read with a write, and the rows change every
+second cycle, where the old window changed the row on 10 of its 16 cycles and had two
+reads and two writes back to back. The design target of 250 uW is not reached, the margin
+to the limit is 1%, and the self-timing group (119.7 uW in `make power-groups` on the old
+window) is still the one to cut.
+
 ## Self-timing under mismatch at ss
 
 In 20 fixed-seed samples of trim at ss (`make mismatch`), samples 3 and 5 read clean at

@@ -158,8 +158,8 @@ def measure(data, vdd, process, supplies=("vdd",)):
     figures["dv_sae_mv"] = min(differentials) * 1e3
 
     # POWER
-    first, last = top_pattern.power_window_ns(first)
-    window = (time >= edge_near(first)) & (time <= edge_near(last))
+    window_start, window_end = top_pattern.power_window_ns(first)
+    window = (time >= edge_near(window_start)) & (time <= edge_near(window_end))
     span = time[window][-1] - time[window][0]
     total = 0.0
     for source in supplies:

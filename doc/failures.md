@@ -316,6 +316,35 @@ once the sign-off had reached its row. That is inside the 120 minutes of CI and 
 the 75 that it must stay under, so `ci_run_time` stays on `signoff/pending` with these
 three attempts (`bypass=1`, the sequencer, and the shorter pattern).
 
+## Why four runs at once, and the 75 minutes out of reach
+
+The clean-clone CI run that landed took 6423 s. Its schedule (run folders under
+`build/signoff/sopclasram/spec`) shows where the time goes: four top runs from the start
+(ff 38.4, ss 48.8, tt 50.1 and sf 54.7 minutes), the fs run in the first slot that freed,
+the cell benches in the next ones, and the 1.3 V run from 56.6 to 95.2 minutes, then the
+planted fault's five trim runs for 9.4 minutes. Under 75 minutes needs every top run in
+one wave, or each run near 30 minutes in two waves.
+
+One wave needs six runs in memory at once, and each holds 4.5 GB. We traced that to the
+way ngspice expands the kit's transistor subcircuits. With the sign-off's model files, 800
+instances of nfet_01v8 took 636 MB, 0.78 MB each. The same subcircuit with the parameter
+expressions of its 48 model cards replaced by numbers took 41 MB, and so did one whose cards
+all read a single global parameter. Giving that one parameter a `GAUSS()` term, as the
+kit's process parameters have for their Monte Carlo switch, brought it back to 227 MB. So
+every transistor instance gets its own copy of all the model cards of its subcircuit
+because they read process parameters with a random term, even at a corner where that term
+is zero. The kit's older binned files gave 59 MB for the same 800 devices. The model files
+come from the kit through the sign-off's header and are not the project's to change, so
+the memory stands and four runs at once is the most that 24 GB holds.
+
+Two waves of 30 minutes would need each run about 40% shorter. A read costs 355 time
+points at tt, 250 of them in the 5 ns of the self-timed read at about 20 ps a step, a write
+218 and an idle cycle 93, and the falling clock edge, where SAE is cleared and the next
+inputs arrive, costs about 60 in every cycle. The steps follow the edges of the read
+itself, so no option or stimulus change left in reach saves 40% without the numerical
+change that R18 forbids. The row `ci_run_time` stays on `signoff/pending` with its best
+figure, as out of reach on this machine.
+
 ## Power on the new pattern
 
 With the 32-access pattern the CI run gave 296.9 uW at tt, under the 300 uW limit, where

@@ -14,7 +14,7 @@ RTL      := rtl/sopc_clock_gate.sv rtl/sopc_ctrl.sv
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all logic layout generated regenerate top power-groups venv test pytest signoff crossings tracking mismatch clean
+.PHONY: all logic layout generated regenerate top power-groups flow venv test pytest signoff crossings tracking mismatch clean
 
 all: top
 
@@ -60,6 +60,11 @@ crossings: logic layout generated
 # The same pattern with a supply for each group; not part of the sign-off run.
 power-groups: logic layout generated
 	$(SIGNOFF) sim benches/top_groups.toml top_groups --corner tt --at vdd=1.8 --out build/power-groups
+
+# LOGIC THROUGH THE STOCK FLOW
+# The OpenROAD flow for sky130hd, RTL to routed sopc_ctrl in build/flow, on two threads.
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # CHECKS
 venv: $(VENV)/bin/pytest

@@ -1,0 +1,24 @@
+SOPC_ROOT := $(abspath $(dir $(DESIGN_CONFIG))/../..)
+KIT_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME     = sopc_ctrl
+export DESIGN_NICKNAME = sopc_ctrl
+export PLATFORM        = sky130hd
+
+# SOURCES
+# The slang frontend defines SYNTHESIS, so each clock gate becomes sky130_fd_sc_hd__dlclkp_1.
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(SOPC_ROOT)/rtl/sopc_clock_gate.sv $(SOPC_ROOT)/rtl/sopc_ctrl.sv
+export SDC_FILE      = $(SOPC_ROOT)/flow/sopc_ctrl/constraint.sdc
+export ABC_CLOCK_PERIOD_IN_PS = 20000
+
+# CORNERS
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.55
+export TNS_END_PERCENT  = 100

@@ -125,6 +125,7 @@ simulated netlist does not have, because ngspice ignores such a line without a w
 | `layout/sopc_array_png.py` | draws the pictures of the array under `doc/` |
 | `rtl/` | `sopc_ctrl` and its clock gate in SystemVerilog |
 | `synth/sopc_ctrl.tcl` | Yosys script that maps the logic to sky130_fd_sc_hd |
+| `flow/` | `sopc_ctrl` through the stock OpenROAD flow for sky130hd, with its configuration and SDC (`make flow`) |
 | `tools/netlist_spice.py` | writes the mapped logic as a SPICE netlist into `build/` |
 | `circuits/gen_top.py` | types the top netlist `circuits/sopclasram.spice` and its variant with a supply for each power group |
 | `benches/` | ngspice decks, one a bench, and the configurations of the records outside CI |
@@ -147,6 +148,7 @@ by `make`; the sign-off compares the two.
 | `wtp`, `rsnm` | cell | write trip point with and without CLA, read static noise margin, 50 samples, schematic bitcell |
 | `leak` | array | standby current of the extracted array in checkerboard and all-zero states |
 | `top_groups` | record | `top` at tt with a supply for each power group (`make power-groups`) |
+| `flow` | command bench | `sopc_ctrl` routed by the stock OpenROAD flow, its routing violations and its slack at the slow and fast corners |
 
 The top bench drives CE, WE, A and D from a clocked sequencer, an XSPICE state machine
 whose table `tools/top_pattern.py` types into `benches/top_pattern.state`. It holds CE and
@@ -171,13 +173,14 @@ all eight words back. Power is averaged over the 16 alternating cycles, and the 
 
 The project needs ngspice 45, Yosys with `read_slang`, Magic, Netgen, KLayout with its
 Python module (`$PYTHON_EXE`), the sky130A kit under `$PDK_ROOT`, Python 3 with numpy,
-and the `signoff` command, which is the project's sign-off. Only a
+OpenROAD, OpenSTA and the OpenROAD flow scripts under `$FLOW_HOME`, and the `signoff` command, which is the project's sign-off. Only a
 run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make` | synthesises the logic, types the netlists and runs the top bench at tt (`CORNER=ss` for another corner) |
+| `make flow` | runs `sopc_ctrl` through the stock OpenROAD flow into `build/flow` and prints the routed figures |
 | `make test` | the above, pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `.ci/run` | sets up a virtual environment under `build/` for pytest and matplotlib and calls `make test` |
 | `signoff sim signoff/sopclasram.toml BENCH --corner tt` | one bench at one corner while designing |
@@ -247,6 +250,46 @@ crossings of process, supply, temperature and passives, and every run met its ro
 The misses are on `signoff/pending` with their causes and attempts. A code found at
 1.62 V, 0 C fails at 1.98 V, 70 C at tt, because the logic offset of the word line cut
 moves the knee of the word line pulse by four codes.
+
+## Logic through the stock flow
+
+`flow/run_flow.py` runs `sopc_ctrl` from its RTL to the routed design through the stock
+OpenROAD flow for sky130hd, with the flow's files under `build/flow` and two threads. The
+flow reads the RTL with its slang frontend, which defines `SYNTHESIS`, so the four clock
+gates are sky130_fd_sc_hd__dlclkp_1. It repairs timing at a slow corner
+(ss_100C_1v60) and a fast one (ff_n40C_1v95) with a hold margin of 0.1 ns. The 5% derate
+is `set_timing_derate` in `flow/sopc_ctrl/constraint.sdc`, early and late, on cells and
+nets. After routing, the script times the routed database with the flow's extracted
+parasitics, one corner at a time, and prints the worst setup and hold slack of each corner,
+the detailed router's violation count, the core area and the cell count. The flow's own
+`make lvs` is not used, since it fails as installed, so the routed block is judged by the
+flow's reports.
+
+The SDC times the logic against the rest of the macro. CE, WE, A and D have 4 ns of setup
+at the pins and no hold time, RST_N keeps only a bound of half a period, and Q arrives
+within the 7 ns access time. Every output that steers an access, from ROW to CAL_CODE,
+must settle before `sopc_timing`, which runs from the CLK pin, ends precharge and starts
+the access phase (design review, R8 and S2). That window is the timer's own kit cells
+timed on each corner's Liberty with the early derate (`flow/precharge_window.tcl`), 2.92 ns
+slow and 1.03 ns fast, and the script stops when the SDC's copy of it is stale. CAL_DONE
+and CAL_FAIL have the 7 ns clock to output of Q.
+
+| figure (`signoff sim signoff/sopclasram.toml flow --corner tt`) | limit | value |
+|---|---|---|
+| detailed routing violations (`flow.violations`) | 0 | 0 |
+| setup slack, slow (ns) | 0 min | 0.020 |
+| hold slack, slow (ns) | 0 min | 0.360 |
+| setup slack, fast (ns) | 0 min | 0.046 |
+| hold slack, fast (ns) | 0 min | 0.119 |
+| core area (um2) | reported | 5574 |
+| cells, without well taps and fillers | reported | 326 |
+
+The worst setup paths at both corners are the outputs CAL_CODE and ROW against the
+precharge window. Behind a clock tree about 1.3 ns deep at the slow corner, CAL_CODE[3]
+settles 20 ps before the access phase there, and ROW[14] 46 ps before it at the fast
+corner. Of the 118 buffers that the flow adds, 61 sit at the ports and 49 repair hold,
+since an input may change at the edge while the registers see that edge a tree later. The
+whole run took 130 s on this machine.
 
 ## Run times
 

@@ -78,7 +78,10 @@ built yet, the case stands on ``signoff/pending``.
      - serious
      - The address is decoded ahead of the clock edge and ROW is registered one-hot.
      - ``top`` reads every word of rows 0, 5, 10 and 15 after writes to other rows.
-       The flow's setup slack is not built yet.
+       The ``flow`` bench times every output into the periphery, through the routed
+       clock tree, against the precharge window that sopc_timing gives from the CLK
+       pin (2.92 ns slow, 1.03 ns fast, 5% derate). Its first run left 20 ps of setup
+       slack at the slow corner and 46 ps at the fast one.
    * - R9
      - Clock power of about 44 registers was underestimated.
      - minor

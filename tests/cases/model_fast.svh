@@ -1,0 +1,10 @@
+`define SOPC_T_CK_WL_NS   0.6
+`define SOPC_T_REP_NS     0.3
+`define SOPC_T_DL0_NS     0.4
+`define SOPC_T_DL_STEP_NS 0.05
+`define SOPC_T_CUT_NS     0.18
+`define SOPC_T_SAE_NS     0.7
+`define SOPC_T_DEAD_NS    1.345
+`define SOPC_SLEW_MV_NS   1000.0
+`define SOPC_V_SKEW_MV    60.0
+`define SOPC_T_SAE_Q_NS   0.25

@@ -1,0 +1,10 @@
+`define SOPC_T_CK_WL_NS   1.1
+`define SOPC_T_REP_NS     0.56
+`define SOPC_T_DL0_NS     0.77
+`define SOPC_T_DL_STEP_NS 0.126
+`define SOPC_T_CUT_NS     0.35
+`define SOPC_T_SAE_NS     1.33
+`define SOPC_T_DEAD_NS    2.27
+`define SOPC_SLEW_MV_NS   600.0
+`define SOPC_V_SKEW_MV    60.0
+`define SOPC_T_SAE_Q_NS   0.48

@@ -14,7 +14,7 @@ RTL      := rtl/sopc_clock_gate.sv rtl/sopc_ctrl.sv
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all logic layout generated regenerate top power-groups venv test pytest signoff crossings tracking mismatch clean
+.PHONY: all logic logic-bench model-tt layout generated regenerate top power-groups venv test pytest signoff crossings tracking mismatch clean
 
 all: top
 
@@ -27,6 +27,14 @@ build/sopc_ctrl.spice: build/sopc_ctrl.json tools/netlist_spice.py circuits/gen_
 	$(PYTHON) tools/netlist_spice.py $< $@ --top sopc_ctrl --ports "$$($(PYTHON) circuits/gen_top.py --ctrl-ports)"
 
 logic: build/sopc_ctrl.spice
+
+# LOGIC BENCH
+# sopc_ctrl around the real-number model, in Icarus and Verilator, and the reset test.
+logic-bench:
+	$(PYTHON) tools/logic_bench.py
+
+model-tt:
+	$(PYTHON) model/run_model.py tests/cases/model_tt.svh
 
 # ARRAY LAYOUT
 build/gds/sopc_array.gds: layout/sopc_array.py

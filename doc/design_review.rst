@@ -53,8 +53,9 @@ built yet, the case stands on ``signoff/pending``.
      - serious
      - RSTB clears the sense amplifier's output latch (Q = 0), the SAE flop and every
        enable of sopc_timing.
-     - ``top`` counts a Q that is not 0 during reset in ``errors``. The logic reset
-       test is not built yet.
+     - ``top`` counts a Q that is not 0 during reset in ``errors``. The reset test of
+       the ``logic`` bench prints ``reset_unknowns``, the output bits of the model and
+       of ``sopc_ctrl`` that are ever unknown from the fall of RST_N on.
    * - R6
      - A DC operating point leaves symmetric cells and latches at mid-rail.
      - serious
@@ -117,9 +118,9 @@ built yet, the case stands on ``signoff/pending``.
        written just before it is read.
      - serious
      - The checkerboard pass reads each word's old data just before overwriting it.
-       The logic bench, which should write distinct data to all 32 addresses and read
-       them back, is not built yet.
-     - ``top``. The logic bench part is on ``signoff/pending``.
+       The logic bench writes distinct data to all 32 addresses, reads them back, and
+       checks ROW and HSEL of every access.
+     - ``top``, and ``logic`` in Icarus and Verilator.
    * - S4
      - With WLEN and RWL rising together the column is fully discharged before SAE at
        every code, so the search never finds a failing code.

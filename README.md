@@ -124,6 +124,7 @@ simulated netlist does not have, because ngspice ignores such a line without a w
 | `layout/sopc_array.py` | draws the bitcell and tiles it into the array's GDS in `build/gds/` (`make layout`) |
 | `layout/sopc_array_png.py` | draws the pictures of the array under `doc/` |
 | `rtl/` | `sopc_ctrl` and its clock gate in SystemVerilog |
+| `model/` | real-number model of the array, the self-timing and the sense amplifiers around `sopc_ctrl`, and its runner `run_model.py` |
 | `synth/sopc_ctrl.tcl` | Yosys script that maps the logic to sky130_fd_sc_hd |
 | `tools/netlist_spice.py` | writes the mapped logic as a SPICE netlist into `build/` |
 | `circuits/gen_top.py` | types the top netlist `circuits/sopclasram.spice` and its variant with a supply for each power group |
@@ -147,6 +148,7 @@ by `make`; the sign-off compares the two.
 | `wtp`, `rsnm` | cell | write trip point with and without CLA, read static noise margin, 50 samples, schematic bitcell |
 | `leak` | array | standby current of the extracted array in checkerboard and all-zero states |
 | `top_groups` | record | `top` at tt with a supply for each power group (`make power-groups`) |
+| `logic` | model | `sopc_ctrl` around the real-number model in Icarus and Verilator at seven parameter sets, and the reset test |
 
 The top bench drives CE, WE, A and D from a clocked sequencer, an XSPICE state machine
 whose table `tools/top_pattern.py` types into `benches/top_pattern.state`. It holds CE and
@@ -157,6 +159,37 @@ inverse data with a write of its new data (0x55 at even, 0xAA at odd words), so 
 reads follow a write of the opposite data to another row of the same half, and then reads
 all eight words back. Power is averaged over the 16 alternating cycles, and the run stops
 30 ns after the edge of the last read.
+
+### Model and logic bench
+
+`sopclasram_model` has the macro's pins and wraps the RTL `sopc_ctrl` around three
+real-number blocks, `sopc_timing_model` (replica, delay line, word line pulse and SAE from
+the trim code), `sopc_array_model` (the 16 x 16 cells) and `sopc_sense_model` (the decision
+on the differential at SAE, the CALRD skew against a 1, and the output latch that RSTB
+clears). One include file of `define lines sets its ten parameters, and
+`python3 model/run_model.py PARAMS.svh` runs reset, the search, a write and a read in
+Icarus and prints `t_access_ns`, `cal_code`, `first_fail_code` and `dv_sae_mv`. The set
+`tests/cases/model_tt.svh` is fitted to the whole-circuit figures at tt and gives code 10,
+first failing code 6, 3.94 ns and 344.0 mV (`make model-tt`).
+
+The `logic` bench (`tools/logic_bench.py`, `make logic-bench`) runs `benches/logic_tb.sv`
+in Icarus and in Verilator at each parameter set below. It follows every access of the
+search while CE, WE, A and D carry noise, checks the code, CAL_FAIL and the cycle count
+against the bound of 37, writes distinct data to all 32 addresses and its inverse and
+reads them back, and asserts reset during a read, early and late in a write, and in the
+writes and the reads of the search, each followed by a full check of the recovered
+macro. `benches/reset_tb.sv` counts the output bits of the model and of `sopc_ctrl` that
+are ever unknown from the fall of RST_N on, with CE, WE, A and D unknown until CAL_DONE.
+
+| parameter set | first failing code | CAL_CODE | CAL_FAIL |
+|---|---|---|---|
+| `model_tt.svh` | 6 | 10 | 0 |
+| `model_slow.svh` | 5 | 9 | 0 |
+| `model_fast.svh` | 10 | 14 | 0 |
+| `model_clamp.svh` | 12 | 15 | 0 |
+| `model_fail_15.svh` | 15 | 15 | 1 |
+| `model_no_fail.svh` | none | 3 | 0 |
+| `model_fail_0.svh` | 0 | 4 | 0 |
 
 ### Records outside CI
 
@@ -247,6 +280,19 @@ crossings of process, supply, temperature and passives, and every run met its ro
 The misses are on `signoff/pending` with their causes and attempts. A code found at
 1.62 V, 0 C fails at 1.98 V, 70 C at tt, because the logic offset of the word line cut
 moves the knee of the word line pulse by four codes.
+
+The logic rows come from `signoff sim signoff/sopclasram.toml logic --corner tt`, on the
+model.
+
+| row (logic, model) | limit | figure |
+|---|---|---|
+| Icarus failures (`logic.icarus_failures`) | 0 | 0 |
+| Verilator failures (`logic.verilator_failures`) | 0 | 0 |
+| unknown output bits after reset (`logic.reset_unknowns`) | 0 | 0 |
+
+The planted fault `search_code_margin` sets the code three steps above the failing code
+instead of four. On a copy with the patch applied, the bench counted 1324 failures in each
+simulator. A run of the bench takes about 70 s, most of it the seven Verilator builds.
 
 ## Run times
 

@@ -17,8 +17,9 @@ SOURCES = [
 CASES_DIR = ROOT / "tests" / "cases"
 RESET_CASE = "model_tt.svh"
 
-# Parameter set, expected CAL_CODE, CAL_FAIL and first failing code (-1 for none), worked
-# out by hand from the equations of each set.
+# Parameter set, expected CAL_CODE, CAL_FAIL and first failing code (-1 for none). The
+# table is compared with the equations of each set before any simulation, so a set that
+# no longer gives its search is found ahead of the bench.
 CASES = (
     ("model_tt.svh", 10, 0, 6),
     ("model_slow.svh", 9, 0, 5),
@@ -29,12 +30,35 @@ CASES = (
     ("model_fail_0.svh", 4, 0, 0),
 )
 
+DEFINE = re.compile(r"^`define\s+SOPC_(\w+)\s+(-?[0-9.]+)")
 BENCH_FAILURES = re.compile(r"^bench failures (\d+)$", re.MULTILINE)
 UNKNOWN_BITS = re.compile(r"^unknown bits (\d+)$", re.MULTILINE)
 
 
 class RunError(Exception):
     pass
+
+
+# EXPECTED SEARCH
+def parameters(case):
+    values = {}
+    for line in (CASES_DIR / case).read_text().splitlines():
+        match = DEFINE.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def expected_search(values):
+    """CAL_CODE, CAL_FAIL and first failing code that the equations give."""
+    for code in range(15, -1, -1):
+        pulse = values["T_REP_NS"] + (values["T_DL0_NS"] + code * values["T_DL_STEP_NS"]) + values["T_CUT_NS"]
+        if values["T_SAE_NS"] < values["T_CUT_NS"]:
+            pulse = pulse - values["T_CUT_NS"] + values["T_SAE_NS"]
+        dv = max(values["SLEW_MV_NS"] * (pulse - values["T_DEAD_NS"]), 0.0)
+        if dv < values["V_SKEW_MV"]:
+            return min(code + 4, 15), int(code == 15), code
+    return 3, 0, -1
 
 
 def run(command, log, cwd):
@@ -108,6 +132,17 @@ def main():
 
     figures = {}
     errors = []
+    for case, code, fail, first_fail in CASES:
+        try:
+            equations = expected_search(parameters(case))
+        except (KeyError, OSError) as error:
+            sys.exit(f"{case}: cannot read parameter {error}")
+        if equations != (code, fail, first_fail):
+            errors.append(f"{case}: the equations give code, CAL_FAIL, first failing code {equations}, "
+                          f"the table {(code, fail, first_fail)}")
+    if errors:
+        sys.exit("\n".join(errors))
+
     for simulator, runner in (("icarus", icarus), ("verilator", verilator)):
         total = 0
         complete = True

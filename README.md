@@ -284,6 +284,19 @@ The misses are on `signoff/pending` with their causes and attempts. A code found
 1.62 V, 0 C fails at 1.98 V, 70 C at tt, because the logic offset of the word line cut
 moves the knee of the word line pulse by four codes.
 
+The logic rows come from `signoff sim signoff/sopclasram.toml logic --corner tt`, on the
+model.
+
+| row (logic, model) | limit | figure |
+|---|---|---|
+| Icarus failures (`logic.icarus_failures`) | 0 | 0 |
+| Verilator failures (`logic.verilator_failures`) | 0 | 0 |
+| unknown output bits after reset (`logic.reset_unknowns`) | 0 | 0 |
+
+The planted fault `search_code_margin` sets the code three steps above the failing code
+instead of four. On a copy with the patch applied, the bench counted 1324 failures in each
+simulator. A run of the bench takes about 70 s, most of it the seven Verilator builds.
+
 ## Logic through the stock flow
 
 `flow/run_flow.py` runs `sopc_ctrl` from its RTL to the routed design through the stock
@@ -323,19 +336,6 @@ settles 20 ps before the access phase there, and ROW[14] 46 ps before it at the 
 corner. Of the 118 buffers that the flow adds, 61 sit at the ports and 49 repair hold,
 since an input may change at the edge while the registers see that edge a tree later. The
 whole run took 130 s on this machine.
-
-The logic rows come from `signoff sim signoff/sopclasram.toml logic --corner tt`, on the
-model.
-
-| row (logic, model) | limit | figure |
-|---|---|---|
-| Icarus failures (`logic.icarus_failures`) | 0 | 0 |
-| Verilator failures (`logic.verilator_failures`) | 0 | 0 |
-| unknown output bits after reset (`logic.reset_unknowns`) | 0 | 0 |
-
-The planted fault `search_code_margin` sets the code three steps above the failing code
-instead of four. On a copy with the patch applied, the bench counted 1324 failures in each
-simulator. A run of the bench takes about 70 s, most of it the seven Verilator builds.
 
 ## Run times
 

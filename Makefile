@@ -14,7 +14,7 @@ RTL      := rtl/sopc_clock_gate.sv rtl/sopc_ctrl.sv
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all logic layout generated regenerate top power-groups venv test pytest signoff crossings tracking mismatch clean
+.PHONY: all logic layout generated regenerate top power-groups venv test pytest signoff crossings tracking mismatch model-corners clean
 
 all: top
 
@@ -92,6 +92,15 @@ tracking: logic layout generated
 
 mismatch: logic layout generated
 	$(SIGNOFF) sim benches/trim_records.toml trim --corner tt,ss --samples 20 -j 2 --out build/mismatch
+
+# The model bench at every corner, one after another, about 3 to 6 minutes each.
+MODEL_CORNERS := tt ss ff sf fs
+
+model-corners:
+	@for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim signoff/sopclasram.toml model --corner $$corner --out build/model-corners/$$corner || exit 1; \
+	done
+	$(PYTHON) tools/model_corners.py build/model-corners $(MODEL_CORNERS)
 
 clean:
 	rm -rf build

@@ -146,6 +146,7 @@ by `make`; the sign-off compares the two.
 | `sa_offset` | cell | offset and CALRD skew of the sense amplifier, 50 samples |
 | `wtp`, `rsnm` | cell | write trip point with and without CLA, read static noise margin, 50 samples, schematic bitcell |
 | `leak` | array | standby current of the extracted array in checkerboard and all-zero states |
+| `model` | command | the trim bench's column slice read at a few codes and the sense amplifier's flip with CALRD high, from which `tools/model_bench.py` extracts the real-number model's parameters and runs the model |
 | `top_groups` | record | `top` at tt with a supply for each power group (`make power-groups`) |
 
 The top bench drives CE, WE, A and D from a clocked sequencer, an XSPICE state machine
@@ -166,6 +167,7 @@ all eight words back. Power is averaged over the 16 alternating cycles, and the 
 | `make tracking` | trim calibrated at one end of the supply and temperature range and read at the other, in `doc/tracking.md` |
 | `make mismatch` | 20 fixed-seed mismatch samples of the trim bench at tt and ss, in `doc/tracking.md` |
 | `make power-groups` | power of the array, column, self-timing and logic groups at tt |
+| `make model-corners` | the model bench at tt, ss, ff, sf and fs, one after another, and a table of its figures |
 
 ## Building and testing
 

@@ -180,3 +180,33 @@ def test_step_is_printed_in_picoseconds(cases):
     assert figures["t_dl_step_ps"] == pytest.approx(10.0, rel=1e-3)
     assert figures["slice_first_fail_code"] == 6
     assert figures["dv_code15_mv"] == pytest.approx(750.0, abs=0.1)
+
+
+# CALRD THRESHOLD
+
+def test_clean_flip_lies_between_its_neighbours():
+    differential = [0.040 + 0.001 * step for step in range(20)]
+    decision = [value > 0.0505 for value in differential]
+    assert model_bench.flip(differential, decision) == pytest.approx(0.0505)
+
+
+def test_alternating_decisions_give_the_middle_of_their_band():
+    differential = [0.040 + 0.0005 * step for step in range(40)]
+    decision = [value > 0.052 or (value > 0.049 and step % 2 == 1) for step, value in enumerate(differential)]
+    low = min(value for value, one in zip(differential, decision) if one)
+    high = max(value for value, one in zip(differential, decision) if not one)
+    assert high > low
+    assert model_bench.flip(differential, decision) == pytest.approx(0.5 * (low + high))
+
+
+def test_wide_band_of_alternating_decisions_fails():
+    differential = [0.030 + 0.0005 * step for step in range(60)]
+    decision = [value > 0.050 or (value > 0.040 and step % 2 == 1) for step, value in enumerate(differential)]
+    with pytest.raises(model_bench.ModelBenchError, match="alternate over"):
+        model_bench.flip(differential, decision)
+
+
+def test_flip_outside_the_ramp_fails():
+    differential = [0.040 + 0.001 * step for step in range(20)]
+    with pytest.raises(model_bench.ModelBenchError, match="not inside"):
+        model_bench.flip(differential, [True] * 20)

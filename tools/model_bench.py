@@ -28,6 +28,7 @@ PERIOD = PERIOD_NS * 1e-9
 HALF = PERIOD / 2
 WORD_LINE_OFF = 0.3  # V, as in the trim bench's word line cut
 FULL_SWING = 0.9
+DITHER_LIMIT = 5e-3  # V
 SIGNALS = ("v(clk)", "v(rwl)", "v(rdone)", "v(saein)", "v(sae)", "v(wl0)", "v(bl)", "v(blb)", "v(q)")
 SIMULATION_FAULT = re.compile(r"^\s*error\b|aborted|timestep too small|singular matrix", re.IGNORECASE | re.MULTILINE)
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
@@ -251,6 +252,26 @@ def slice_reads(path, codes):
     return [read_figures(waves, clock[FIRST_READ + index], code) for index, code in enumerate(codes)]
 
 
+def flip(differential, decision):
+    """Differential in V at which the decisions turn from 0 to 1, the middle of any band where they alternate.
+
+    At sf the latch leans on its previous decision, and the decisions alternate over about
+    3 mV, which the sa_offset post refuses. The model needs the threshold to a few mV only,
+    so it takes the middle of a band up to DITHER_LIMIT wide.
+    """
+    differential = np.asarray(differential, dtype=float)
+    decision = np.asarray(decision, dtype=bool)
+    order = np.argsort(differential, kind="stable")
+    differential, decision = differential[order], decision[order]
+    if decision[:offset.EDGE_POINTS].any() or not decision[-offset.EDGE_POINTS:].all():
+        raise ModelBenchError("the flip with CALRD high is not inside the skew run's ramp")
+    lowest_one = differential[decision][0]
+    highest_zero = differential[~decision][-1]
+    if highest_zero - lowest_one > DITHER_LIMIT:
+        raise ModelBenchError(f"decisions with CALRD high alternate over {1e3 * (highest_zero - lowest_one):.1f} mV")
+    return 0.5 * (lowest_one + highest_zero)
+
+
 def skew_threshold(path):
     """Differential that a 1 must beat with CALRD high, in mV: the offset plus the CALRD skew.
 
@@ -263,10 +284,12 @@ def skew_threshold(path):
     if not vdd > 0.5:
         raise ModelBenchError(f"the skew run's supply reads {vdd} V")
     try:
-        untrimmed, skew = offset.measure(time, *vectors[:-1], vdd)
+        differential, calibrating, decision = offset.decisions(time, *vectors[:-1], vdd)
     except offset.OffsetError as error:
         raise ModelBenchError(f"skew run: {error}") from error
-    return 1e3 * (untrimmed + skew)
+    if np.count_nonzero(calibrating) < 2 * offset.EDGE_POINTS + 1:
+        raise ModelBenchError("the skew run has too few decisions with CALRD high")
+    return 1e3 * flip(differential[calibrating], decision[calibrating])
 
 
 def knee(reads, v_skew):
@@ -292,9 +315,10 @@ def knee_codes(reads, v_skew):
 def parameters(reads, v_skew):
     """The model's parameters in ns and mV from the slice reads and the CALRD threshold.
 
-    The slice has no row register in sopc_ctrl, so CLK to word line is taken to RWL, which
-    rises through sopc_timing from the same edge. The array word line rises later, on
-    RMATCH, and that lag is part of T_DEAD, which the model subtracts from the whole pulse.
+    The model raises the word line and RWL together, while the slice's word line waits for
+    WLEN on RMATCH, long after its row register has settled. CLK to word line is therefore
+    taken to RWL, which starts the chain of the access time, and the later rise of the
+    array word line is part of T_DEAD.
     """
     by_code = {read["code"]: read for read in reads}
     if len(by_code) != len(reads):

@@ -20,7 +20,9 @@ def figures(log):
 
 
 def number(value):
-    return f"{value:.0f}" if value == int(value) and abs(value) < 100 else f"{value:.3g}" if abs(value) < 10 else f"{value:.1f}"
+    if value == int(value) or abs(value) >= 100:
+        return f"{value:.0f}"
+    return f"{value:.3g}" if abs(value) < 10 else f"{value:.1f}"
 
 
 def main():

@@ -241,6 +241,38 @@ at tt, ss, ff and fs, and is one code lower at sf.
 | word line below 0.3 V to SAE (ps, row `wl_cut`) | 357 | 66 | 262 | 535 | 426 |
 | write pulse (ns) | 0.42 | 0.35 | 0.29 | 0.66 | 0.48 |
 
+The real-number model takes its parameters from the `model` bench, which reads the trim
+bench's column slice at codes 15, 0, 3, 6, 9 and 12, then at the codes inside the knee, and
+the sense amplifier's flip with CALRD high, all on the schematic, in about 3 minutes a
+corner. The model then runs reset, the calibration search and a read in Icarus. Its access
+time is CLK to Q through half supply, and the whole circuit's is CLK to the last Q bit
+within 10% of its final level, on the extracted array. At tt the model is 0.8% short of
+the whole circuit, inside the 15% of the goal `model_error_pct`.
+
+| model (`make model-corners`) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| access time, model (ns) | 3.91 | 5.46 | 2.94 | 5.24 | 4.88 |
+| access time, whole circuit (ns) | 3.94 | 5.50 | 2.97 | 5.25 | 4.92 |
+| code chosen, first failing code, model | 10, 6 | 9, 5 | 14, 10 | 7, 3 | 12, 8 |
+| dv at SAE at the chosen code, model (mV) | 282 | 320 | 429 | 229 | 251 |
+| CLK to RWL (ns) | 1.50 | 1.78 | 1.12 | 2.13 | 1.85 |
+| replica, RWL to RDONE (ns) | 0.116 | 0.182 | 0.085 | 0.146 | 0.153 |
+| delay line at code 0 (ns) | 0.877 | 1.32 | 0.653 | 1.08 | 1.12 |
+| delay line step (ps, row `dl_step` at tt) | 4.76 | 7.22 | 3.47 | 5.09 | 6.93 |
+| SAEIN to word line below 0.3 V (ns) | 0.548 | 0.828 | 0.425 | 0.734 | 0.646 |
+| SAEIN to SAE (ns) | 0.909 | 1.44 | 0.689 | 1.27 | 1.07 |
+| SAE to Q (ns) | 0.454 | 0.679 | 0.346 | 0.577 | 0.597 |
+| threshold with CALRD high (mV) | 74.1 | 47.6 | 79.1 | 49.9 | 72.4 |
+
+The model picks the whole circuit's code at every corner but sf, where it follows the
+slice and picks one code lower, as the trim bench does. Its differential is a straight
+line that meets the threshold at the slice's knee and grows as the slice does between
+codes 12 and 15, so it stays below the whole circuit's least dv_sae, since the slice
+jumps by several hundred mV within a code at the knee. The step of 7.2 ps at ss is short
+of the 8 ps to 20 ps that the architecture (section Budgets) plans there. The row
+`dl_step` holds the step between 4 ps and 20 ps at tt alone, where the planted fault
+`dl_trim_bits_swapped` gives 2.6 ps.
+
 `make crossings` ran trim, column, sa_offset, wtp, rsnm and leak once at each of the 14
 crossings of process, supply, temperature and passives, and every run met its rows
 (`doc/crossings.md`). The 20-sample mismatch record of trim (`make mismatch`) is in

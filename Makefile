@@ -14,7 +14,7 @@ RTL      := rtl/sopc_clock_gate.sv rtl/sopc_ctrl.sv
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all logic layout generated regenerate top power-groups flow venv test pytest signoff crossings tracking mismatch clean logic-bench model-tt
+.PHONY: all logic layout generated regenerate top power-groups flow venv test pytest signoff crossings tracking mismatch clean logic-bench model-tt model-corners
 
 all: top
 
@@ -105,6 +105,17 @@ tracking: logic layout generated
 
 mismatch: logic layout generated
 	$(SIGNOFF) sim benches/trim_records.toml trim --corner tt,ss --samples 20 -j 2 --out build/mismatch
+
+# The model bench at every corner, one after another, about 3 minutes each. signoff sim
+# judges the row dl_step, which holds at tt alone, at each corner given and exits non-zero
+# where it misses, so the table script instead fails on any corner that lacks a figure.
+MODEL_CORNERS := tt ss ff sf fs
+
+model-corners:
+	@for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim signoff/sopclasram.toml model --corner $$corner --out build/model-corners/$$corner; \
+	done
+	$(PYTHON) tools/model_corners.py build/model-corners $(MODEL_CORNERS)
 
 clean:
 	rm -rf build

@@ -404,6 +404,9 @@ corner instead of 631 s. On one core, one corner with all 50 samples takes 46 s 
 
 ## Documents
 
+- `doc/datasheet.md`: pins, timing, calibration range, margins, leakage, power and area,
+  each figure tagged model, schematic, extracted or flow, with its plots and the scripts
+  under `doc/plots/` that draw them.
 - `doc/design_review.rst`: the faults found in the plan, with their fixes and the runs
   that cover them.
 - `doc/failures.md`: design failures met so far, with cause and fix, and the option

@@ -1,0 +1,144 @@
+# sopclasram datasheet
+
+sopclasram is a 256-bit synchronous single-port SRAM (32 words of 8 bits) for SKY130,
+built on a 16 x 16 array of 10T cells with column line assist. Reads are self-timed by a
+replica bitline and a trimmed delay line, and the macro calibrates its own trim code after
+every reset. Supply 1.62 V to 1.98 V, 0 C to 70 C, clock 50 MHz.
+
+Every figure below is tagged with the view that made it and the run that printed it:
+
+| tag | meaning |
+|---|---|
+| extracted | whole circuit in ngspice with the array as its Magic-extracted layout, periphery and logic as schematic transistors (logic as its sky130_fd_sc_hd netlist) |
+| schematic | a block bench on schematic transistors |
+| model | the real-number SystemVerilog model |
+| flow | static timing and reports of `sopc_ctrl` routed by the stock OpenROAD flow |
+
+"CI run" is the clean-clone `.ci/run` of the design that is named in the README's Run
+times section. Corners are those of the specification: tt 1.8 V 27 C, ss 1.62 V 0 C with
+high passives, ff 1.98 V 70 C with low passives, sf 1.62 V 0 C, fs 1.62 V 70 C.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLK | in | clock, an access starts on the rising edge |
+| RST_N | in | asynchronous reset, active low, released through a two-flop synchroniser |
+| CE | in | access enable, ignored until CAL_DONE is high |
+| WE | in | 1 writes, 0 reads |
+| A[4:0] | in | A[0] selects the word of a row, A[4:1] the row |
+| D[7:0] | in | write data |
+| Q[7:0] | out | read data, held until the next read, 0 during reset |
+| CAL_DONE | out | high once the calibration search has ended |
+| CAL_FAIL | out | high when the read at code 15 already failed |
+| CAL_CODE[3:0] | out | trim code in use |
+| VDD, VSS | supply | macro supply |
+
+## Operation
+
+After RST_N is released the macro writes 0x55 and 0xAA to the two words of row 0 and reads
+both at codes 15, 14 and so on, with every sense amplifier skewed against one polarity.
+The first failing read ends the search, and the code becomes the failing code plus four,
+clamped at 15, or 3 when no code fails. CAL_DONE rises at most 37 cycles after reset is
+released, and CE is ignored until then. A read or a write then takes one cycle, and Q
+holds the last read word.
+
+## Timing
+
+| parameter | min | max | tag, run |
+|---|---|---|---|
+| CLK period | 20 ns | | specification |
+| CE, WE, A, D setup to CLK rising | 4 ns | | flow, constraint met with 0.020 ns slack at the slow corner |
+| CE, WE, A, D hold after CLK rising | 0 ns | | flow, met at both corners |
+| RST_N release to CAL_DONE | | 37 cycles | model, logic bench |
+
+CLK rising to the last Q bit within 10% of its final level, read after calibration:
+
+| corner | tt | ss | ff | sf | fs | tt, 1.3 V |
+|---|---|---|---|---|---|---|
+| access (ns), extracted, CI run | 3.94 | 5.50 | 2.97 | 5.25 | 4.92 | 9.40 |
+| access (ns), model, `make model-corners` | 3.91 | 5.46 | 2.94 | 5.24 | 4.88 | not run |
+| limit (ns) | 7 | 7 | 7 | 7 | 7 | none |
+
+The setup and hold figures are the input constraints of `flow/sopc_ctrl/constraint.sdc`,
+met by the routed logic with a 5% derate at the slow (ss, 100 C, 1.60 V) and fast (ff,
+-40 C, 1.95 V) Liberty corners of the cell library. They are not measured on transistors.
+
+## Calibration range
+
+The trim design bench sweeps one read column over all 16 codes (schematic, `trim` with
+CALRD high). The whole circuit runs the search itself (extracted, CI run), and its least
+differential at SAE over all reads and bits is the row `dv_sae` (limit 100 mV).
+
+| corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| first failing code, code (extracted, CI run) | 6, 10 | 5, 9 | 10, 14 | 4, 8 | 8, 12 |
+| least dv at SAE (mV, extracted, CI run) | 344.9 | 407.6 | 467.8 | 404.6 | 296.4 |
+| first failing code, code (schematic, trim) | 6, 10 | 5, 9 | 10, 14 | 3, 7 | 8, 12 |
+| dv at the chosen code (mV, schematic, trim) | 637 | 718 | 718 | 690 | 459 |
+| first failing code, code (model, `make model-corners`) | 6, 10 | 5, 9 | 10, 14 | 3, 7 | 8, 12 |
+| dv at the chosen code (mV, model) | 282 | 320 | 429 | 229 | 251 |
+| delay line step (ps, schematic slice in the model bench) | 4.76 | 7.22 | 3.47 | 5.09 | 6.93 |
+
+![Differential at SAE against the trim code](plots/dv_code.png)
+
+The model fits a straight line to the differential above the knee, so its figure at the
+chosen code sits below the slice's, and it picks the whole circuit's code at every corner
+but sf, where it follows the trim bench one code lower.
+
+`plots/dv_code.py` draws this from the trim table in `tracking.md`. Code 0 gives under 30 mV
+at every corner, and the differential then rises steeply over one or two codes, because
+the word line drivers pass no pulse shorter than about 80 ps. A code found at 1.62 V,
+0 C gave 16 mV at 1.98 V, 70 C at tt (schematic, trim), so the part must be reset after a
+large change of supply or temperature (`trim_code_reuse` on `signoff/pending`).
+
+![One read at tt](plots/read_waveform.png)
+
+`plots/read_waveform.py` draws edge 37 of the top run at tt in the CI run of commit
+510a9c8 (extracted). RWL rises, the word line pulse ends at the trimmed edge, SAE follows
+once the word line is below 0.3 V, and Q0 rises about 3.9 ns after CLK.
+
+## Margins
+
+Mean minus three sigma of 50 fixed-seed samples (schematic bitcell, CI run):
+
+| margin | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| write trip point with CLA (mV) | 150 min | 562.7 | 446.3 | 681.5 | 589.4 | 327.8 |
+| read static noise margin (mV) | 100 min | 338.3 | 323.5 | 307.3 | 256.2 | 346.3 |
+| write trip point gain of CLA (mV) | 20 min | 55.6 | 43.0 | 74.4 | 49.9 | 37.8 |
+
+![Read butterfly](plots/butterfly.png)
+
+`plots/butterfly.py` draws sample 1 of the rsnm bench at tt in the CI run of commit 510a9c8
+(schematic).
+
+The sense amplifier offset, untrimmed, has a mean of 1.75 mV and a sigma of 7.37 mV over 50
+samples at tt, and the CALRD skew is 72.8 mV on average (schematic, `sa_offset`).
+
+## Leakage and power
+
+| figure | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| array leakage, word lines low, lines floating (nA, extracted) | 500 max | 2.6 | 1.5 | 79.3 | 1.5 | 133.3 |
+| average power, 50 MHz, alternating reads and writes (uW, extracted, CI run) | 300 max at tt | 296.9 | 232.2 | 382.6 | 225.5 | 250.7 |
+
+Power is judged at tt. It meets the limit by 1% on the 16 alternating cycles of the
+checkerboard pass, and the same circuit drew 310.4 uW at tt on the earlier window of the
+inverse pass. The self-timing with both delay lines and the word line drivers takes the
+largest share (README, Results).
+
+## Area
+
+| block | area | tag, run |
+|---|---|---|
+| bitcell | 9.30 um x 2.10 um, 19.5 um2 | layout |
+| array with supply straps | 5173 um2 | extracted, `sopc_array.area_um2` in the CI run |
+| `sopc_ctrl` routed, core | 5574 um2, 326 cells without well taps | flow, `signoff sim ... flow` |
+
+The periphery (precharge, column line drivers, write drivers, read mux, sense amplifiers,
+self-timing and word line drivers) is not drawn yet.
+
+![Lower left corner of the array](sopc_array_corner.png)
+
+`layout/sopc_array_png.py` draws this from the array's GDS.

@@ -146,7 +146,7 @@ built yet, the case stands on ``signoff/pending``.
        differential. The read mux stays conducting through the decision (R16).
      - The row ``wl_cut`` of ``signoff/sopclasram.toml`` holds ``trim.t_wl_sae_min_ps``
        (word line below 0.3 V to SAE rising) above zero at every corner, and the planted
-       fault ``sae_set_from_saein`` is caught by it. ``top`` prints ``dv_sae_mv`` at the
+       fault ``sae_set_from_saein`` is caught by its copy at tt, ``wl_cut_tt``. ``top`` prints ``dv_sae_mv`` at the
        rising SAE, and ``trim`` prints the kickback sag ``kick_max_mv``.
    * - R12
      - At ss the read at code 0 was still clean against the skew, so the search never

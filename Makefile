@@ -14,7 +14,7 @@ RTL      := rtl/sopc_clock_gate.sv rtl/sopc_ctrl.sv
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all logic layout generated regenerate top power-groups flow venv test pytest signoff crossings tracking mismatch clean logic-bench model-tt model-corners
+.PHONY: all logic layout generated regenerate top power-groups flow venv test pytest signoff crossings tracking mismatch clean logic-bench model-tt model-corners model-records
 
 all: top
 
@@ -116,6 +116,13 @@ model-corners:
 	  $(SIGNOFF) sim signoff/sopclasram.toml model --corner $$corner --out build/model-corners/$$corner; \
 	done
 	$(PYTHON) tools/model_corners.py build/model-corners $(MODEL_CORNERS)
+
+# Code reuse on the model: the model bench at 1.98 V, 70 C and at 1.62 V, 0 C at tt, ss
+# and ff, and the differential that each code found gives at the other extreme.
+RECORD_CORNERS := tt ss ff
+
+model-records: logic layout generated
+	$(PYTHON) tools/model_records.py build/model-records $(RECORD_CORNERS)
 
 clean:
 	rm -rf build

@@ -17,12 +17,16 @@ SOURCES = [
 ]
 FIGURES = ("t_access_ns", "cal_code", "first_fail_code", "dv_sae_mv")
 FIGURE_LINE = re.compile(r"^(\w+) = (-?[0-9.]+)$")
+CODE_FIGURES = tuple(f"model_dv_code{code}_mv" for code in range(16))
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: run_model.py PARAMS.svh")
-    params = Path(sys.argv[1]).resolve()
+    arguments = sys.argv[1:]
+    codes = "--codes" in arguments
+    arguments = [argument for argument in arguments if argument != "--codes"]
+    if len(arguments) != 1:
+        sys.exit("usage: run_model.py [--codes] PARAMS.svh")
+    params = Path(arguments[0]).resolve()
     if not params.is_file():
         sys.exit(f"no parameter file {params}")
 
@@ -44,15 +48,16 @@ def main():
     figures = {}
     for line in run.stdout.splitlines():
         match = FIGURE_LINE.match(line.strip())
-        if match and match.group(1) in FIGURES:
+        if match and match.group(1) in FIGURES + CODE_FIGURES:
             figures[match.group(1)] = match.group(2)
 
-    missing = [name for name in FIGURES if name not in figures]
+    wanted = FIGURES + (CODE_FIGURES if codes else ())
+    missing = [name for name in wanted if name not in figures]
     if missing:
         sys.stderr.write(run.stdout)
         sys.exit("missing figures: " + ", ".join(missing))
 
-    for name in FIGURES:
+    for name in wanted:
         print(f"{name} = {figures[name]}")
 
 

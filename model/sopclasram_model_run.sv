@@ -84,6 +84,8 @@ module sopclasram_model_run;
         $display("cal_code = %0d", CAL_CODE);
         $display("first_fail_code = %0d", first_fail_code);
         $display("dv_sae_mv = %.2f", dut.DV_MV);
+        for (int code = 0; code < 16; code++)
+            $display("model_dv_code%0d_mv = %.2f", code, dut.timing.dv_mv(4'(code)));
         $display("run complete");
         $finish;
     end

@@ -203,6 +203,7 @@ are ever unknown from the fall of RST_N on, with CE, WE, A and D unknown until C
 | `make mismatch` | 20 fixed-seed mismatch samples of the trim bench at tt and ss, in `doc/tracking.md` |
 | `make power-groups` | power of the array, column, self-timing and logic groups at tt |
 | `make model-corners` | the model bench at tt, ss, ff, sf and fs, one after another, and a table of its figures |
+| `make model-records` | the model bench at 1.98 V, 70 C and 1.62 V, 0 C at tt, ss and ff, and the differential that the code found at one point gives at the other, in `doc/datasheet.md` |
 
 ## Building and testing
 

@@ -89,8 +89,26 @@ but sf, where it follows the trim bench one code lower.
 `plots/dv_code.py` draws this from the trim table in `tracking.md`. Code 0 gives under 30 mV
 at every corner, and the differential then rises steeply over one or two codes, because
 the word line drivers pass no pulse shorter than about 80 ps. A code found at 1.62 V,
-0 C gave 16 mV at 1.98 V, 70 C at tt (schematic, trim), so the part must be reset after a
-large change of supply or temperature (`trim_code_reuse` on `signoff/pending`).
+0 C gave 16 mV at 1.98 V, 70 C at tt (schematic, trim), which is on `signoff/pending`
+(`trim_code_reuse`).
+
+The code is found once, after reset. `make model-records` runs the model bench at 1.98 V,
+70 C and at 1.62 V, 0 C at tt, ss and ff, lets the model search at each point, and reads
+the model's differential at the other point for the code found (model, parameters from the
+schematic slice at each point):
+
+| corner | found at | code | first failing code | dv there (mV) | dv at the other extreme (mV) | 100 mV |
+|---|---|---|---|---|---|---|
+| tt | 1.98 V, 70 C | 12 | 8 | 291 | 597 | met |
+| tt | 1.62 V, 0 C | 8 | 4 | 324 | 73 | missed |
+| ss | 1.98 V, 70 C | 11 | 7 | 289 | 458 | met |
+| ss | 1.62 V, 0 C | 9 | 5 | 320 | 182 | met |
+| ff | 1.98 V, 70 C | 14 | 10 | 429 | 540 | met |
+| ff | 1.62 V, 0 C | 10 | 6 | 274 | 69 | missed |
+
+A code found cold is too short when the part is then run hot at tt and ff, as the trim
+bench found on transistors at tt (16 mV). The part must be reset after a large rise of
+supply or temperature.
 
 ![One read at tt](plots/read_waveform.png)
 

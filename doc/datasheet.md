@@ -48,7 +48,7 @@ holds the last read word.
 | parameter | min | max | tag, run |
 |---|---|---|---|
 | CLK period | 20 ns | | specification |
-| CE, WE, A, D setup to CLK rising | 4 ns | | flow, constraint met with 0.020 ns slack at the slow corner |
+| CE, WE, A, D setup to CLK rising | 4 ns | | flow, met at both corners (the design's worst setup slack, 0.020 ns, is on an output) |
 | CE, WE, A, D hold after CLK rising | 0 ns | | flow, met at both corners |
 | RST_N release to CAL_DONE | | 37 cycles | model, logic bench |
 
@@ -82,15 +82,15 @@ differential at SAE over all reads and bits is the row `dv_sae` (limit 100 mV).
 
 ![Differential at SAE against the trim code](plots/dv_code.png)
 
-The model fits a straight line to the differential above the knee, so its figure at the
-chosen code sits below the slice's, and it picks the whole circuit's code at every corner
-but sf, where it follows the trim bench one code lower.
-
 `plots/dv_code.py` draws this from the trim table in `tracking.md`. Code 0 gives under 30 mV
 at every corner, and the differential then rises steeply over one or two codes, because
 the word line drivers pass no pulse shorter than about 80 ps. A code found at 1.62 V,
 0 C gave 16 mV at 1.98 V, 70 C at tt (schematic, trim), which is on `signoff/pending`
 (`trim_code_reuse`).
+
+The model fits a straight line to the differential above the knee, so its figure at the
+chosen code sits below the slice's, and it picks the whole circuit's code at every corner
+but sf, where it follows the trim bench one code lower.
 
 The code is found once, after reset. `make model-records` runs the model bench at 1.98 V,
 70 C and at 1.62 V, 0 C at tt, ss and ff, lets the model search at each point, and reads

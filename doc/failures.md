@@ -362,7 +362,25 @@ In 20 fixed-seed samples of trim at ss (`make mismatch`), samples 3 and 5 read c
 code 0 (695 mV and 320 mV), so the search found no failing code and set code 3. Mismatch
 between the stages of the RMATCH line and the SAEIN line shifts the word line pulse by
 several 5 ps codes, enough to move the knee below code 0. Samples 13 and 16 fired SAE twice
-in one read, and sample 14 raised SAE 174 ps before the word line fell below 0.3 V; their
-cause is not traced yet. No fix is in place. A longer code step would move the knee by
-fewer codes, and the SAE arming needs a look under mismatch. The record stays on
-`signoff/pending` (`trim_mismatch`).
+in one read, and sample 14 raised SAE 174 ps before the word line fell below 0.3 V.
+
+We traced the last three by reading their trim raw files (`build/mismatch`, edge by edge).
+SAE is armed when WLOFF, the NOR of WLEN and WLEN_LATE (WLEN through a dlygate4sd1), says
+that WLEN has been low for a delay gate. At ss the delay gate takes about as long as the
+WLEN pulse itself, 150 ps to 300 ps. In sample 16 the pulse at code 15 ended 297 ps after
+it began, before WLEN_LATE had risen, so WLOFF rose for a moment, SAE crossed half supply
+at 4011 ps and fell again at 4143 ps when WLEN_LATE rose, and fired for good at 4385 ps
+once WLEN_LATE had fallen. In sample 14 the delay gate swallowed the pulse at every code,
+WLOFF followed WLEN alone, and SAE rose 90 ps after WLEN fell, at 3931 ps to 3960 ps, while
+the word line went below 0.3 V only at 3995 ps to 4115 ps. In sample 13 a runt WLEN pulse
+of 156 ps at code 1 set WLUP only partly, and ARM rose and fell before the hold of SAE took
+over, so SAE fired again when RMATCH_LATE arrived. At the nominal ss point the same
+arming leaves 66 ps (the `wl_cut` row), which is why mismatch breaks it.
+
+The fix is for the next revision of `sopc_timing`: arm SAE from a clean step instead of a
+pulse, the step being WLUP and not WLEN, which rises once when WLEN falls after it has
+risen, delayed by the gate and ANDed with itself, so a delay gate longer than the pulse can
+no longer open a gap. The lowest codes, where WLEN is a runt or absent, need WLEN made
+all or nothing (a set-reset latch set by RMATCH and cleared by the cut) before WLUP can
+trust it. Neither change is made, since each needs the whole circuit at every corner again.
+The record stays on `signoff/pending` (`trim_mismatch`).

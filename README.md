@@ -223,8 +223,8 @@ that failed is on `signoff/pending`.
 
 ## Results
 
-The whole-circuit figures below come from the clean-clone CI run of this design
-(`signoff run signoff/sopclasram.toml`), with the array as its extracted layout and the
+The whole-circuit figures below come from the clean-clone CI run of commit 9cf0aad
+(`signoff run signoff/sopclasram.toml`, Run times below), with the array as its extracted layout and the
 periphery and logic as schematic transistors (the logic as its sky130_fd_sc_hd netlist),
 on the 32-access pattern and `bypass=1`.
 
@@ -374,34 +374,39 @@ whole run took 130 s on this machine.
 
 ## Run times
 
-A `.ci/run` on a clean clone of the design (commit "Top pattern: inverse pass written at
-once ...") with an empty HOME took 6578 s (110 minutes): 5 minutes for pytest, synthesis,
-layout and the array's configuration, 5721 s for the specification checks of
-`signoff/sopclasram.toml` with four simulations side by side, and 562 s for its planted
-fault. It ended in SIGNOFF FAIL for one reason outside `signoff/pending`, the pending row
-of power, which that run met; the row is removed since, and CI was not run again after
-that change.
+A `.ci/run` on a clean clone of commit 9cf0aad ("CI checks for OpenROAD and the flow
+scripts") with an empty HOME took 5524 s (92 minutes) and ended in SIGNOFF PASS for both
+configurations: under 2 minutes for pytest, synthesis, layout and generated netlists, 3
+minutes for `signoff/sopc_array.toml`, 5077 s for the specification checks of
+`signoff/sopclasram.toml` with four simulations side by side, and 249 s for its three
+planted faults. The commits after 9cf0aad change documents and the wording of
+`signoff/pending` only.
 
 | step | wall time | result |
 |---|---|---|
-| pytest, synthesis, layout, generated netlists | about 1 min | 115 tests passed |
-| `signoff run signoff/sopc_array.toml` | about 4 min | SIGNOFF PASS (DRC, LVS, extraction, leak at five corners, planted fault) |
-| top at ff, ss, tt and sf, four side by side | 38.4, 48.8, 50.1 and 54.7 min | figures in Results |
-| top at fs, then at tt, 1.3 V | 41.4 and 38.7 min | figures in Results |
-| wtp and rsnm, 250 runs each | 8 min, in the freed slots | met |
-| leak, sa_offset, trim | in the freed slots, done before the 1.3 V run ended | met |
-| planted fault `sae_set_from_saein` (trim at every corner) | 562 s | caught |
+| pytest, synthesis, layout, generated netlists | under 2 min | 148 tests passed |
+| `signoff run signoff/sopc_array.toml` | 3 min | SIGNOFF PASS (DRC, LVS, extraction, leak at five corners, planted layout fault) |
+| top at ff, ss, tt and sf, four side by side | 32.3, 40.4, 40.5 and 45.5 min | figures in Results |
+| top at fs, then at tt, 1.3 V | 36.5 min (from 32.3), 34.5 min (from 50.0) | figures in Results |
+| wtp and rsnm, 250 runs each, then leak at five corners | 44.2 to 49.1 min, in the freed slots | met |
+| model at tt, logic, flow | 3.6, 1.3 and 2.4 min | met |
+| sa_offset, 50 runs, and trim at five corners | 4.2 to 5.1 min a trim corner, done before the 1.3 V run ended | met |
+| planted faults `sae_set_from_saein` (trim at tt), `search_code_margin` (logic) and `dl_trim_bits_swapped` (model at tt) | 249 s | all three caught |
 
-The 1.3 V run starts only when the sign-off reaches its row, after wtp, rsnm and leak, 57
-minutes after the first wave started, so the specification checks take 95 minutes and CI
-110, inside its 120 minutes but past the 75 that it must stay under once the array is
-extracted (`ci_run_time` on `signoff/pending`). Each whole-circuit run costs
-about 0.17 s a time point with 33,000 equations, a read about 350 points and a write about
-200, and holds 4.5 GB, so no more than four run at once (`doc/failures.md`).
+The 1.3 V run starts only when the sign-off reaches its row, after wtp, rsnm, leak and the
+model, logic and flow benches, 50 minutes in, so the specification checks take 85 minutes
+and CI 92, inside its 120 minutes but past the 75 that it must stay under once the array
+is extracted (`ci_run_time` on `signoff/pending`). The same whole-circuit runs took 38 to
+55 minutes in the earlier clean-clone run of commit 510a9c8, with the same figures, so the
+time of a run varies with the machine and its other load by about a fifth. Each
+whole-circuit run costs about 0.17 s a time point with 33,000 equations, a read about 350
+points and a write about 200, and holds 4.5 GB, because ngspice gives every kit transistor
+its own copy of its subcircuit's model cards, so no more than four run at once
+(`doc/failures.md`).
 
-The leak bench solves the operating point of the two extracted arrays with KLU, 87 s a
-corner instead of 631 s. On one core, one corner with all 50 samples takes 46 s for wtp,
-49 s for rsnm and 469 s for sa_offset, and trim takes about 4 minutes a corner.
+The leak bench solves the operating point of the two extracted arrays with KLU, about 2 to
+3 minutes a corner in CI. On one core, one corner with all 50 samples takes 46 s for wtp,
+49 s for rsnm and 469 s for sa_offset, and trim takes 4 to 5 minutes a corner.
 
 ## Documents
 

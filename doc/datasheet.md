@@ -113,7 +113,7 @@ supply or temperature.
 ![One read at tt](plots/read_waveform.png)
 
 `plots/read_waveform.py` draws edge 37 of the top run at tt in the CI run of commit
-510a9c8 (extracted). RWL rises, the word line pulse ends at the trimmed edge, SAE follows
+9cf0aad (extracted). RWL rises, the word line pulse ends at the trimmed edge, SAE follows
 once the word line is below 0.3 V, and Q0 rises about 3.9 ns after CLK.
 
 ## Margins
@@ -128,7 +128,7 @@ Mean minus three sigma of 50 fixed-seed samples (schematic bitcell, CI run):
 
 ![Read butterfly](plots/butterfly.png)
 
-`plots/butterfly.py` draws sample 1 of the rsnm bench at tt in the CI run of commit 510a9c8
+`plots/butterfly.py` draws sample 1 of the rsnm bench at tt in the CI run of commit 9cf0aad
 (schematic).
 
 The sense amplifier offset, untrimmed, has a mean of 1.75 mV and a sigma of 7.37 mV over 50

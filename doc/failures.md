@@ -337,7 +337,12 @@ is zero. The kit's older binned files gave 59 MB for the same 800 devices. The m
 come from the kit through the sign-off's header and are not the project's to change, so
 the memory stands and four runs at once is the most that 24 GB holds.
 
-Two waves of 30 minutes would need each run about 40% shorter. A read costs 355 time
+The next clean-clone run (commit 9cf0aad, with the model, logic and flow benches) took
+5524 s. Its top runs took 32.3 (ff), 40.4 (ss), 40.5 (tt) and 45.5 minutes (sf) and the
+1.3 V run 50.0 to 84.5 minutes, with the same figures as before, so the run times vary with
+the machine by about a fifth, and the two waves stay.
+
+Two waves of 30 minutes would need each run about 25% to 40% shorter. A read costs 355 time
 points at tt, 250 of them in the 5 ns of the self-timed read at about 20 ps a step, a write
 218 and an idle cycle 93, and the falling clock edge, where SAE is cleared and the next
 inputs arrive, costs about 60 in every cycle. The steps follow the edges of the read

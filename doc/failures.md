@@ -387,5 +387,9 @@ pulse, the step being WLUP and not WLEN, which rises once when WLEN falls after 
 risen, delayed by the gate and ANDed with itself, so a delay gate longer than the pulse can
 no longer open a gap. The lowest codes, where WLEN is a runt or absent, need WLEN made
 all or nothing (a set-reset latch set by RMATCH and cleared by the cut) before WLUP can
-trust it. Neither change is made, since each needs the whole circuit at every corner again.
-The record stays on `signoff/pending` (`trim_mismatch`).
+trust it. The first change is on the branch `work/sae`, with its trim, mismatch and
+whole-circuit runs in that branch's copy of this file: trim at every corner kept the codes
+and raised the margin of `wl_cut` at ss from 66 ps to 683 ps, no sample of 20 at ss fired
+SAE twice or early, and the whole circuit met every row at every corner, with access 50 ps
+to 70 ps longer. It is not in the design until CI runs on it, and the record stays on
+`signoff/pending` (`trim_mismatch`).

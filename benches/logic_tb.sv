@@ -226,6 +226,26 @@ module logic_tb;
             read_word(5'(address), where);
     endtask
 
+    // RST_N falls the given time after the edge of a write. Either the old or the new data
+    // may stand in the word after it.
+    task automatic reset_in_write(input logic [4:0] address, input logic [7:0] data,
+                                  input real delay, input string where);
+        image_other[address] = image[address];
+        image_either[address] = 1'b1;
+        CE = 1'b1;
+        WE = 1'b1;
+        A  = address;
+        D  = data;
+        image[address] = data;
+        @(posedge CLK);
+        #(delay);
+        RST_N = 1'b0;
+        @(negedge CLK);
+        hold_reset(1, where);
+        search({"search after ", where});
+        read_all({"after ", where});
+    endtask
+
     // SEQUENCE
     logic [7:0] held;
 
@@ -286,35 +306,8 @@ module logic_tb;
         // RESET DURING WRITES
         // Before the word line the write is lost, after it the write has landed. The
         // bench takes either for the word, since a real macro gives no promise here.
-        image_other[9] = image[9];
-        image_either[9] = 1'b1;
-        CE = 1'b1;
-        WE = 1'b1;
-        A  = 5'd9;
-        D  = 8'hC3;
-        image[9] = 8'hC3;
-        @(posedge CLK);
-        #(0.2);
-        RST_N = 1'b0;
-        @(negedge CLK);
-        hold_reset(1, "reset early in a write");
-        search("search after an early write reset");
-        read_all("after an early write reset");
-
-        image_other[26] = image[26];
-        image_either[26] = 1'b1;
-        CE = 1'b1;
-        WE = 1'b1;
-        A  = 5'd26;
-        D  = 8'h5A;
-        image[26] = 8'h5A;
-        @(posedge CLK);
-        #(3.0);
-        RST_N = 1'b0;
-        @(negedge CLK);
-        hold_reset(1, "reset late in a write");
-        search("search after a late write reset");
-        read_all("after a late write reset");
+        reset_in_write(5'd9, 8'hC3, 0.2, "reset early in a write");
+        reset_in_write(5'd26, 8'h5A, 3.0, "reset late in a write");
         write_word(5'd9, 8'h96, "rewrite");
         write_word(5'd26, 8'h69, "rewrite");
 

@@ -66,11 +66,19 @@ module reset_tb;
         CE = 1'b0;
     endtask
 
+    int cycles;
+
+    task automatic wait_calibration();
+        cycles = 0;
+        while (CAL_DONE !== 1'b1 && cycles < CAL_LIMIT) begin
+            @(negedge CLK);
+            cycles++;
+        end
+    endtask
+
     // SEQUENCE
     // Everything starts unknown, and CE, WE, A and D stay unknown until CAL_DONE, since
     // the macro ignores them until then.
-    int cycles;
-
     // RST_N falls before the first clock edge, so no register has left its unknown state.
     initial begin
         #(3.0);
@@ -80,11 +88,7 @@ module reset_tb;
 
         repeat (3) @(negedge CLK);
         RST_N = 1'b1;
-        cycles = 0;
-        while (CAL_DONE !== 1'b1 && cycles < CAL_LIMIT) begin
-            @(negedge CLK);
-            cycles++;
-        end
+        wait_calibration();
         if (CAL_DONE !== 1'b1)
             $display("no CAL_DONE within %0d cycles", CAL_LIMIT);
 
@@ -109,11 +113,7 @@ module reset_tb;
         D  = 'x;
         repeat (2) @(negedge CLK);
         RST_N = 1'b1;
-        cycles = 0;
-        while (CAL_DONE !== 1'b1 && cycles < CAL_LIMIT) begin
-            @(negedge CLK);
-            cycles++;
-        end
+        wait_calibration();
         WE = 1'b0;
         A  = 5'd0;
         D  = 8'd0;

@@ -6,15 +6,15 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [
+MODEL_SOURCES = [
     "model/sopc_array_model.sv",
     "model/sopc_timing_model.sv",
     "model/sopc_sense_model.sv",
     "model/sopclasram_model.sv",
     "rtl/sopc_clock_gate.sv",
     "rtl/sopc_ctrl.sv",
-    "model/sopclasram_model_run.sv",
 ]
+SOURCES = MODEL_SOURCES + ["model/sopclasram_model_run.sv"]
 FIGURES = ("t_access_ns", "cal_code", "first_fail_code", "dv_sae_mv")
 FIGURE_LINE = re.compile(r"^(\w+) = (-?[0-9.]+)$")
 CODE_FIGURES = tuple(f"model_dv_code{code}_mv" for code in range(16))

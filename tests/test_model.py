@@ -8,19 +8,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import logic_bench  # noqa: E402
+from posts import figures  # noqa: E402
 
 
 def run_model(params):
     return subprocess.run([sys.executable, str(ROOT / "model" / "run_model.py"), str(params)],
                           cwd=ROOT, capture_output=True, text=True)
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, _, number = line.partition(" = ")
-        values[name] = float(number)
-    return values
 
 
 def test_tt_matches_the_whole_circuit():

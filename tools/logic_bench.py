@@ -6,14 +6,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [
-    "model/sopc_array_model.sv",
-    "model/sopc_timing_model.sv",
-    "model/sopc_sense_model.sv",
-    "model/sopclasram_model.sv",
-    "rtl/sopc_clock_gate.sv",
-    "rtl/sopc_ctrl.sv",
-]
+sys.path.insert(0, str(ROOT / "model"))
+from run_model import MODEL_SOURCES  # noqa: E402
+
 CASES_DIR = ROOT / "tests" / "cases"
 RESET_CASE = "model_tt.svh"
 
@@ -70,7 +65,7 @@ def run(command, log, cwd):
 
 
 def sources(case):
-    return [str(CASES_DIR / case)] + [str(ROOT / source) for source in SOURCES]
+    return [str(CASES_DIR / case)] + [str(ROOT / source) for source in MODEL_SOURCES]
 
 
 def plusargs(code, fail, first_fail):

@@ -10,9 +10,10 @@ PARAMETERS = ("t_ck_wl_ns", "t_rep_ns", "t_dl0_ns", "t_dl_step_ps", "t_cut_ns", 
               "slew_mv_ns", "v_skew_mv", "t_sae_q_ns", "slice_first_fail_code")
 
 
-def figures(log):
+def figures(text):
+    """Every 'name = number' line of a bench's or the model's output."""
     values = {}
-    for line in log.read_text().splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             values[match.group(1)] = float(match.group(2))
@@ -36,7 +37,7 @@ def main():
         log = args.folder / corner / "spec" / "model" / corner / "command.log"
         if not log.is_file():
             sys.exit(f"model_corners: {log} is missing")
-        table[corner] = figures(log)
+        table[corner] = figures(log.read_text())
         missing = [name for name in MODEL + PARAMETERS if name not in table[corner]]
         if missing:
             sys.exit(f"model_corners: {corner} lacks {', '.join(missing)}")

@@ -2,14 +2,14 @@
 """Code reuse over supply and temperature on the model: calibrated at one extreme, read at the other."""
 
 import argparse
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from model_corners import figures
+
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^(\w+) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
 POINTS = {"hot": ("1.98", "70"), "cold": ("1.62", "0")}
 LIMIT_MV = 100
 
@@ -29,12 +29,7 @@ def simulate(folder, corner, point):
                          capture_output=True, text=True)
     if run.returncode != 0:
         sys.exit(f"model_records: the model failed on {params[0]}\n{run.stderr}")
-    figures = {}
-    for line in run.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    return figures(run.stdout)
 
 
 def main():

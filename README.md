@@ -380,7 +380,12 @@ configurations: under 2 minutes for pytest, synthesis, layout and generated netl
 minutes for `signoff/sopc_array.toml`, 5077 s for the specification checks of
 `signoff/sopclasram.toml` with four simulations side by side, and 249 s for its three
 planted faults. The commits after 9cf0aad change documents and the wording of
-`signoff/pending` only.
+`signoff/pending`, except one that gives the logic bench, the model runner and the model
+tables one list of model sources and one figure parser and puts the repeated reset
+sequences of the logic and reset benches into tasks. CI was not run on it. After it,
+pytest passed 148 tests, `signoff sim signoff/sopclasram.toml logic --corner tt` printed
+0, 0 and 0, the planted fault `search_code_margin` on a copy still gave 1324 failures in
+each simulator, and `model/run_model.py` gave the same figures at tt.
 
 | step | wall time | result |
 |---|---|---|

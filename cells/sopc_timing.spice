@@ -26,7 +26,6 @@ XD1N D1 VSS VSS VDD VDD D1N sky130_fd_sc_hd__inv_1
 XD2A PH D2A VDD VSS sopc_timer_stage
 XD2B D2A D2B VDD VSS sopc_timer_stage
 XD2C D2B D2 VDD VSS sopc_timer_stage
-XWEND WR D2 VSS VSS VDD VDD WENDN sky130_fd_sc_hd__nand2_1
 XD2N D2 VSS VSS VDD VDD D2N sky130_fd_sc_hd__inv_1
 
 * PRECHARGE
@@ -57,12 +56,10 @@ XWLEN RMATCH RWL CUTN WPH VSS VSS VDD VDD WLEN_X sky130_fd_sc_hd__a31o_1
 XWLENB WLEN_X VSS VSS VDD VDD WLEN sky130_fd_sc_hd__buf_8
 
 * COLUMN LINE ENABLE
-* The ends of the read and the write reach CLEN through a stage, and WLEN holds CLEN as
-* well, so the column lines are released only after the word line is down.
-XSLATE SAE SAE_LATE VDD VSS sopc_timer_stage
-XSLATEN SAE_LATE VSS VSS VDD VDD SAEN_LATE sky130_fd_sc_hd__inv_1
-XWLATE WENDN WENDN_LATE VDD VSS sopc_timer_stage
-XCLEN START SAEN_LATE WENDN_LATE WLEN VSS VSS VDD VDD CLEN_X sky130_fd_sc_hd__a31o_1
+* The column lines are driven from the first access of a burst until the edge of the next
+* idle cycle, and float only in standby. RD and WR are the registered access, so CLEN rises
+* in the precharge window ahead of every word line and does not toggle between accesses.
+XCLEN RD WR VSS VSS VDD VDD CLEN_X sky130_fd_sc_hd__or2_1
 XCLENB CLEN_X VSS VSS VDD VDD CLEN sky130_fd_sc_hd__buf_4
 
 * SENSE ENABLE

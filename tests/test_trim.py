@@ -44,6 +44,7 @@ NOMINAL = {
     "t_write_ns": 1.2,
     "t_wden_ns": 1.23,
     "wden_skew_ps": 30.0,
+    "clen_lead_min_ps": 850.0,
     "clen_hold_min_ps": 300.0,
     "rbl_start_min_v": 1.8,
     "sae_early": 0,
@@ -133,6 +134,22 @@ def test_column_line_hold_is_the_shortest(tmp_path, worse, milder):
     cycles[worse]["hold"] = 0.12
     cycles[milder]["hold"] = 0.2
     assert measured(tmp_path, cycles)["clen_hold_min_ps"] == pytest.approx(120.0, abs=0.5)
+
+
+# WLEN rises 1.52 ns after the edge in the read at edge 4 and 0.9 ns after it in the write
+@pytest.mark.parametrize("read_at, write_at", [(1.42, 0.6), (1.22, 0.8)])
+def test_column_line_lead_is_the_shortest(tmp_path, read_at, write_at):
+    cycles = trim_make.plan()
+    cycles[4]["clen_at"] = read_at
+    cycles[19]["clen_at"] = write_at
+    assert measured(tmp_path, cycles)["clen_lead_min_ps"] == pytest.approx(100.0, abs=0.5)
+
+
+def test_column_lines_released_before_the_word_line_fail(tmp_path):
+    cycles = trim_make.plan()
+    cycles[9]["clen_at"] = 2.0
+    with pytest.raises(trim.TrimError, match="CLEN was low"):
+        measured(tmp_path, cycles)
 
 
 @pytest.mark.parametrize("drop_code3, drop_code12", [(7.0, 4.0), (4.0, 7.0)])

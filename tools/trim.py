@@ -101,8 +101,8 @@ def read_figures(waves, clock, edge):
     pre = first(ev["pre_n_rise"], "end of precharge", edge)
     if len(ev["sae_rise"]) != 1:
         raise TrimError(f"SAE rose {len(ev['sae_rise'])} times in the read at edge {edge}")
-    if ev["wlen_rise"] and not (ev["wlen_fall"] and ev["clen_fall"]):
-        raise TrimError(f"WLEN or CLEN did not fall before CLK fell in the read at edge {edge}")
+    if ev["wlen_rise"] and not ev["wlen_fall"]:
+        raise TrimError(f"WLEN did not fall before CLK fell in the read at edge {edge}")
     rbl_start = waves.value("v(xreplica.rbl)", rwl)
     high_side = waves.value("v(blb)", sae)
     figures = {
@@ -122,9 +122,26 @@ def read_figures(waves, clock, edge):
     word_line_down = word_line_off(waves, start, start + HALF, edge)
     if word_line_down is not None:
         figures["t_wl_sae"] = sae - word_line_down
-    if ev["wlen_fall"] and ev["clen_fall"]:
-        figures["clen_hold"] = ev["clen_fall"][-1] - ev["wlen_fall"][-1]
+    if ev["wlen_rise"]:
+        figures.update(column_line_enable(waves, ev, edge))
     return figures
+
+
+def column_line_enable(waves, ev, edge):
+    """CLEN against the WLEN pulse: how long it was high before the rise and stayed high after the fall.
+
+    CLEN may stay high over several accesses, so its edges are looked for over the whole run.
+    A CLEN that never falls again is held to the end of the run.
+    """
+    wlen_rise, wlen_fall = ev["wlen_rise"][0], ev["wlen_fall"][-1]
+    if waves.value("v(clen)", wlen_rise) < 0.5 * waves.vdd:
+        raise TrimError(f"CLEN was low when WLEN rose in the access at edge {edge}")
+    rises = [t for t in waves.edges("v(clen)", True) if t < wlen_rise]
+    falls = [t for t in waves.edges("v(clen)", False) if t > wlen_fall]
+    return {
+        "clen_lead": wlen_rise - (rises[-1] if rises else waves.time[0]),
+        "clen_hold": (falls[0] if falls else waves.time[-1]) - wlen_fall,
+    }
 
 
 def search(sweep):
@@ -142,7 +159,6 @@ def write_figures(waves, clock, edge):
     wlen_fall = first(ev["wlen_fall"], "WLEN fall", edge)
     wden_rise = first(ev["wden_rise"], "WDEN rise", edge)
     wden_fall = first(ev["wden_fall"], "WDEN fall", edge)
-    clen_fall = first(ev["clen_fall"], "CLEN fall", edge)
     if ev["sae_rise"] or ev["rwl_rise"]:
         raise TrimError(f"RWL or SAE rose in the write at edge {edge}")
     if wden_rise < pre or wlen_rise < pre:
@@ -151,7 +167,7 @@ def write_figures(waves, clock, edge):
         "t_write": wlen_fall - wlen_rise,
         "t_wden": wden_fall - wden_rise,
         "wden_skew": abs(wden_fall - wlen_fall),
-        "clen_hold": clen_fall - wlen_fall,
+        **column_line_enable(waves, ev, edge),
     }
 
 
@@ -213,8 +229,9 @@ def measure(path):
     lines.append(("t_write_ns", write["t_write"] * 1e9))
     lines.append(("t_wden_ns", write["t_wden"] * 1e9))
     lines.append(("wden_skew_ps", write["wden_skew"] * 1e12))
-    holds = [r["clen_hold"] for r in reads if "clen_hold" in r] + [write["clen_hold"]]
-    lines.append(("clen_hold_min_ps", min(holds) * 1e12))
+    enabled = [r for r in reads if "clen_hold" in r] + [write]
+    lines.append(("clen_lead_min_ps", min(r["clen_lead"] for r in enabled) * 1e12))
+    lines.append(("clen_hold_min_ps", min(r["clen_hold"] for r in enabled) * 1e12))
     lines.append(("rbl_start_min_v", min(r["rbl_start"] for r in reads)))
     lines.append(("sae_early", sum(r["early"] for r in reads)))
     lines.append(("idle_edges", sum(idle_edges(waves, clock, edge) for edge in IDLE)))

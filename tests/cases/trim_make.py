@@ -36,7 +36,7 @@ def pulse(points, rise, fall):
 
 
 def read(traces, start, code, replica, dv, pre_start=0.1, t_pre=0.8, rwl_after=0.1, delay=None, sae_after=0.25,
-         hold=0.3, rbl_start=VDD, falls="bl", wl_peak=VDD, wl_stays=False, passes=None, kick=50.0):
+         hold=0.3, clen_at=0.05, rbl_start=VDD, falls="bl", wl_peak=VDD, wl_stays=False, passes=None, kick=50.0):
     """One read whose falling bitline is dv below VDD at SAE, with SAEIN at 0.2 ns plus 0.1 ns a code.
 
     PRE_N falls pre_start ns after the clock edge and rises t_pre ns after it.
@@ -54,7 +54,7 @@ def read(traces, start, code, replica, dv, pre_start=0.1, t_pre=0.8, rwl_after=0
 
     step(traces["pre_n"], start + pre_start, 0.0)
     step(traces["pre_n"], start + t_pre, VDD)
-    pulse(traces["clen"], start + 0.05, wlen_end + hold)
+    pulse(traces["clen"], start + clen_at, wlen_end + hold)
     pulse(traces["rwl"], rwl, end + 0.15)
     pulse(traces["rdone"], rdone, end + 0.25)
     pulse(traces["saein"], saein, end + 0.35)
@@ -83,13 +83,13 @@ def read(traces, start, code, replica, dv, pre_start=0.1, t_pre=0.8, rwl_after=0
     step(traces["q"], sae + 0.3, VDD if passes else 0.0)
 
 
-def write(traces, start, t_pre=0.8, wden_at=None, width=1.2, skew=0.03, hold=0.35):
+def write(traces, start, t_pre=0.8, wden_at=None, width=1.2, skew=0.03, hold=0.35, clen_at=0.05):
     """One write pulse on WLEN and WDEN after precharge, or WDEN at wden_at ns after the edge."""
     wlen = start + t_pre + 0.1
     wden = wlen if wden_at is None else start + wden_at
     step(traces["pre_n"], start + 0.1, 0.0)
     step(traces["pre_n"], start + t_pre, VDD)
-    pulse(traces["clen"], start + 0.05, wlen + width + hold)
+    pulse(traces["clen"], start + clen_at, wlen + width + hold)
     pulse(traces["wlen"], wlen, wlen + width)
     pulse(traces["wden"], wden, wlen + width + skew)
     pulse(traces["wl0"], wlen + 0.05, wlen + width + 0.05)

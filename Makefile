@@ -14,7 +14,7 @@ RTL      := rtl/sopc_clock_gate.sv rtl/sopc_ctrl.sv
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all logic layout generated regenerate top power-groups flow venv test pytest signoff crossings tracking mismatch clean logic-bench model-tt model-corners model-records
+.PHONY: all logic layout generated regenerate top power-groups flow venv test pytest signoff crossings tracking mismatch clean logic-bench logic-power model-tt model-corners model-records
 
 all: top
 
@@ -32,6 +32,10 @@ logic: build/sopc_ctrl.spice
 # sopc_ctrl around the real-number model, in Icarus and Verilator, and the reset test.
 logic-bench:
 	$(PYTHON) tools/logic_bench.py
+
+# Liberty power of the logic on the power window, item by item (gate-level Icarus, OpenSTA).
+logic-power: logic
+	$(PYTHON) tools/logic_power.py --out build/logic-power
 
 model-tt:
 	$(PYTHON) model/run_model.py tests/cases/model_tt.svh

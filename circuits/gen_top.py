@@ -34,7 +34,8 @@ ROW_PITCH_UM = 2.1
 ARRAY_WIDTH_UM = COLUMNS * CELL_WIDTH_UM
 ARRAY_HEIGHT_UM = ROWS * ROW_PITCH_UM
 CORNER_UM = 10.0                 # from a pin in the corner to the edge of the periphery or the driver column
-LOGIC_CLOCK_UM = 150.0           # a tree through the logic's 5574 um2 core to its 8 clock pins, and on to the timer
+LOGIC_CLOCK_UM = 150.0           # a tree through the logic's core to its 9 clock pins, and on to the timer
+CLOCK_BUFFER = "clkbuf_4"        # clkbuf_2 adds about 90 ps to every access at ss
 
 # Extracted rates of the drawn array. A bitline carries 6.5 fF to 6.9 fF over 33.6 um of
 # met2 and a word line 37.8 fF over 149 um of met1.
@@ -119,7 +120,7 @@ def lines(groups=False):
     yield ""
     yield "* CLOCK BUFFER"
     yield "* The macro charges its own clock load, so the pin sees one buffer input."
-    yield kit_gate("xclock", "clkbuf_4", ["CLK"], "CLK_BUFFERED", logic)
+    yield kit_gate("xclock", CLOCK_BUFFER, ["CLK"], "CLK_BUFFERED", logic)
     yield ""
     yield "* CONTROL LOGIC"
     yield f"xctrl {CTRL_PORTS.replace('CLK', 'CLK_BUFFERED', 1)} {logic} VSS sopc_ctrl"

@@ -33,31 +33,39 @@ module sopc_ctrl (
         DONE
     } state_t;
 
+    // CALIBRATION CLOCK
+    // The search registers and the reset synchroniser run on a gated clock that stops
+    // once the search has ended. CALRD is among them, since its last update, on entry to
+    // DONE, clears it. A reset clears CAL_DONE through RSTB, which opens the gate again
+    // before RST_N is released.
+    logic searching;
+    logic calibration_clock;
+
+    assign searching = !CAL_DONE;
+
+    sopc_clock_gate #(.DRIVE(4)) search_gate (.CLK(CLK), .ENABLE(searching), .GCLK(calibration_clock));
+
     // RESET SYNCHRONISER
     logic [1:0] sync;
 
-    always_ff @(posedge CLK or negedge RST_N)
+    always_ff @(posedge calibration_clock or negedge RST_N)
         if (!RST_N) sync <= 2'b00;
         else        sync <= {sync[0], 1'b1};
 
     assign RSTB = sync[1];
 
     // CALIBRATION SEARCH
-    // The search registers run on a gated clock that stops once the search has ended.
-    // CALRD is among them, since its last update, on entry to DONE, clears it.
     state_t     state, state_next;
     logic [3:0] code, code_next;
     logic       fail_next;
-    logic       searching;
-    logic       calibration_clock;
+    logic [7:0] search_q;
     logic       read_clean;
 
-    assign searching = !CAL_DONE;
-
-    sopc_clock_gate search_gate (.CLK(CLK), .ENABLE(searching), .GCLK(calibration_clock));
-
-    // The read issued in the last cycle is judged here, at the edge after it.
-    assign read_clean = (state == READ0) ? (Q == WORD0) : (Q == WORD1);
+    // The read issued in the last cycle is judged here, at the edge after it. Q reaches
+    // the judgement through gates that the end of the search closes, so that the user's
+    // reads toggle no search logic.
+    assign search_q   = Q & {8{searching}};
+    assign read_clean = (state == READ0) ? (search_q == WORD0) : (search_q == WORD1);
 
     always_comb begin
         state_next = state;
@@ -135,24 +143,31 @@ module sopc_ctrl (
 
     // ROW AND HALF SELECT
     // The row is decoded ahead of its register, so each word line driver sees one change
-    // at clock to output. Both selects are one-hot, so a select whose new bit is already
-    // set holds its value, and its register is clocked only when an access changes it.
-    logic row_change;
-    logic half_change;
-    logic row_clock;
-    logic half_clock;
-    logic data_clock;
+    // at clock to output. The row register is clocked in groups of four rows. An access
+    // clocks the group of its row and the group that holds the old row, and the others
+    // keep their zeros. The half select is clocked only when an access changes it.
+    logic [15:0] row_next;
+    logic [3:0]  row_group_clocked;
+    logic [3:0]  row_clock;
+    logic        half_change;
+    logic        half_clock;
+    logic        data_clock;
 
-    assign row_change  = access_next && !ROW[address_next[4:1]];
+    assign row_next    = 16'd1 << address_next[4:1];
     assign half_change = access_next && !HSEL[address_next[0]];
 
-    sopc_clock_gate row_gate (.CLK(CLK), .ENABLE(row_change), .GCLK(row_clock));
-    sopc_clock_gate half_gate (.CLK(CLK), .ENABLE(half_change), .GCLK(half_clock));
-    sopc_clock_gate data_gate (.CLK(CLK), .ENABLE(access_next && write_next), .GCLK(data_clock));
+    for (genvar group = 0; group < 4; group++) begin : row_groups
+        assign row_group_clocked[group] = access_next && (address_next[4:3] == group || |ROW[4 * group +: 4]);
 
-    always_ff @(posedge row_clock or negedge RSTB)
-        if (!RSTB) ROW <= 16'd0;
-        else       ROW <= 16'd1 << address_next[4:1];
+        sopc_clock_gate row_gate (.CLK(CLK), .ENABLE(row_group_clocked[group]), .GCLK(row_clock[group]));
+
+        always_ff @(posedge row_clock[group] or negedge RSTB)
+            if (!RSTB) ROW[4 * group +: 4] <= 4'd0;
+            else       ROW[4 * group +: 4] <= row_next[4 * group +: 4];
+    end
+
+    sopc_clock_gate half_gate (.CLK(CLK), .ENABLE(half_change), .GCLK(half_clock));
+    sopc_clock_gate #(.DRIVE(2)) data_gate (.CLK(CLK), .ENABLE(access_next && write_next), .GCLK(data_clock));
 
     always_ff @(posedge half_clock or negedge RSTB)
         if (!RSTB) HSEL <= 2'b00;

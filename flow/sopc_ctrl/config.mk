@@ -6,7 +6,7 @@ export DESIGN_NICKNAME = sopc_ctrl
 export PLATFORM        = sky130hd
 
 # SOURCES
-# The slang frontend defines SYNTHESIS, so each clock gate becomes sky130_fd_sc_hd__dlclkp_4.
+# The slang frontend defines SYNTHESIS, so each clock gate becomes a sky130_fd_sc_hd__dlclkp.
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(SOPC_ROOT)/rtl/sopc_clock_gate.sv $(SOPC_ROOT)/rtl/sopc_ctrl.sv
 export SDC_FILE      = $(SOPC_ROOT)/flow/sopc_ctrl/constraint.sdc

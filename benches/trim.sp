@@ -207,8 +207,8 @@ cwlen wlen 0 8f
 * Column 0 of the pair is selected on reads. The mux is crossed and CALRD is high, so the
 * stored 0 reaches the amplifier as a 1 against the skew, as in the search, and Q shows
 * whether the read at each code passes. Seven more amplifiers load SAE.
-xrsel0 high rd 0 0 vdd vdd rsel0_n sky130_fd_sc_hd__nand2_4
-xrsel1 low rd 0 0 vdd vdd rsel1_n sky130_fd_sc_hd__nand2_4
+xrsel0 high rd 0 0 vdd vdd rsel0_n sky130_fd_sc_hd__nand2_2
+xrsel1 low rd 0 0 vdd vdd rsel1_n sky130_fd_sc_hd__nand2_2
 xmux blb bl dblb dbl rsel0_n rsel1_n sap san vdd sopc_colmux
 xsa sap san sae high rstb q vdd 0 sopc_sense_amp
 xqload q 0 0 vdd vdd q_load sky130_fd_sc_hd__inv_2
@@ -222,15 +222,15 @@ xsa6 vdd vdd sae low rstb q6 vdd 0 sopc_sense_amp
 xsa7 vdd vdd sae low rstb q7 vdd 0 sopc_sense_amp
 
 * WRITE DRIVER LOAD ON WDEN
-* Stand-in for eight write drivers: the 4 um enable device of each.
-xwd1 0 wden 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwd2 0 wden 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwd3 0 wden 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwd4 0 wden 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwd5 0 wden 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwd6 0 wden 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwd7 0 wden 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xwd8 0 wden 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Stand-in for eight write drivers: the 2 um enable device of each.
+xwd1 0 wden 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwd2 0 wden 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwd3 0 wden 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwd4 0 wden 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwd5 0 wden 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwd6 0 wden 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwd7 0 wden 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwd8 0 wden 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CELL STATES
 .ic v(xr0c0.q)=0 v(xr0c0.qb)={vdd}

@@ -128,7 +128,8 @@ def lines(groups=False):
     yield "* COLUMN SELECTS"
     for half in range(2):
         yield kit_gate(f"xwsel{half}", "and2_4", [f"HSEL{half}", "WR"], f"WSEL{half}", array)
-        yield kit_gate(f"xrsel{half}", "nand2_4", [f"HSEL{half}", "RD"], f"RSEL{half}_N", column)
+        # RD settles at clock to output, long before the read, so a nand2_2 turns the mux on in time
+        yield kit_gate(f"xrsel{half}", "nand2_2", [f"HSEL{half}", "RD"], f"RSEL{half}_N", column)
     yield ""
     yield "* SELF-TIMING"
     yield f"xtiming CLK_BUFFERED ACC_NEXT RD WR RSTB RDONE SAEIN RMATCH PRE_N WLEN RWL WDEN CLEN SAE {timer} VSS sopc_timing"

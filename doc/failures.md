@@ -648,3 +648,76 @@ The row stands on `signoff/pending` with this figure. Closing it needs cuts of t
 the whole logic group: a row register that does not clock 16 flops on every access, fewer
 lines toggling on every access in the timer's loads, and the one-chain timer of R21,
 which drops one of the two delay lines.
+
+## Column line enable toggled on every access
+
+The trim bench with a supply for each of the timer's drivers (tt, one write and one read
+of the window) showed that CLEN and its 16 local inverters were the largest load that the
+timer switched on every access: about 290 fF, where PRE_N, WLEN, SAE and WDEN each carry
+80 fF to 110 fF. The enable fell after each access although the next access drove the
+lines again one precharge later. CLEN now follows the registered access (RD or WR), so the
+column lines stay driven low through a burst and float from the edge of the first idle
+cycle, as the specification's standby asks. The two stages that delayed the release after
+SAE and after the write pulse went with it. Results, each against the design before:
+
+- trim bench at tt: timer 68.1 uW against 95.7 uW, CLEN high 1.99 ns before the word line
+  rises at the latest, 0 errors in the sweep;
+- `make power-groups` at tt: 324.4 uW against 354.3 uW (array 87.8, column 50.5, timer
+  67.9, replica and delay lines 17.3, word line drivers 16.0, logic 84.8 uW), 0 errors,
+  4.41 ns;
+- top at ss: 6.84 ns against 6.90 ns, 0 errors, dv at SAE 341.5 mV, code 7.
+
+Removing the a31o input from START shortened the precharge window of the flow by 36 ps at
+the slow corner (2.160 ns), which the SDC now holds.
+
+## Write timer gated by WR, not taken
+
+The three write stages also run during reads, since they start from PH. An and2 of PH and
+WR in front of them saved 1.6 uW in the trim bench at tt, but stretched the write pulse
+from 0.50 ns to 0.63 ns, and the half-selected columns discharge through the whole pulse.
+Not taken.
+
+## Logic power on the full count
+
+`make logic-power` (a gate-level Icarus run of the Yosys netlist inside the real-number
+model on the power window, then OpenSTA's `report_power` at tt with each output loaded by
+its wire estimate and receivers) put the logic at 133.1 uW, where the SPICE group gave
+80.9 uW, since the kit's Liberty carries the junction and layout capacitance that its SPICE
+lacks. The 16 one-hot row flops, clocked on every access, and the 16-way row-change logic
+in front of them were the largest items (34.5 and 26.5 uW). The row register is now clocked
+in four groups of four, an access clocking the group of its row and the group of the old
+one, the reset synchroniser runs on the search's gated clock, and Q reaches the search
+through gates that close with CAL_DONE: 105.1 uW by the same measure. `make power-groups`
+gave the logic 70.8 uW against 84.8 uW, and the macro 310.1 uW.
+
+Two steps were not taken:
+
+- a clkbuf_2 in place of the clkbuf_4 on the macro's clock saved about 1 uW by Liberty but
+  delays START by about 90 ps at ss, where the access row had 155 ps to spare;
+- a 4-bit row address register with a decoder behind it (four flops clocked an access)
+  saved 6.9 uW by Liberty, but the decoder put ROW 1.4 ns past the precharge window at the
+  slow corner of the routed flow (from RSTB, which held the rows low in reset, and from
+  the gated row clock). Not taken.
+
+## Lighter loads on PRE_N, WLEN and WDEN
+
+Each driver of the timer was simulated into its own load (trim bench at tt, a supply for
+each driver): WLEN 14.3, PRE_N 12.8, SAE 7.4 and WDEN 6.8 uW. Most of each is the wire and
+the driver itself. The word line driver's WLEN nfet went from 2 um to 1.2 um and its ROW
+pfet to minimum, the precharge pfets from 1 um to 0.75 um, and the write driver's enable
+from 4 um to 2 um, for about 4.8 uW. The trim bench at tt then gave the timer 65.0 uW
+against 68.1 uW with the knee at code 6 and code 10 as before. At ss the knee moved from
+code 2 to 3. The column bench gave 0 errors at tt, ss, sf, fs and at ff, 1.62 V, 0 C,
+restore after a write in 0.54 ns at ss, and 3.6 flip times of write pulse at ss and 3.9
+at sf. Three steps failed:
+
+- the word line driver's WLEN pfet at 0.84 um delayed the fall of the word line, so every
+  pulse read longer: the knee at tt fell from code 6 to 4 and the differential at the
+  chosen code rose from 515 mV to 766 mV. It stays at 1.5 um;
+- a 1.5 um sense amplifier tail cut the calibration skew at tt from 75.0 mV to 69.8 mV,
+  which leaves three sigma of offset (34.2 mV) barely under half the skew. It stays at 2 um;
+- precharge pfets of 0.6 um restored a bitline from 0 V in 0.46 ns at tt, too close to the
+  shortest window. They are 0.75 um.
+
+The lighter PRE_N load also shortened the precharge window, to 2.125 ns at the slow
+corner of the flow, which the SDC now holds (routed setup slack +0.035 ns).

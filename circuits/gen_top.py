@@ -28,7 +28,9 @@ GROUPS = {"array": "VDD_ARRAY", "column": "VDD_COLUMN", "timer": "VDD_TIMER", "c
 # FLOOR PLAN
 # The periphery sits below the array across its width, the word line drivers in a column
 # to its left, and the logic, timer, replica and delay lines in the corner below that
-# column. Lengths run from a block's pin in the corner to the far end of the line.
+# column. Lengths run from a block's pin in the corner to the far end of the line. Each Q
+# pin sits on the lower edge under its own slice, and the search reads Q through a gate
+# in the slice that CAL_DONE closes, so a user read swings no line across the array.
 CELL_WIDTH_UM = 9.3
 ROW_PITCH_UM = 2.1
 ARRAY_WIDTH_UM = COLUMNS * CELL_WIDTH_UM
@@ -66,7 +68,9 @@ WIRES = (
     (across("CALRD"), "met2", "runs the width of the array to the sense amplifiers"),
     ([("RSTB", 2 * CORNER_UM + ARRAY_WIDTH_UM)], "met2", "runs the width of the array to the sense amplifiers and back to the timer"),
     (to_slice("DIN"), "met2", "each run from the logic to the write driver and column line drivers of its slice"),
-    (to_slice("Q"), "met2", "each run from the sense amplifier of its slice back to the logic and the pin"),
+    (inside_corner(bus("Q", 8), CORNER_UM), "met2", "each run from the sense amplifier to its pin below the slice"),
+    (to_slice("SEARCH_Q"), "met2", "each run from the search gate of its slice back to the logic"),
+    (across("CAL_DONE"), "met2", "runs the width of the array to the search gates"),
     ([(f"ROW{row}", CORNER_UM + (row + 0.5) * ROW_PITCH_UM) for row in range(ROWS)], "met2",
      "each run up the driver column to the driver of its row"),
     ([("WLEN", CORNER_UM + ARRAY_HEIGHT_UM)], "met2", "runs the height of the driver column into all 16 drivers"),
@@ -123,7 +127,8 @@ def lines(groups=False):
     yield kit_gate("xclock", CLOCK_BUFFER, ["CLK"], "CLK_BUFFERED", logic)
     yield ""
     yield "* CONTROL LOGIC"
-    yield f"xctrl {CTRL_PORTS.replace('CLK', 'CLK_BUFFERED', 1)} {logic} VSS sopc_ctrl"
+    ctrl_nets = {"CLK": "CLK_BUFFERED"} | {f"Q{bit}": f"SEARCH_Q{bit}" for bit in range(BITS)}
+    yield f"xctrl {' '.join(ctrl_nets.get(port, port) for port in CTRL_PORTS.split())} {logic} VSS sopc_ctrl"
     yield ""
     yield "* COLUMN SELECTS"
     for half in range(2):
@@ -157,6 +162,7 @@ def lines(groups=False):
         yield f"xwd{bit} {pair} DIN{bit} WSEL0 WSEL1 WDEN {array} VSS sopc_write_driver"
         yield f"xmux{bit} {pair} RSEL0_N RSEL1_N SAP{bit} SAN{bit} {column} sopc_colmux"
         yield f"xsa{bit} SAP{bit} SAN{bit} SAE CALRD RSTB Q{bit} {column} VSS sopc_sense_amp"
+        yield kit_gate(f"xsearch{bit}", "and2b_1", ["CAL_DONE", f"Q{bit}"], f"SEARCH_Q{bit}", column)
     yield ""
     yield "* WIRE ESTIMATES"
     yield from wire_lines()

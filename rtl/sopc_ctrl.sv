@@ -7,7 +7,7 @@ module sopc_ctrl (
     input  logic        WE,
     input  logic [4:0]  A,
     input  logic [7:0]  D,
-    input  logic [7:0]  Q,        // sense amplifier latches
+    input  logic [7:0]  Q,        // sense amplifier latches, through gates that CAL_DONE closes
     output logic [15:0] ROW,      // one-hot, into the word line drivers
     output logic        ACC_NEXT, // enable of the timer's clock gate
     output logic        RD,
@@ -58,14 +58,10 @@ module sopc_ctrl (
     state_t     state, state_next;
     logic [3:0] code, code_next;
     logic       fail_next;
-    logic [7:0] search_q;
     logic       read_clean;
 
-    // The read issued in the last cycle is judged here, at the edge after it. Q reaches
-    // the judgement through gates that the end of the search closes, so that the user's
-    // reads toggle no search logic.
-    assign search_q   = Q & {8{searching}};
-    assign read_clean = (state == READ0) ? (search_q == WORD0) : (search_q == WORD1);
+    // The read issued in the last cycle is judged here, at the edge after it.
+    assign read_clean = (state == READ0) ? (Q == WORD0) : (Q == WORD1);
 
     always_comb begin
         state_next = state;

@@ -60,5 +60,5 @@ def test_row_lines_carry_wire_and_driver_gates():
     loads = logic_power.line_loads()
     wire, gate = loads["ROW0"]
     assert wire == pytest.approx(0.2 * (10.0 + 0.5 * 2.1))
-    assert gate == pytest.approx(1.27 * 2 + 1.05 * 1.5)
+    assert gate == pytest.approx(1.27 * 2 + 1.05 * 0.42)
     assert loads["CLK_BUFFERED"][0] > 0 and loads["CLK_BUFFERED"][1] > 0

@@ -12,7 +12,7 @@ delay line with a 4-bit trim, and the macro finds its own trim code after reset.
    |                                                          ^
  +-v----------------------------------------------------------+------+
  | sopc_ctrl: reset synchroniser, calibration search, access gate,   |
- | decoder ahead of the one-hot row register, clock gates            |<-- Q[7:0]
+ | decoder ahead of the one-hot row register, clock gates            |<-- SEARCH_Q[7:0]
  +--+-----------+-----------------+----------------+----------+------+
     | ROW[15:0] | ACC_NEXT RD WR  | HSEL DIN CALRD | CAL_CODE (trim)
     |           | RSTB            |                |
@@ -29,7 +29,7 @@ delay line with a 4-bit trim, and the macro finds its own trim code after reset.
  8 bit slices: sopc_precharge, sopc_cl_driver (two columns each), sopc_write_driver,
  sopc_colmux, sopc_sense_amp (StrongARM latch, CALRD skew, RSTB-cleared output latch)
     |
-    v Q[7:0]
+    v Q[7:0], and through a gate that CAL_DONE closes, SEARCH_Q[7:0] to sopc_ctrl
 ```
 
 ## Pins
@@ -42,7 +42,7 @@ delay line with a 4-bit trim, and the macro finds its own trim code after reset.
 | WE | in | 1 writes, 0 reads |
 | A[4:0] | in | A[0] picks the word of a row, A[4:1] the row |
 | D[7:0] | in | write data |
-| Q[7:0] | out | read data, held until the next read, 0 during reset |
+| Q[7:0] | out | read data, held until the next read, 0 during reset; each pin sits under its slice |
 | CAL_DONE | out | high once the search has ended |
 | CAL_FAIL | out | high when the read at code 15 already failed |
 | CAL_CODE[3:0] | out | trim code in use |
@@ -59,15 +59,18 @@ The macro buffers its own clock: a clkbuf_4 inside `sopclasram` drives the clock
 the coming edge takes, and a kit latch clock gate in the timer makes START from CLK and
 ACC_NEXT, so an access after an idle cycle starts at the edge as one after an access does.
 Precharge runs for four stages of `sopc_timer_stage` after START, a stacked inverter of
-0.15 um devices that slows with the corner (PRE_N returns 1.20 ns after CLK at tt and
-1.93 ns at ss in the trim bench), while the CL drivers hold every column line low. A read then raises RWL, the replica bitline trips RDONE, and RDONE starts two
+0.15 um devices that slows with the corner (PRE_N returns 1.15 ns after CLK at tt and
+1.85 ns at ss in the trim bench), while the CL drivers hold every column line low. CLEN
+follows the registered access (RD or WR), so the column lines are driven from the first
+access of a burst and float from the edge of the first idle cycle, and CLEN does not
+toggle between accesses. A read then raises RWL, the replica bitline trips RDONE, and RDONE starts two
 delay lines whose stages copy the cell's read stack: the trimmed one gives SAEIN and a
 copy held at code 0 gives RMATCH. RMATCH raises WLEN and SAEIN ends it, so the trim code
 alone sets how long the column develops. SAE rises only after WLEN has been low for two
 small inverters, when every word line is below 0.3 V, so the StrongARM latch decides on a
 frozen bitline differential through the still conducting read mux, and resolves into an
-output latch that RSTB clears. A write raises WLEN and WDEN for three timer stages (0.53 ns
-at tt and 0.84 ns at ss in the trim bench, at least three flip times of the cell at ss and
+output latch that RSTB clears. A write raises WLEN and WDEN for three timer stages (0.50 ns
+at tt and 0.78 ns at ss in the trim bench, at least three flip times of the cell at ss and
 sf), and the selected column lines follow the data.
 
 After reset, `sopc_ctrl` writes 0x55 and 0xAA to the two words of row 0 and reads both
@@ -176,8 +179,9 @@ idle cycle (`t_access_idle_ns`, `t_access_busy_ns`, `slowest_read`), and the run
 Every periphery line that spans the array or the column slices carries a lumped wire
 estimate from the extracted rates of the drawn array (0.2 fF/um on met2, from 6.5 fF to
 6.9 fF over a 33.6 um bitline): 31.8 fF on each of PRE_N, CLEN, SAE, WDEN, RSEL0_N,
-RSEL1_N, WSEL0, WSEL1 and CALRD, 33.8 fF on RSTB, 3.9 fF to 29.9 fF on the DIN and Q bits
-by the distance of their slice, 2.2 fF to 8.5 fF on the ROW lines, 8.7 fF on WLEN, 8 fF on
+RSEL1_N, WSEL0, WSEL1, CALRD and CAL_DONE, 33.8 fF on RSTB, 3.9 fF to 29.9 fF on the DIN
+and SEARCH_Q bits by the distance of their slice, 2 fF from each sense amplifier to its Q
+pin under the slice, 2.2 fF to 8.5 fF on the ROW lines, 8.7 fF on WLEN, 8 fF on
 each trim bit and 30 fF from the clock buffer to the logic and the timer
 (`python3 circuits/gen_top.py --wires`). The logic's kit cells carry no junction areas in
 the kit's SPICE, so the logic switches no junction capacitance in any figure here. The
@@ -223,6 +227,7 @@ are ever unknown from the fall of RST_N on, with CE, WE, A and D unknown until C
 | `make tracking` | trim calibrated at one end of the supply and temperature range and read at the other, in `doc/tracking.md` |
 | `make mismatch` | 20 fixed-seed mismatch samples of the trim bench at tt and ss, in `doc/tracking.md` |
 | `make power-groups` | power of the array, column, timer, replica and delay lines, word line drivers and logic at tt |
+| `make logic-power` | power of the logic and its clock buffer item by item on the power window, from a gate-level Icarus run of the Yosys netlist inside the model and OpenSTA's `report_power` at tt, with each output loaded by its wire estimate and receivers; a Liberty estimate, which carries the junction capacitance that the kit's SPICE of the logic lacks, so it reads higher than the SPICE group |
 | `make model-corners` | the model bench at tt, ss, ff, sf and fs, one after another, and a table of its figures |
 | `make model-records` | the model bench at 1.98 V, 70 C and 1.62 V, 0 C at tt, ss and ff, and the differential that the code found at one point gives at the other, in `doc/datasheet.md` |
 
@@ -408,8 +413,8 @@ simulator. A run of the bench takes about 70 s, most of it the seven Verilator b
 
 `flow/run_flow.py` runs `sopc_ctrl` from its RTL to the routed design through the stock
 OpenROAD flow for sky130hd, with the flow's files under `build/flow` and two threads. The
-flow reads the RTL with its slang frontend, which defines `SYNTHESIS`, so the four clock
-gates are sky130_fd_sc_hd__dlclkp_4. It repairs timing at a slow corner
+flow reads the RTL with its slang frontend, which defines `SYNTHESIS`, so each clock gate
+becomes a sky130_fd_sc_hd__dlclkp of the drive that its instance names. It repairs timing at a slow corner
 (ss_100C_1v60) and a fast one (ff_n40C_1v95) with a hold margin of 0.1 ns. The 5% derate
 is `set_timing_derate` in `flow/sopc_ctrl/constraint.sdc`, early and late, on cells and
 nets. After routing, the script times the routed database with the flow's extracted
@@ -428,28 +433,30 @@ before the edge and hold 0.2 ns past it for the timer's clock gate, and RSTB wit
 cycle, since no access starts at the edge that raises it. The timer's delays are own
 transistors, so `flow/run_flow.py` simulates `flow/precharge_window.sp` (the timer with its
 precharge and replica loads) at the supply and temperature of each Liberty corner, and
-stops when the SDC's copy is stale: 2.195 ns to PH and 2.650 ns to RDONE at ss, 1.60 V,
-100 C, and 1.000 ns and 1.200 ns at ff, 1.95 V, -40 C.
+stops when the SDC's copy is stale: 2.125 ns to PH and 2.580 ns to RDONE at ss, 1.60 V,
+100 C, and 0.959 ns and 1.159 ns at ff, 1.95 V, -40 C.
 
 The clock tree is kept shallow, since every level adds to the outputs that the precharge
 window must cover. The flow places no port buffers, and its clock tree synthesis builds a
 tree for CLK alone, of clkbuf_4 and clkbuf_8, without delay buffers to balance the gated
 and the ungated registers (`CTS_ARGS` in `flow/sopc_ctrl/config.mk`). Each gated clock is
-a dlclkp_4 that drives its registers directly.
+a dlclkp that drives its registers directly: a dlclkp_4 for the search registers and the
+reset synchroniser, which stop once the search has ended, a dlclkp_2 for the data register,
+and a dlclkp_1 for the half select and for each of the four groups of four row flops.
 
-| figure (flow bench, run after commit 2093233 with the four-stage window) | limit | value |
+| figure (`make flow` on commit 905cba0) | limit | value |
 |---|---|---|
 | detailed routing violations (`flow.violations`) | 0 | 0 |
-| setup slack, slow (ns) | 0 min | 0.124 |
-| hold slack, slow (ns) | 0 min | 0.266 |
-| setup slack, fast (ns) | 0 min | 0.285 |
-| hold slack, fast (ns) | 0 min | 0.107 |
-| core area (um2) | reported | 5608 |
-| cells, without well taps and fillers | reported | 213 |
+| setup slack, slow (ns) | 0 min | 0.030 |
+| hold slack, slow (ns) | 0 min | 0.446 |
+| setup slack, fast (ns) | 0 min | 0.235 |
+| hold slack, fast (ns) | 0 min | 0.144 |
+| core area (um2) | reported | 5473 |
+| cells, without well taps and fillers | reported | 219 |
 
-The worst setup paths at the slow corner are ROW and CAL_CODE. ROW settles 2.07 ns after
-CLK there, behind the clock tree, the row register's clock gate and the register's clock
-to output. With the flow's stock tree (two levels of clkbuf_16 on every gated clock, and
+The worst setup paths at the slow corner are CAL_CODE against RDONE and DIN against the
+precharge window (+0.091 ns), behind the clock tree, their clock gate and the registers'
+clock to output. With the flow's stock tree (two levels of clkbuf_16 on every gated clock, and
 three delay buffers in front of the ungated registers) the outputs settled 2.4 ns to 2.9 ns
 after CLK, which took a window of five stages and left the read at ss at 7.18 ns
 (`doc/failures.md`). The whole run takes about 2 minutes on this machine.

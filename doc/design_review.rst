@@ -236,10 +236,13 @@ built yet, the case stands on ``signoff/pending``.
        extracted rates (``python3 circuits/gen_top.py --wires`` prints the table), a
        clkbuf_4 inside the macro drives every clock sink, and the power window alternates
        reads and writes with a new row on every access. The self-timing delays moved to
-       own stages, the PRE_N, CLEN and SAE drivers were resized to their loads, and the
-       sense amplifier inputs and precharge devices were cut.
+       own stages, the sense amplifier inputs and precharge devices were cut, CLEN follows
+       the registered access so that it no longer toggles between accesses, the row
+       register is clocked in groups of four, the loads on WLEN, PRE_N and WDEN are
+       lighter, and the Q pins sit under their slices with the search reading Q through
+       gates that CAL_DONE closes.
      - The row ``power`` on the full count, and ``make power-groups`` before and after
-       (README, Results). The row is missed and stands on ``signoff/pending``.
+       (README, Results): 294.3 uW at tt against 354.3 uW before these cuts.
    * - R20
      - A read after an idle cycle waited for the registered ACC and an and2 before
        precharge began, 0.4 ns slower at ss than every read the pattern measured.
@@ -265,10 +268,10 @@ built yet, the case stands on ``signoff/pending``.
      - Every delay of ``sopc_timing`` comes from ``sopc_timer_stage``, a stacked inverter
        of 0.15 um devices with junction areas. The write pulse is three stages, at least
        three flip times of the cell at ss and sf.
-     - The trim bench at 1.62 V, 0 C and 1.98 V, 70 C at ff, tt and ss, whose precharge
-       window, write pulse and SAE time are ordered ff, tt, ss (``crossings_record`` on
-       ``signoff/pending``, since ``make crossings`` was not run again), and the row
-       ``access`` at ss.
+     - ``make crossings`` (``doc/crossings.md``, commit 3f0b5ff), where the precharge
+       window, the write pulse and CLK to SAE at code 15 of the trim bench are ordered ff,
+       tt, ss at 1.62 V, 0 C (1.15, 1.43 and 1.85 ns to the end of precharge) and at
+       1.98 V, 70 C, and the row ``access`` at ss.
    * - R23
      - The periphery ran without wire loads and the kit cells without junction areas.
      - serious

@@ -15,58 +15,58 @@ supply and temperature alone, since none of these benches holds a kit resistor o
 
 | crossing | result | figures |
 |---|---|---|
-| tt_1v62_0c | met | first_fail_code 5, chosen_code 9, dv_chosen_mv 587.7, dv_code0_mv 0.005823, dv_code15_mv 937.4, t_wl_sae_min_ps 528.7, kick_max_mv 611.1, t_write_ns 0.5592, sae_early 0 |
-| tt_1v62_70c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 562.3, dv_code0_mv 0.03464, dv_code15_mv 742.1, t_wl_sae_min_ps 511.5, kick_max_mv 638.5, t_write_ns 0.545, sae_early 0 |
-| tt_1v98_0c | met | first_fail_code 6, chosen_code 10, dv_chosen_mv 739, dv_code0_mv -0.04162, dv_code15_mv 965.5, t_wl_sae_min_ps 349.6, kick_max_mv 820.5, t_write_ns 0.3364, sae_early 0 |
-| tt_1v98_70c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 629.3, dv_code0_mv -0.06457, dv_code15_mv 834.9, t_wl_sae_min_ps 357.8, kick_max_mv 845.5, t_write_ns 0.36, sae_early 0 |
-| ss_1v62_0c | met | first_fail_code 5, chosen_code 9, dv_chosen_mv 741.3, dv_code0_mv -0.1021, dv_code15_mv 1034, t_wl_sae_min_ps 683.5, kick_max_mv 584.2, t_write_ns 0.3504, sae_early 0 |
-| ss_1v62_70c | met | first_fail_code 6, chosen_code 10, dv_chosen_mv 568.7, dv_code0_mv -0.002192, dv_code15_mv 761, t_wl_sae_min_ps 674.6, kick_max_mv 615.8, t_write_ns 0.3911, sae_early 0 |
-| ss_1v98_0c | met | first_fail_code 5, chosen_code 9, dv_chosen_mv 703.8, dv_code0_mv -0.04889, dv_code15_mv 1020, t_wl_sae_min_ps 430.4, kick_max_mv 795.1, t_write_ns 0.2413, sae_early 0 |
-| ss_1v98_70c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 682.1, dv_code0_mv 0.09288, dv_code15_mv 852.2, t_wl_sae_min_ps 445.6, kick_max_mv 820.9, t_write_ns 0.2751, sae_early 0 |
-| ff_1v62_0c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 630.9, dv_code0_mv -0.1118, dv_code15_mv 826, t_wl_sae_min_ps 424.5, kick_max_mv 633.5, t_write_ns 0.4494, sae_early 0 |
-| ff_1v62_70c | met | first_fail_code 8, chosen_code 12, dv_chosen_mv 545.9, dv_code0_mv 0.08157, dv_code15_mv 703.5, t_wl_sae_min_ps 428.6, kick_max_mv 663.9, t_write_ns 0.4397, sae_early 0 |
-| ff_1v98_0c | met | first_fail_code 9, chosen_code 13, dv_chosen_mv 808.5, dv_code0_mv -0.04456, dv_code15_mv 922.8, t_wl_sae_min_ps 301.5, kick_max_mv 840.5, t_write_ns 0.2772, sae_early 0 |
-| ff_1v98_70c | met | first_fail_code 10, chosen_code 14, dv_chosen_mv 769.7, dv_code0_mv -0.0649, dv_code15_mv 818, t_wl_sae_min_ps 316.7, kick_max_mv 867, t_write_ns 0.2943, sae_early 0 |
-| ff_rc_high | met | first_fail_code 10, chosen_code 14, dv_chosen_mv 769.7, dv_code0_mv -0.0649, dv_code15_mv 818, t_wl_sae_min_ps 316.7, kick_max_mv 867, t_write_ns 0.2943, sae_early 0 |
-| ss_rc_low | met | first_fail_code 5, chosen_code 9, dv_chosen_mv 741.3, dv_code0_mv -0.1021, dv_code15_mv 1034, t_wl_sae_min_ps 683.5, kick_max_mv 584.2, t_write_ns 0.3504, sae_early 0 |
+| tt_1v62_0c | met | first_fail_code 4, chosen_code 8, dv_chosen_mv 302.5, dv_code0_mv 0.05511, dv_code15_mv 779.8, t_wl_sae_min_ps 520.8, kick_max_mv 415.8, t_pre_ns 1.432, t_write_ns 0.6054, t_sae_code15_ns 4.32, t_pre_idle_extra_ps 0.793, p_timer_uw 49.71, sae_early 0 |
+| tt_1v62_70c | met | first_fail_code 6, chosen_code 10, dv_chosen_mv 323.2, dv_code0_mv 0.04907, dv_code15_mv 686.5, t_wl_sae_min_ps 497.1, kick_max_mv 439.3, t_pre_ns 1.397, t_write_ns 0.6085, t_sae_code15_ns 4.256, t_pre_idle_extra_ps -0.5837, p_timer_uw 51.34, sae_early 0 |
+| tt_1v98_0c | met | first_fail_code 6, chosen_code 10, dv_chosen_mv 447.6, dv_code0_mv 0.104, dv_code15_mv 791.9, t_wl_sae_min_ps 352.2, kick_max_mv 540.9, t_pre_ns 0.9825, t_write_ns 0.4294, t_sae_code15_ns 2.973, t_pre_idle_extra_ps -0.04857, p_timer_uw 77.02, sae_early 0 |
+| tt_1v98_70c | met | first_fail_code 8, chosen_code 12, dv_chosen_mv 485.2, dv_code0_mv 0.1261, dv_code15_mv 690.1, t_wl_sae_min_ps 352.2, kick_max_mv 561.1, t_pre_ns 1.011, t_write_ns 0.4578, t_sae_code15_ns 3.063, t_pre_idle_extra_ps 0.7953, p_timer_uw 79.75, sae_early 0 |
+| ss_1v62_0c | met | first_fail_code 1, chosen_code 5, dv_chosen_mv 185.5, dv_code0_mv -0.01323, dv_code15_mv 877.4, t_wl_sae_min_ps 676.2, kick_max_mv 400.7, t_pre_ns 1.85, t_write_ns 0.7763, t_sae_code15_ns 5.48, t_pre_idle_extra_ps 0.8345, p_timer_uw 48.89, sae_early 0 |
+| ss_1v62_70c | met | first_fail_code 4, chosen_code 8, dv_chosen_mv 373.1, dv_code0_mv 0.03612, dv_code15_mv 701.6, t_wl_sae_min_ps 644.7, kick_max_mv 418.8, t_pre_ns 1.812, t_write_ns 0.8018, t_sae_code15_ns 5.391, t_pre_idle_extra_ps -0.3414, p_timer_uw 50.08, sae_early 0 |
+| ss_1v98_0c | met | first_fail_code 5, chosen_code 9, dv_chosen_mv 539.6, dv_code0_mv 0.09147, dv_code15_mv 903.8, t_wl_sae_min_ps 426.4, kick_max_mv 527.3, t_pre_ns 1.214, t_write_ns 0.5361, t_sae_code15_ns 3.604, t_pre_idle_extra_ps -2.071, p_timer_uw 75.52, sae_early 0 |
+| ss_1v98_70c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 533.8, dv_code0_mv 0.1066, dv_code15_mv 753.8, t_wl_sae_min_ps 432.8, kick_max_mv 546.3, t_pre_ns 1.259, t_write_ns 0.572, t_sae_code15_ns 3.741, t_pre_idle_extra_ps -0.4741, p_timer_uw 77.8, sae_early 0 |
+| ff_1v62_0c | met | first_fail_code 6, chosen_code 10, dv_chosen_mv 391.6, dv_code0_mv 0.03566, dv_code15_mv 633.1, t_wl_sae_min_ps 427.7, kick_max_mv 433.8, t_pre_ns 1.148, t_write_ns 0.4781, t_sae_code15_ns 3.525, t_pre_idle_extra_ps -2.327, p_timer_uw 50.83, sae_early 0 |
+| ff_1v62_70c | met | first_fail_code 8, chosen_code 12, dv_chosen_mv 323.3, dv_code0_mv 0.07945, dv_code15_mv 607.7, t_wl_sae_min_ps 426.8, kick_max_mv 452.7, t_pre_ns 1.159, t_write_ns 0.4801, t_sae_code15_ns 3.557, t_pre_idle_extra_ps 0.7633, p_timer_uw 52.66, sae_early 0 |
+| ff_1v98_0c | met | first_fail_code 9, chosen_code 13, dv_chosen_mv 542.6, dv_code0_mv 0.1552, dv_code15_mv 669.2, t_wl_sae_min_ps 312.9, kick_max_mv 547.3, t_pre_ns 0.8344, t_write_ns 0.3446, t_sae_code15_ns 2.544, t_pre_idle_extra_ps 0.001877, p_timer_uw 78.71, sae_early 0 |
+| ff_1v98_70c | met | first_fail_code 9, chosen_code 13, dv_chosen_mv 438.3, dv_code0_mv 0.1597, dv_code15_mv 603.1, t_wl_sae_min_ps 325.3, kick_max_mv 561.5, t_pre_ns 0.8669, t_write_ns 0.3581, t_sae_code15_ns 2.653, t_pre_idle_extra_ps -0.01456, p_timer_uw 81.58, sae_early 0 |
+| ff_rc_high | met | first_fail_code 9, chosen_code 13, dv_chosen_mv 438.3, dv_code0_mv 0.1597, dv_code15_mv 603.1, t_wl_sae_min_ps 325.3, kick_max_mv 561.5, t_pre_ns 0.8669, t_write_ns 0.3581, t_sae_code15_ns 2.653, t_pre_idle_extra_ps -0.01456, p_timer_uw 81.58, sae_early 0 |
+| ss_rc_low | met | first_fail_code 1, chosen_code 5, dv_chosen_mv 185.5, dv_code0_mv -0.01323, dv_code15_mv 877.4, t_wl_sae_min_ps 676.2, kick_max_mv 400.7, t_pre_ns 1.85, t_write_ns 0.7763, t_sae_code15_ns 5.48, t_pre_idle_extra_ps 0.8345, p_timer_uw 48.89, sae_early 0 |
 
 ## column
 
 | crossing | result | figures |
 |---|---|---|
-| tt_1v62_0c | met | errors 0, dv_sae_mv 780.3, t_pre_ns 0.2743, t_write_ns 0.1211, t_flip_ns 0.1802, t_sae_q_ns 0.5816, half_bl_min_v 0.26 |
-| tt_1v62_70c | met | errors 0, dv_sae_mv 722.2, t_pre_ns 0.2667, t_write_ns 0.1394, t_flip_ns 0.1919, t_sae_q_ns 0.6029, half_bl_min_v 0.3513 |
-| tt_1v98_0c | met | errors 0, dv_sae_mv 1531, t_pre_ns 0.2092, t_write_ns 0.09099, t_flip_ns 0.1213, t_sae_q_ns 0.3991, half_bl_min_v 0.03365 |
-| tt_1v98_70c | met | errors 0, dv_sae_mv 1354, t_pre_ns 0.2142, t_write_ns 0.1086, t_flip_ns 0.1343, t_sae_q_ns 0.4321, half_bl_min_v 0.1054 |
-| ss_1v62_0c | met | errors 0, dv_sae_mv 506.8, t_pre_ns 0.3192, t_write_ns 0.142, t_flip_ns 0.2185, t_sae_q_ns 0.7197, half_bl_min_v 0.6189 |
-| ss_1v62_70c | met | errors 0, dv_sae_mv 491.2, t_pre_ns 0.3054, t_write_ns 0.1635, t_flip_ns 0.2314, t_sae_q_ns 0.7455, half_bl_min_v 0.6947 |
-| ss_1v98_0c | met | errors 0, dv_sae_mv 1214, t_pre_ns 0.2395, t_write_ns 0.1048, t_flip_ns 0.1444, t_sae_q_ns 0.4711, half_bl_min_v 0.1495 |
-| ss_1v98_70c | met | errors 0, dv_sae_mv 1050, t_pre_ns 0.2425, t_write_ns 0.1252, t_flip_ns 0.1609, t_sae_q_ns 0.5099, half_bl_min_v 0.2893 |
-| ff_1v62_0c | met | errors 0, dv_sae_mv 1084, t_pre_ns 0.2386, t_write_ns 0.1012, t_flip_ns 0.1464, t_sae_q_ns 0.4839, half_bl_min_v 0.0747 |
-| ff_1v62_70c | met | errors 0, dv_sae_mv 963.9, t_pre_ns 0.2362, t_write_ns 0.1179, t_flip_ns 0.1564, t_sae_q_ns 0.5061, half_bl_min_v 0.1442 |
-| ff_1v98_0c | met | errors 0, dv_sae_mv 1762, t_pre_ns 0.1867, t_write_ns 0.07662, t_flip_ns 0.1009, t_sae_q_ns 0.3441, half_bl_min_v -0.01917 |
-| ff_1v98_70c | met | errors 0, dv_sae_mv 1607, t_pre_ns 0.1909, t_write_ns 0.09222, t_flip_ns 0.1109, t_sae_q_ns 0.3718, half_bl_min_v 0.01817 |
-| ff_rc_high | met | errors 0, dv_sae_mv 1607, t_pre_ns 0.1909, t_write_ns 0.09222, t_flip_ns 0.1109, t_sae_q_ns 0.3718, half_bl_min_v 0.01817 |
-| ss_rc_low | met | errors 0, dv_sae_mv 506.8, t_pre_ns 0.3192, t_write_ns 0.142, t_flip_ns 0.2185, t_sae_q_ns 0.7197, half_bl_min_v 0.6189 |
+| tt_1v62_0c | met | errors 0, dv_sae_mv 840.5, t_pre_ns 0.4275, t_write_ns 0.1376, t_flip_ns 0.1847, t_sae_q_ns 0.5152, half_bl_min_v 0.2191 |
+| tt_1v62_70c | met | errors 0, dv_sae_mv 785.2, t_pre_ns 0.4164, t_write_ns 0.1669, t_flip_ns 0.1998, t_sae_q_ns 0.5306, half_bl_min_v 0.3027 |
+| tt_1v98_0c | met | errors 0, dv_sae_mv 1617, t_pre_ns 0.297, t_write_ns 0.1084, t_flip_ns 0.1249, t_sae_q_ns 0.3583, half_bl_min_v 0.02079 |
+| tt_1v98_70c | met | errors 0, dv_sae_mv 1454, t_pre_ns 0.2921, t_write_ns 0.1367, t_flip_ns 0.1403, t_sae_q_ns 0.3849, half_bl_min_v 0.08323 |
+| ss_1v62_0c | met | errors 0, dv_sae_mv 538.5, t_pre_ns 0.539, t_write_ns 0.1603, t_flip_ns 0.2235, t_sae_q_ns 0.6397, half_bl_min_v 0.5641 |
+| ss_1v62_70c | met | errors 0, dv_sae_mv 530.3, t_pre_ns 0.5012, t_write_ns 0.1935, t_flip_ns 0.2405, t_sae_q_ns 0.6591, half_bl_min_v 0.6374 |
+| ss_1v98_0c | met | errors 0, dv_sae_mv 1312, t_pre_ns 0.3987, t_write_ns 0.1242, t_flip_ns 0.1488, t_sae_q_ns 0.426, half_bl_min_v 0.1218 |
+| ss_1v98_70c | met | errors 0, dv_sae_mv 1144, t_pre_ns 0.3992, t_write_ns 0.1559, t_flip_ns 0.1681, t_sae_q_ns 0.4588, half_bl_min_v 0.2466 |
+| ff_1v62_0c | met | errors 0, dv_sae_mv 1161, t_pre_ns 0.3223, t_write_ns 0.1165, t_flip_ns 0.1503, t_sae_q_ns 0.4257, half_bl_min_v 0.05669 |
+| ff_1v62_70c | met | errors 0, dv_sae_mv 1046, t_pre_ns 0.3058, t_write_ns 0.1408, t_flip_ns 0.1619, t_sae_q_ns 0.443, half_bl_min_v 0.1175 |
+| ff_1v98_0c | met | errors 0, dv_sae_mv 1815, t_pre_ns 0.2474, t_write_ns 0.09263, t_flip_ns 0.1038, t_sae_q_ns 0.3048, half_bl_min_v -0.02477 |
+| ff_1v98_70c | met | errors 0, dv_sae_mv 1685, t_pre_ns 0.2421, t_write_ns 0.116, t_flip_ns 0.1149, t_sae_q_ns 0.3268, half_bl_min_v 0.006809 |
+| ff_rc_high | met | errors 0, dv_sae_mv 1685, t_pre_ns 0.2421, t_write_ns 0.116, t_flip_ns 0.1149, t_sae_q_ns 0.3268, half_bl_min_v 0.006809 |
+| ss_rc_low | met | errors 0, dv_sae_mv 538.5, t_pre_ns 0.539, t_write_ns 0.1603, t_flip_ns 0.2235, t_sae_q_ns 0.6397, half_bl_min_v 0.5641 |
 
 ## sa_offset
 
 | crossing | result | figures |
 |---|---|---|
-| tt_1v62_0c | met | offset_mv 0.393, skew_mv 64.75 |
-| tt_1v62_70c | met | offset_mv 0.528, skew_mv 68.8 |
-| tt_1v98_0c | met | offset_mv -0.233, skew_mv 79.02 |
-| tt_1v98_70c | met | offset_mv -0.11, skew_mv 82.26 |
-| ss_1v62_0c | met | offset_mv 2.671, skew_mv 44.83 |
-| ss_1v62_70c | met | offset_mv 0.254, skew_mv 59.58 |
-| ss_1v98_0c | met | offset_mv -0.231, skew_mv 79.72 |
-| ss_1v98_70c | met | offset_mv 0.28, skew_mv 82.66 |
-| ff_1v62_0c | met | offset_mv 0.202, skew_mv 62.45 |
-| ff_1v62_70c | met | offset_mv 0.246, skew_mv 66.19 |
-| ff_1v98_0c | met | offset_mv 0.075, skew_mv 77.33 |
-| ff_1v98_70c | met | offset_mv 0.12, skew_mv 78.94 |
-| ff_rc_high | met | offset_mv 0.12, skew_mv 78.94 |
-| ss_rc_low | met | offset_mv 2.671, skew_mv 44.83 |
+| tt_1v62_0c | met | offset_mv 0.239, skew_mv 64.32 |
+| tt_1v62_70c | met | offset_mv 0.011, skew_mv 66.97 |
+| tt_1v98_0c | met | offset_mv 0.037, skew_mv 83.17 |
+| tt_1v98_70c | met | offset_mv 0.041, skew_mv 85.17 |
+| ss_1v62_0c | met | offset_mv 0.691, skew_mv 65.64 |
+| ss_1v62_70c | met | offset_mv 0.244, skew_mv 68.53 |
+| ss_1v98_0c | met | offset_mv 0.012, skew_mv 83.68 |
+| ss_1v98_70c | met | offset_mv 0.022, skew_mv 87.55 |
+| ff_1v62_0c | met | offset_mv 0.03, skew_mv 65.42 |
+| ff_1v62_70c | met | offset_mv 0.037, skew_mv 66.28 |
+| ff_1v98_0c | met | offset_mv 0.045, skew_mv 85.93 |
+| ff_1v98_70c | met | offset_mv 0.265, skew_mv 86.21 |
+| ff_rc_high | met | offset_mv 0.265, skew_mv 86.21 |
+| ss_rc_low | met | offset_mv 0.691, skew_mv 65.64 |
 
 ## wtp
 

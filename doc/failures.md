@@ -721,3 +721,28 @@ at sf. Three steps failed:
 
 The lighter PRE_N load also shortened the precharge window, to 2.125 ns at the slow
 corner of the flow, which the SDC now holds (routed setup slack +0.035 ns).
+
+## Precharge equaliser removed, not taken
+
+Without the 0.42 um equaliser of each precharge pair, the column bench restored a bitline
+from 0 V to 95% in 0.43 ns against 0.33 ns at tt, 0.66 ns against 0.54 ns at ss and
+0.42 ns against 0.32 ns at ff, 1.62 V, 0 C, for about 2 uW less at tt. At ff, 1.62 V,
+0 C, where the window is shortest, that would leave about 18 mV on a bitline written low
+when a read of the same column starts. Not taken.
+
+## Power margin for the clock tree
+
+After the cuts above, `make power-groups` gave 294.3 uW at tt (array 85.1, column 44.8,
+timer 63.4, replica and delay lines 17.3, word line drivers 15.5, logic 68.1 uW), 0
+errors and 4.23 ns, so the row is met with 2% to spare and not with the 10% (270 uW) that
+the routed clock tree needs. A finer split of that run's design before the last two steps
+(a supply for each kind of column block) showed where the rest goes: the precharge devices
+restore 44.5 uW of bitline charge, most of it from the writes, where the written columns
+and the half-selected ones both fall close to 0 V, the column line drivers 30.4 uW, the
+sense amplifiers with their Q outputs 45.9 uW, the write selects 8.4 uW and the read
+selects 4.5 uW. The bitline and column line swings of a write are those of the CLA cell,
+and a half-selected column must hold its column lines low to keep M low. What is left to
+try is the one-chain timer of R21, which drops a delay line of 15 stages (about half of
+the 17.3 uW of the chains), a sense amplifier sized to the smaller skew that the one
+chain needs, and the calibration's differential at tt (about 400 mV where 100 mV is
+needed), which sets most of the read restore.

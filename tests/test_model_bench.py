@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -121,6 +122,19 @@ def test_differential_that_shrinks_at_the_top_fails(tmp_path):
     measured = reads_of(tmp_path, reads, model_make.COARSE_CODES)
     with pytest.raises(model_bench.ModelBenchError, match="does not grow from code 12 to code 15"):
         model_bench.parameters(measured, SKEW)
+
+
+def test_supply_is_the_clock_level_and_not_its_overshoot(tmp_path):
+    rows = model_make.waveforms(model_make.coarse_plan())
+    clock, word_line = 1 + model_make.NODES.index("clk"), 1 + model_make.NODES.index("wl0")
+    rising = np.flatnonzero(np.diff(rows[:, clock]) > 0.5) + 1
+    rows[rising, clock] += 0.075
+    rows[:, word_line] *= 0.93
+    path = tmp_path / "overshoot.raw"
+    path.write_bytes(model_make.raw_bytes(rows))
+    assert model_bench.Waves(path).vdd == pytest.approx(model_make.VDD, abs=1e-3)
+    measured = model_bench.slice_reads(path, model_make.COARSE_CODES)
+    assert [read["full"] for read in measured] == [True, False, False, False, True, True]
 
 
 def test_no_full_word_line_fails(tmp_path):

@@ -182,9 +182,12 @@ class Waves:
         if len(self.time) < 100 or np.any(np.diff(self.time) < 0):
             raise ModelBenchError(f"{Path(path).name}: time axis is short or not monotonic")
         self.signals = {name: rawfile.vector(plot, name) for name in SIGNALS}
-        self.vdd = float(np.max(self.signals["v(clk)"]))
+        # The supply is the level CLK holds while high. Its peak overshoots by about 75 mV
+        # at tt, which put the full-swing test of the word line above what it reaches.
+        clock = self.signals["v(clk)"]
+        self.vdd = float(np.median(clock[clock > 0.5 * np.max(clock)]))
         if not 1.0 < self.vdd < 2.5:
-            raise ModelBenchError(f"CLK peaks at {self.vdd:.3f} V, not a supply level")
+            raise ModelBenchError(f"CLK holds {self.vdd:.3f} V while high, not a supply level")
 
     def edges(self, name, rising, start, stop, volts=None):
         level = 0.5 * self.vdd if volts is None else volts

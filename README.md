@@ -249,69 +249,67 @@ that failed is on `signoff/pending`.
 
 ## Results
 
-The whole-circuit figures below come from the clean-clone CI run of commit 2093233
+The whole-circuit figures below come from the clean-clone CI run of commit 1f8a54a
 (`signoff run signoff/sopclasram.toml`, Run times below), with the array as its extracted
 layout and the periphery and logic as schematic transistors (the logic as its
-sky130_fd_sc_hd netlist), on the 36-cycle pattern and `bypass=1`. That commit had five
-precharge stages, and its read at ss missed the access row. The commits after it go back
-to four stages with a shallower clock tree in the routed logic (Logic through the stock
-flow); a top run at ss on that design is given below the table.
+sky130_fd_sc_hd netlist), on the 36-cycle pattern and `bypass=1`.
 
 | row (top, extracted array) | limit | tt | ss | ff | sf | fs | tt, 1.3 V |
 |---|---|---|---|---|---|---|---|
 | pattern errors (`top.errors`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| calibration code, first failing code | reported | 10, 6 | 8, 4 | 14, 10 | 6, 2 | 12, 8 | 8, 4 |
-| access time (ns) | 7 max | 4.62 | 7.18 | 3.54 | 6.08 | 5.74 | 10.12 (no limit) |
-| slowest read (idle cycles before it) | reported | 3 (3) | 3 (3) | 3 (3) | 1 (0) | 2 (1) | 3 (3) |
-| access after an access (ns) | reported | 4.61 | 7.17 | 3.53 | 6.08 | 5.73 | 10.10 |
-| dv at SAE (mV) | 100 min | 422.6 | 404.2 | 529.4 | 322.3 | 318.0 | 255.6 |
-| power (uW) | 300 max, tt | 355.9 | 280.9 | 464.9 | 271.2 | 299.0 | 176.3 |
+| calibration code, first failing code | reported | 10, 6 | 7, 3 | 14, 10 | 6, 2 | 13, 9 | 8, 4 |
+| access time (ns) | 7 max | 4.23 | 6.56 | 3.22 | 5.50 | 5.31 | 9.32 (no limit) |
+| slowest read (idle cycles before it) | reported | 3 (3) | 3 (3) | 3 (3) | 9 (0) | 3 (3) | 3 (3) |
+| access after an access (ns) | reported | 4.22 | 6.56 | 3.22 | 5.50 | 5.29 | 9.31 |
+| dv at SAE (mV) | 100 min | 332.5 | 308.1 | 445.3 | 283.6 | 333.5 | 239.6 |
+| power (uW) | 300 max, tt | 293.9 | 232.3 | 380.7 | 224.5 | 250.1 | 146.5 |
 
 The slowest read is numbered among the pattern's reads: read 3 follows three idle cycles,
-read 2 one idle cycle, and read 1 a write. Since START comes from the clock gate, a read
-after idle cycles is within 15 ps of one after an access at every corner.
-
-With four precharge stages and the design of commit db1cd03, a top run at ss
-(`signoff sim signoff/sopclasram.toml top --corner ss`, extracted array, outside CI) read
-without error in 6.90 ns, 96 ps inside the access row, with code 8, first failing code 4,
-dv at SAE 399.7 mV and 282.4 uW. Its 1.3 V companion run was stopped to leave memory for
-the CI run beside it, and the other corners were not run again on four stages.
+and read 9 is a read of the alternating part after a write to another row. Since START
+comes from the clock gate, a read after idle cycles is within 15 ps of one after an
+access at every corner. The read at ss has 0.44 ns to spare against the 7 ns row, where
+the CI run of commit 2093233 (five precharge stages) missed it at 7.18 ns.
 
 Power is judged at tt on the full count: a wire estimate on every periphery line, the
 macro's own clock buffer on VDD, and a window of 16 cycles that alternate a write with a
-read, each to a new row. On that count the macro misses its limit (`sopclasram:spec:power`
-on `signoff/pending`). The logic's kit cells carry no junction areas in the kit's SPICE, so
-the logic group leaves out its junction capacitance. The design before this revision drew
-298.0 uW at tt on the earlier count, whose window changed the row on every second cycle
-and whose clock pins were charged by the bench. `make power-groups` split both, with a
-supply for each group (`top_groups` at tt, `bypass=1`):
+read, each to a new row. The logic's kit cells carry no junction areas in the kit's SPICE,
+so the logic group leaves out its junction capacitance. `make power-groups` splits it with
+a supply for each group (`top_groups` at tt, `bypass=1`, 0 errors in each run):
 
-| group | contents | before (uW) | after (uW) |
-|---|---|---|---|
-| array | cells, precharge, CL drivers, write select gates | 92.8 | 93.8 |
-| column | write drivers, read mux, sense amplifiers, read select gates | 42.9 | 50.7 |
-| timer | `sopc_timing` | 86.1 | 95.6 |
-| replica and delay lines | `sopc_replica`, both `sopc_delay_line` | 17.3 | 17.3 |
-| word line drivers | 16 `sopc_wl_driver` | 16.1 | 16.0 |
-| logic | `sopc_ctrl`, and after the revision the macro's clock buffer | 42.8 | 80.9 |
-| total | | 298.0 | 354.3 |
+| group | contents | 823351a, earlier count (uW) | ef1fa95 (uW) | d00eadc (uW) |
+|---|---|---|---|---|
+| array | cells, precharge, CL drivers, write select gates | 92.8 | 93.8 | 85.1 |
+| column | write drivers, read mux, sense amplifiers, read select gates, search gates | 42.9 | 50.7 | 44.8 |
+| timer | `sopc_timing` | 86.1 | 95.6 | 63.4 |
+| replica and delay lines | `sopc_replica`, both `sopc_delay_line` | 17.3 | 17.3 | 17.3 |
+| word line drivers | 16 `sopc_wl_driver` | 16.1 | 16.0 | 15.5 |
+| logic | `sopc_ctrl`, and from ef1fa95 the macro's clock buffer | 42.8 | 80.9 | 68.1 |
+| total | | 298.0 | 354.3 | 294.3 |
 
-"Before" is the design of commit 823351a on the earlier count and window. "After" is the
-full count and the new window with the timer on own stages (four precharge stages and a
-whole stage for the SAE arming), the smaller sense amplifier and precharge devices, 0
-errors and 4.55 ns. The cuts of this revision saved about 11 uW in the column circuits,
-and the own stages drew about as much as the kit delay gates, since the timer's power is
-set by its loads (PRE_N, CLEN, SAE, WDEN and WLEN with their wires). The logic nearly
-doubled, from the clock buffer and its 30 fF of wire, the 16 row registers clocked on
-every access, and the wires of ROW, DIN, HSEL, RD and WR. `doc/failures.md` gives the three
-attempts and what is left to try.
+Commit 823351a is the design before the full count, on the earlier window that changed
+the row on every second cycle and with the clock pins charged by the bench. Commit ef1fa95
+is the full count with the timer on own stages. Commit d00eadc is the design now, whose
+code the CI run below tested, and meets the row with 2% to spare. The cuts between the
+last two, each measured on its own (`doc/failures.md`):
+
+| step | saving at tt (uW) | measured by |
+|---|---|---|
+| CLEN follows the registered access and stays high through a burst | 29.9 | `make power-groups` |
+| row register clocked in groups of four, reset synchroniser on the search clock, search logic still after CAL_DONE | 14.3 | `make power-groups` |
+| lighter gate loads on WLEN, PRE_N and WDEN, read select on nand2_2 | 7.4 | `make power-groups` |
+| Q pins under their slices, the search reading Q through gates that CAL_DONE closes | 8.4 | `make power-groups` |
+
+The macro still lacks the 10% (270 uW) that the routed clock tree needs
+(`clock_tree_race` on `signoff/pending`). A split by block of the same window put the
+bitline restore through the precharge devices at 44.5 uW, the column line drivers at
+30.4 uW and the sense amplifiers with their outputs at 45.9 uW, mostly the swings of the
+CLA write and of the read outputs (`doc/failures.md`, Power margin for the clock tree).
 
 The bitcell rows come from `signoff sim signoff/sopclasram.toml BENCH --corner C` on the
 schematic bitcell with 50 fixed-seed samples, and leakage from `signoff run
-signoff/sopc_array.toml` on the extracted array. These blocks did not change in this
-revision, and the CI run of commit 2093233 gave the same worst values (wtp 327.8 mV at fs,
-rsnm 256.2 mV at sf, leakage 133.3 nA at fs) as the run of commit 5ab869a that the table
-holds.
+signoff/sopc_array.toml` on the extracted array. These blocks did not change, and the CI
+run of commit 1f8a54a gave the same figures (wtp 327.8 mV at fs, rsnm 256.2 mV at sf,
+leakage 133.3 nA at fs at worst) as the run of commit 5ab869a that the table holds.
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -322,40 +320,46 @@ holds.
 | Q - QB of the cell xr0c1 in leak (V, extracted) | reported | 1.80 | 1.62 | 1.98 | 1.62 | 1.62 |
 
 The sense amplifier offset, untrimmed, has a mean of 2.65 mV and a sigma of 11.56 mV over
-50 samples at tt with the 3/0.3 um inputs (`sa_offset` in the CI run), against 7.40 mV
+50 samples at tt with the 3/0.3 um inputs (`sa_offset` in the CI run of commit 1f8a54a), against 7.40 mV
 with the earlier 4/0.5 um inputs. The CALRD skew is 75.3 mV at tt on the nominal amplifier,
 so three sigma of offset stays under half of it.
 
 The trim design bench sweeps one column over all 16 codes with CALRD high (schematic,
-`doc/tracking.md` has every code of the earlier timer). The code that its search picks
-matches the whole circuit at tt, ff, sf and fs, and is one code lower at ss.
+`doc/tracking.md` has every code of an earlier timer). The code that its search picks
+matches the whole circuit at tt, ff and sf, and is two codes lower at ss and one lower at
+fs.
 
-| trim (schematic, CI run of commit 2093233) | tt | ss | ff | sf | fs |
+| trim (schematic, CI run of commit 1f8a54a) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| first failing code, code chosen | 6, 10 | 3, 7 | 10, 14 | 2, 6 | 8, 12 |
-| dv at the chosen code (mV) | 480 | 413 | 628 | 488 | 433 |
-| word line below 0.3 V to SAE (ps, row `wl_cut`) | 407 | 673 | 321 | 602 | 469 |
-| write pulse (ns) | 0.53 | 0.84 | 0.38 | 0.74 | 0.66 |
-| CLK to the end of precharge (ns) | 1.40 | 2.24 | 1.05 | 1.87 | 1.75 |
-| precharge start after an idle cycle, less after a read (ps, row `pre_idle`) | 6.6 | -0.2 | -2.1 | 0.1 | 1.2 |
+| first failing code, code chosen | 6, 10 | 1, 5 | 9, 13 | 2, 6 | 8, 12 |
+| dv at the chosen code (mV) | 396 | 185 | 438 | 533 | 328 |
+| word line below 0.3 V to SAE (ps, row `wl_cut`) | 412 | 676 | 325 | 601 | 476 |
+| write pulse (ns) | 0.50 | 0.78 | 0.36 | 0.69 | 0.62 |
+| CLK to the end of precharge (ns) | 1.15 | 1.85 | 0.87 | 1.55 | 1.45 |
+| CLK to SAE at code 15 (ns) | 3.50 | 5.48 | 2.65 | 4.60 | 4.34 |
+| precharge start after an idle cycle, less after a read (ps, row `pre_idle`) | -0.9 | 0.8 | 0.0 | -0.7 | 2.6 |
 
-With four precharge stages, as in the design now, the trim bench gave 1.20 ns to the end of
-precharge at tt and 1.93 ns at ss, the codes 7, 11 at tt and 2, 6 at ss, and CLK to SAE at
-code 15 of 3.56 ns at tt and 5.58 ns at ss (5.87 ns with five stages). The write pulse is
-at least three flip times of the cell (0.218 ns at ss and 0.173 ns at sf in the column
-bench). The planted fault `start_from_registered_access` puts START back on CLK and a
-registered access, and moves the precharge start after an idle cycle by about 180 ps.
+The write pulse is at least three flip times of the cell (0.224 ns at ss and 0.176 ns at
+sf in the column bench). The planted fault `start_from_registered_access` puts START back
+on CLK and a registered access, and moves the precharge start after an idle cycle by about
+180 ps. The trim bench's knee at ss sits at code 1, one code from the bottom of the range,
+where the whole circuit's is at code 3; the spread of the knee under mismatch is R21
+(`trim_range_mismatch` on `signoff/pending`).
 
 The real-number model takes its parameters from the `model` bench, which reads the trim
 bench's column slice at codes 15, 0, 3, 6, 9 and 12, then at the codes inside the knee, and
 the sense amplifier's flip with CALRD high, all on the schematic, in about 3 minutes a
 corner. The model then runs reset, the calibration search and a read in Icarus. Its access
 time is CLK to Q through half supply, and the whole circuit's is CLK to the last Q bit
-within 10% of its final level, on the extracted array. At tt the model (4.159 ns in the
-CI run of commit 2093233) is 9.9% short of the whole circuit (4.618 ns), inside the 15% of
-the goal `model_error_pct`. The gap grew from 1.1%, since the model bench's column slice
-does not hold the macro's own clock buffer or the new wire estimates. The table below is the record of commit 5ab869a, with
-the kit delay gates, and was not run again on the present timer.
+within 10% of its final level, on the extracted array. In the CI run of commit 1f8a54a the
+model bench stopped with no read whose word line reached 90% of the supply, since it took
+the supply from the peak of CLK, which overshoots by 75 mV, and code 15 raised the word
+line to 1.676 V. Commit 061c734 takes the supply from the level CLK holds while high. The
+bench then gave 3.908 ns at tt (`signoff sim signoff/sopclasram.toml model --corner tt`),
+7.6% short of the whole circuit's 4.229 ns in the CI run, inside the 15% of the goal
+`model_error_pct`, with code 10, first failing code 6 and a delay line step of 4.83 ps
+(row `dl_step`; 2.64 ps with the planted fault `dl_trim_bits_swapped`). The table below is
+the record of commit 5ab869a, with the kit delay gates, and was not run again.
 
 | model (`make model-corners`) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -381,15 +385,21 @@ of the 8 ps to 20 ps that the architecture (section Budgets) plans there. The ro
 `dl_step` holds the step between 4 ps and 20 ps at tt alone, where the planted fault
 `dl_trim_bits_swapped` gives 2.6 ps.
 
-The records outside CI below were made with the earlier timer of kit delay gates and not
-run again on the timer of own stages (`crossings_record` on `signoff/pending`).
 `make crossings` ran trim, column, sa_offset, wtp, rsnm and leak once at each of the 14
-crossings of process, supply, temperature and passives, and every run met its rows
-(`doc/crossings.md`, run again after SAE was armed from the fall of WLEN: 84 of 84 runs
-met). The 20-sample mismatch record of trim (`make mismatch`, in
-`doc/tracking.md`) was run with the arming of that timer: every sample met 100 mV at the code its
-search chose, 569 mV to 729 mV at tt and 510 mV to 888 mV at ss. The knee spread over ten
-codes at tt (R21, `trim_range_mismatch` on `signoff/pending`).
+crossings of process, supply, temperature and passives on commit 3f0b5ff, whose cells are
+those of the design now, and all 84 runs met their rows (`doc/crossings.md`). The timer's
+delays are ordered ff, tt, ss at both ends of the range: at 1.62 V, 0 C the end of
+precharge comes 1.15, 1.43 and 1.85 ns after CLK, the write pulse lasts 0.48, 0.61 and
+0.78 ns, and SAE at code 15 rises 3.53, 4.32 and 5.48 ns after CLK, and at 1.98 V, 70 C
+the same figures are 0.87, 1.01 and 1.26 ns, 0.36, 0.46 and 0.57 ns, and 2.65, 3.06 and
+3.74 ns. At ss, 1.62 V, 0 C the trim bench's knee is at code 1, where its search still
+fails, and the code chosen gives 185 mV.
+
+The records below were made with earlier timers and not run again. The 20-sample
+mismatch record of trim (`make mismatch`, in `doc/tracking.md`) was run with the arming of
+the kit delay gates: every sample met 100 mV at the code its search chose, 569 mV to
+729 mV at tt and 510 mV to 888 mV at ss. The knee spread over ten codes at tt (R21,
+`trim_range_mismatch` on `signoff/pending`).
 
 A code found at one extreme of supply and temperature holds at the other: `make tracking`
 (trim at 1.98 V, 70 C and at 1.62 V, 0 C at tt, ss and ff, `doc/tracking.md`) gave at
@@ -463,36 +473,31 @@ after CLK, which took a window of five stages and left the read at ss at 7.18 ns
 
 ## Run times
 
-A `.ci/run` on a clean clone of commit 2093233 with an empty HOME took 6612 s (110
-minutes). `signoff/sopc_array.toml` ended in SIGNOFF PASS, and `signoff/sopclasram.toml` in
-SIGNOFF FAIL: the read at ss took 7.18 ns against the 7 ns access row, with five precharge
-stages, and the power row missed as listed on `signoff/pending`. The commits after it go
-back to four stages (Results), judge the planted fault of the access gate on one trim run
-at tt instead of five, and change documents; they were not run through CI in full, so the
-next clean-clone run is still due.
+A `.ci/run` on a clean clone of commit 1f8a54a with an empty HOME took 5504 s (92
+minutes). `signoff/sopc_array.toml` ended in SIGNOFF PASS. `signoff/sopclasram.toml` met 21
+of its 22 specification rows and ended in SIGNOFF FAIL on the model bench alone: `dl_step`
+gave no value, and with it the goal `model_error_pct` and the planted fault
+`dl_trim_bits_swapped` (Results). Commit 061c734 mends the model bench, whose run at tt
+is given in Results; the whole CI was not run again on that commit.
 
 | step | wall time | result |
 |---|---|---|
-| pytest, synthesis, layout, generated netlists | under 2 min | 156 tests passed |
+| pytest, synthesis, layout, generated netlists | under 2 min | 162 tests passed |
 | `signoff run signoff/sopc_array.toml` | 4 min | SIGNOFF PASS (DRC, LVS, extraction, leak at five corners, planted layout fault) |
-| specification checks of `signoff/sopclasram.toml`, four simulations side by side | 5239 s | 19 of 21 rows met (access at ss missed, power on pending) |
-| planted faults `sae_set_from_saein`, `start_from_registered_access` (trim at five corners), `search_code_margin`, `dl_trim_bits_swapped` | 1160 s | all four caught |
+| specification checks of `signoff/sopclasram.toml`, four simulations side by side | 4988 s | 21 of 22 rows met (`dl_step` without a value) |
+| planted faults `sae_set_from_saein`, `start_from_registered_access` (trim at tt), `search_code_margin`, `dl_trim_bits_swapped` | 305 s | three caught, `dl_trim_bits_swapped` not judged |
 
-A whole-circuit run took 45 to 55 minutes with four side by side, and the top bench's
-`minutes` covers it.
-
-The 1.3 V run starts only when the sign-off reaches its row, after wtp, rsnm, leak and the
-model, logic and flow benches, so it ends the specification checks: about 50 minutes in for
-commit 2093233. CI stays inside its 120 minutes but past the 75 that it
-must stay under once the array is extracted (`ci_run_time` on `signoff/pending`). Each
-whole-circuit run costs about 0.17 s a time point with 33,000 equations, a read about 350
-points and a write about 200, and holds 4.5 GB, because ngspice gives every kit transistor
-its own copy of its subcircuit's model cards, so no more than four run at once
-(`doc/failures.md`).
+A whole-circuit run took 34 to 51 minutes with four side by side (the 1.3 V run, which
+starts in the second wave, 41 minutes), and the top bench's `minutes` covers them. CI stays inside its 120 minutes but past the 75 that it must stay under once the
+array is extracted (`ci_run_time` on `signoff/pending`). Each whole-circuit run costs
+about 0.17 s a time point with 33,000 equations, a read about 350 points and a write about
+200, and holds 4.5 GB, because ngspice gives every kit transistor its own copy of its
+subcircuit's model cards, so no more than four run at once (`doc/failures.md`).
 
 The leak bench solves the operating point of the two extracted arrays with KLU, about 2 to
 4 minutes a corner in CI. On one core, one corner with all 50 samples takes 46 s for wtp,
-49 s for rsnm and 469 s for sa_offset, and trim takes 4 to 5 minutes a corner.
+49 s for rsnm and 469 s for sa_offset, the trim bench 4 to 5 minutes a corner and the
+model bench about 3 minutes.
 
 ## Documents
 

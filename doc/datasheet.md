@@ -28,7 +28,7 @@ high passives, ff 1.98 V 70 C with low passives, sf 1.62 V 0 C, fs 1.62 V 70 C.
 | WE | in | 1 writes, 0 reads |
 | A[4:0] | in | A[0] selects the word of a row, A[4:1] the row |
 | D[7:0] | in | write data |
-| Q[7:0] | out | read data, held until the next read, 0 during reset |
+| Q[7:0] | out | read data, held until the next read, 0 during reset; each pin sits under its bit slice |
 | CAL_DONE | out | high once the calibration search has ended |
 | CAL_FAIL | out | high when the read at code 15 already failed |
 | CAL_CODE[3:0] | out | trim code in use |
@@ -48,7 +48,7 @@ holds the last read word.
 | parameter | min | max | tag, run |
 |---|---|---|---|
 | CLK period | 20 ns | | specification |
-| CE, WE, A, D setup to CLK rising | 4 ns | | flow, met at both corners (the design's worst setup slack, 0.085 ns, is on an output) |
+| CE, WE, A, D setup to CLK rising | 4 ns | | flow, met at both corners (the design's worst setup slack, 0.030 ns, is on an output) |
 | CE, WE, A, D hold after CLK rising | 0 ns | | flow, met at both corners |
 | RST_N release to CAL_DONE | | 37 cycles | model, logic bench |
 
@@ -56,8 +56,8 @@ CLK rising to the last Q bit within 10% of its final level, read after calibrati
 
 | corner | tt | ss | ff | sf | fs | tt, 1.3 V |
 |---|---|---|---|---|---|---|
-| access (ns), extracted, CI run of commit 2093233, five precharge stages | 4.62 | 7.18 | 3.54 | 6.08 | 5.74 | 10.12 |
-| access (ns), extracted, four precharge stages, one run at ss | not run | 6.90 | not run | not run | not run | not run |
+| access (ns), extracted, CI run of commit 1f8a54a | 4.23 | 6.56 | 3.22 | 5.50 | 5.31 | 9.32 |
+| access (ns), model, model bench of commit 061c734 at tt | 3.91 | not run | not run | not run | not run | not run |
 | access (ns), model, `make model-corners`, earlier timer | 3.96 | 5.55 | 2.99 | 5.30 | 4.96 | not run |
 | limit (ns) | 7 | 7 | 7 | 7 | 7 | none |
 
@@ -77,10 +77,10 @@ differential at SAE over all reads and bits is the row `dv_sae` (limit 100 mV).
 
 | corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| first failing code, code (extracted, CI run of commit 2093233) | 6, 10 | 4, 8 | 10, 14 | 2, 6 | 8, 12 |
-| least dv at SAE (mV, extracted, CI run of commit 2093233) | 422.6 | 404.2 | 529.4 | 322.3 | 318.0 |
-| first failing code, code (schematic, trim, CI run of commit 2093233) | 6, 10 | 3, 7 | 10, 14 | 2, 6 | 8, 12 |
-| dv at the chosen code (mV, schematic, trim, CI run of commit 2093233) | 480 | 413 | 628 | 488 | 433 |
+| first failing code, code (extracted, CI run of commit 1f8a54a) | 6, 10 | 3, 7 | 10, 14 | 2, 6 | 9, 13 |
+| least dv at SAE (mV, extracted, CI run of commit 1f8a54a) | 332.5 | 308.1 | 445.3 | 283.6 | 333.5 |
+| first failing code, code (schematic, trim, CI run of commit 1f8a54a) | 6, 10 | 1, 5 | 9, 13 | 2, 6 | 8, 12 |
+| dv at the chosen code (mV, schematic, trim, CI run of commit 1f8a54a) | 396 | 185 | 438 | 533 | 328 |
 | first failing code, code (model, `make model-corners`) | 6, 10 | 4, 8 | 9, 13 | 3, 7 | 8, 12 |
 | dv at the chosen code (mV, model) | 296 | 308 | 345 | 181 | 239 |
 | delay line step (ps, schematic slice in the model bench) | 4.80 | 7.19 | 3.51 | 5.27 | 7.16 |
@@ -152,7 +152,7 @@ Mean minus three sigma of 50 fixed-seed samples (schematic bitcell, CI run):
 (schematic).
 
 The sense amplifier offset, untrimmed, has a mean of 2.65 mV and a sigma of 11.56 mV over 50
-samples at tt (schematic, `sa_offset`, CI run of commit 2093233), and the CALRD skew is
+samples at tt (schematic, `sa_offset`, CI run of commit 1f8a54a), and the CALRD skew is
 75.3 mV at tt on the nominal amplifier.
 
 ## Leakage and power
@@ -160,11 +160,11 @@ samples at tt (schematic, `sa_offset`, CI run of commit 2093233), and the CALRD 
 | figure | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | array leakage, word lines low, lines floating (nA, extracted) | 500 max | 2.6 | 1.5 | 79.3 | 1.5 | 133.3 |
-| average power, 50 MHz, alternating reads and writes, a new row on every access (uW, extracted, CI run of commit 2093233) | 300 max at tt | 355.9 | 280.9 | 464.9 | 271.2 | 299.0 |
+| average power, 50 MHz, alternating reads and writes, a new row on every access (uW, extracted, CI run of commit 1f8a54a) | 300 max at tt | 293.9 | 232.3 | 380.7 | 224.5 | 250.1 |
 
-Power is judged at tt and misses its limit on the full count: a wire estimate on every
-periphery line, the macro's own clock buffer on VDD, and a window that alternates a write
-with a read, each to a new row (`signoff/pending`, README, Results). The logic's kit cells
+Power is judged at tt and meets its limit with 2% to spare on the full count: a wire
+estimate on every periphery line, the macro's own clock buffer on VDD, and a window that
+alternates a write with a read, each to a new row (README, Results). The logic's kit cells
 carry no junction areas in the kit's SPICE, so the logic switches no junction capacitance
 in these figures. The timer's delays are own devices with junction areas. The CLK pin
 carries about 6.1 fF. The routed logic with its clock tree is not in these figures
@@ -176,7 +176,7 @@ carries about 6.1 fF. The routed logic with its clock tree is not in these figur
 |---|---|---|
 | bitcell | 9.30 um x 2.10 um, 19.5 um2 | layout |
 | array with supply straps | 5173 um2 | extracted, `sopc_array.area_um2` in the CI run |
-| `sopc_ctrl` routed, core | 5574 um2, 326 cells without well taps | flow, `signoff sim ... flow` |
+| `sopc_ctrl` routed, core | 5473 um2, 219 cells without well taps and fillers | flow, `signoff sim ... flow` in the CI run of commit 1f8a54a |
 
 The periphery (precharge, column line drivers, write drivers, read mux, sense amplifiers,
 self-timing and word line drivers) is not drawn yet.

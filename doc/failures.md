@@ -746,3 +746,15 @@ try is the one-chain timer of R21, which drops a delay line of 15 stages (about 
 the 17.3 uW of the chains), a sense amplifier sized to the smaller skew that the one
 chain needs, and the calibration's differential at tt (about 400 mV where 100 mV is
 needed), which sets most of the read restore.
+
+## Model bench stopped on the lighter word line driver
+
+The CI run of commit 1f8a54a met every row but `dl_step` and the goal `model_error_pct`:
+the model bench found no read whose word line reached 90% of the supply. With the word
+line driver's WLEN nfet at 1.2 um, code 15 raises the slice's word line to 1.676 V at tt,
+and the bench took the supply from the peak of CLK, 1.875 V with the kit buffer's
+overshoot, so its threshold stood at 1.688 V. The bench now takes the supply from the level
+CLK holds while high (1.800 V), and code 15 counts as a full read again: 3.908 ns at tt
+against 4.229 ns for the whole circuit, and a step of 4.83 ps (2.64 ps with the planted
+fault). The word line sizes were changed with the trim and column benches alone, which
+do not run the model's extraction.

@@ -107,8 +107,15 @@ tracking: logic layout generated
 	done
 	$(PYTHON) tools/tracking.py build/tracking $(TRACKING_CORNERS)
 
+# 20 fixed-seed samples of the trim bench at tt, ss and ff and one nominal run at each, about
+# 70 minutes on four jobs, then the record as markdown. A void run or a missed nominal row
+# makes signoff sim exit non-zero, so the record is typed first and the status passed on after.
 mismatch: logic layout generated
-	$(SIGNOFF) sim benches/trim_records.toml trim --corner tt,ss --samples 20 -j 2 --out build/mismatch
+	@status=0; \
+	$(SIGNOFF) sim benches/trim_records.toml trim --corner tt,ss,ff --samples 20 -j $(JOBS) \
+	  --out build/mismatch || status=1; \
+	$(PYTHON) tools/mismatch.py build/mismatch tt ss ff || status=1; \
+	exit $$status
 
 # The model bench at every corner, one after another, about 3 minutes each. signoff sim
 # judges the row dl_step, which holds at tt alone, at each corner given and exits non-zero

@@ -58,8 +58,7 @@ xft3 clk t3_d por 0 0 vdd vdd trim3 sky130_fd_sc_hd__dfrtp_1
 vtimer vdd_timer 0 {vdd}
 xtiming clk acc_next rd wr rstb rdone saein rmatch pre_n wlen rwl wden clen sae vdd_timer 0 sopc_timing
 xreplica rwl rdone vdd 0 sopc_replica
-xdelay rdone trim0 trim1 trim2 trim3 saein vdd 0 sopc_delay_line
-xmatch rdone low low low low rmatch vdd 0 sopc_delay_line
+xdelay rdone trim0 trim1 trim2 trim3 rmatch saein vdd 0 sopc_delay_line
 
 * WORD LINE DRIVERS
 * Row 0 is driven. The other 15 drivers load WLEN and keep their word lines low.

@@ -1,53 +1,50 @@
 * STAGE
-* A rising A pulls X down through a copy of the cell's read stack, the input device as the
-* outer access and XC as the CL device, so the delay follows the read current over process,
-* supply and temperature. The fast leg beside XC is on while its trim bit is 0 (TN high).
-* X rises through a plain pfet and Y follows through a plain inverter, so the falling
-* input returns unstarved.
-.subckt sopc_delay_stage A Y TN VDD VSS
-XP X A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unstarved return
-XA X A M VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as the cell's outer access
-XC M VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ as the cell's CL device, sets the slow delay
-XF M TN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast leg, 5 ps a step at tt
+* A rising A pulls X down through a copy of the cell's read stack, XA as the outer access and
+* XC as the CL device, so the delay follows the read current over process, supply and
+* temperature, and X returns through the plain XP. Each K input holds the channel ends of a
+* gate on X. At VSS the channel inverts while X is above threshold and X carries the whole
+* gate; at VDD the channel stays off and X sees little more than the overlap. The gate areas
+* run 1, 2, 4, 8, and no switch stands in series with X.
+.subckt sopc_delay_stage A Y K0 K1 K2 K3 VDD VSS
+XP X A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ unstarved return, refills X well inside the precharge
+XA X A M VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ the cell's outer access, twice as wide to average its mismatch
+XC M VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ the cell's CL device, twice as wide
+XK0 K0 X K0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one unit, 8 ps at tt, long so the gate outweighs its overlap
+XK1 K1 X K1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two units
+XK2 K2 X K2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ four units
+XK3 K3 X K3 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ eight units
 XYP Y X VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ plain
 XYN Y X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain
 .ends sopc_delay_stage
 
-* A set trim bit switches the fast legs of 2^bit stages off, so each code step adds the same
-* stage delay and the line is linear and monotonic in the code.
-.subckt sopc_delay_line IN T0 T1 T2 T3 OUT VDD VSS
+* RDONE passes one buffer to S, and S feeds two stages of one kind. The match stage, held
+* at code 2, gives MATCH (RMATCH), which raises the word line; the trimmed stage gives OUT
+* (SAEIN), which ends it. Mismatch up to S moves both edges alike, so only the two stages
+* set the pulse under mismatch, and each code adds one unit of gate to the trimmed one.
+.subckt sopc_delay_line IN T0 T1 T2 T3 MATCH OUT VDD VSS
+
+* SHARED BUFFER
+XBP1 INN IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ plain
+XBN1 INN IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ plain
+XBP2 S INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives both stages
+XBN2 S INN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives both stages
+
+* MATCH STAGE
+* Code 2 puts the knee of the search near code 4 at ss and code 8 at ff, three codes or more
+* inside the range at both ends.
+XM S MATCH VDD VSS VDD VDD VDD VSS sopc_delay_stage
+
+* TRIMMED STAGE
+XT S OUT TN0 TN1 TN2 TN3 VDD VSS sopc_delay_stage
 
 * TRIM INVERTERS
-XT0P T0N T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-XT0N T0N T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-XT1P T1N T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-XT1N T1N T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-XT2P T2N T2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-XT2N T2N T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-XT3P T3N T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-XT3N T3N T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
-
-* BIT 3, 8 STAGES
-X1 IN S1 T3N VDD VSS sopc_delay_stage
-X2 S1 S2 T3N VDD VSS sopc_delay_stage
-X3 S2 S3 T3N VDD VSS sopc_delay_stage
-X4 S3 S4 T3N VDD VSS sopc_delay_stage
-X5 S4 S5 T3N VDD VSS sopc_delay_stage
-X6 S5 S6 T3N VDD VSS sopc_delay_stage
-X7 S6 S7 T3N VDD VSS sopc_delay_stage
-X8 S7 S8 T3N VDD VSS sopc_delay_stage
-
-* BIT 2, 4 STAGES
-X9 S8 S9 T2N VDD VSS sopc_delay_stage
-X10 S9 S10 T2N VDD VSS sopc_delay_stage
-X11 S10 S11 T2N VDD VSS sopc_delay_stage
-X12 S11 S12 T2N VDD VSS sopc_delay_stage
-
-* BIT 1, 2 STAGES
-X13 S12 S13 T1N VDD VSS sopc_delay_stage
-X14 S13 S14 T1N VDD VSS sopc_delay_stage
-
-* BIT 0, 1 STAGE
-X15 S14 OUT T0N VDD VSS sopc_delay_stage
-
+* Each nfet carries the channel charge of its gate as X falls, so it widens with the gate.
+XT0P TN0 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+XT0N TN0 T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static
+XT1P TN1 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+XT1N TN1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 units
+XT2P TN2 T2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+XT2N TN2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4 units
+XT3P TN3 T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
+XT3N TN3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ 8 units
 .ends sopc_delay_line

@@ -1,7 +1,6 @@
-* Kit cells placed by hand, delays from sopc_timer_stage. RMATCH is RDONE through a second
-* delay line held at code 0, so the word line rises at the same point of the chain for
-* every code and the trim code alone sets how long the column develops before the word
-* line is cut.
+* Kit cells placed by hand, delays from sopc_timer_stage. RMATCH and SAEIN come from one
+* chain (sopc_delay_line), so the trim code alone sets how long the column develops before
+* the word line is cut.
 .subckt sopc_timing CLK ACC_NEXT RD WR RSTB RDONE SAEIN RMATCH PRE_N WLEN RWL WDEN CLEN SAE VDD VSS
 
 * ACCESS GATE
@@ -47,9 +46,9 @@ XWDEN WPH VSS VSS VDD VDD WDEN sky130_fd_sc_hd__buf_4
 * WORD LINE ENABLE
 * RMATCH raises WLEN and the trimmed SAEIN ends it. The buffer on the cut sets the pulse at
 * code 0 short of what the word line drivers pass, so the lowest codes develop almost no
-* differential and each code above adds one stage of the trimmed line. The cut inverter is
+* differential and each code above adds one step of the trimmed stage. The cut inverter is
 * a nor2 with its inputs tied: its second input on SAEIN_D lengthens the pulse by about
-* 12 ps at tt, two and a half codes at every corner, which the extracted word line needs.
+* 12 ps at tt, which the extracted word line needs.
 XCUT1 SAEIN VSS VSS VDD VDD SAEIN_D sky130_fd_sc_hd__buf_1
 XCUT2 SAEIN_D SAEIN_D VSS VSS VDD VDD CUTN sky130_fd_sc_hd__nor2_1
 XWLEN RMATCH RWL CUTN WPH VSS VSS VDD VDD WLEN_X sky130_fd_sc_hd__a31o_1

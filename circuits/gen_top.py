@@ -139,9 +139,7 @@ def lines(groups=False):
     yield "* SELF-TIMING"
     yield f"xtiming CLK_BUFFERED ACC_NEXT RD WR RSTB RDONE SAEIN RMATCH PRE_N WLEN RWL WDEN CLEN SAE {timer} VSS sopc_timing"
     yield f"xreplica RWL RDONE {chains} VSS sopc_replica"
-    yield f"xdelay RDONE {bus('CAL_CODE', 4)} SAEIN {chains} VSS sopc_delay_line"
-    yield "* The word line waits for RDONE through a second line held at code 0."
-    yield f"xmatch RDONE VSS VSS VSS VSS RMATCH {chains} VSS sopc_delay_line"
+    yield f"xdelay RDONE {bus('CAL_CODE', 4)} RMATCH SAEIN {chains} VSS sopc_delay_line"
     yield ""
     yield "* WORD LINE DRIVERS"
     for row in range(ROWS):

@@ -166,12 +166,13 @@ built yet, the case stands on ``signoff/pending``.
        because the delay stages were starved by pfets while the cell reads through
        nfets.
      - serious
-     - Each trimmed stage starves only its falling output, through a copy of the cell's
-       read stack, and returns unstarved.
+     - Each delay stage slows only its falling output, through a copy of the cell's
+       read stack, and returns unstarved. In the one chain of R21 the code switches the
+       gates that this stack discharges.
      - ``make tracking`` (trim at 1.98 V, 70 C and at 1.62 V, 0 C for tt, ss and ff,
-       recorded in ``doc/tracking.md``). With SAE armed from the fall of WLEN, every
-       code found at one extreme gave at least 351.5 mV at the other (tt, found
-       cold); with the earlier arming the code found cold gave 16 mV hot at tt.
+       recorded in ``doc/tracking.md``). On the one chain every code found at one extreme
+       gave at least 177.8 mV at the other (ss, found cold); on the two delay lines
+       351.5 mV (tt, found cold), and with the earlier arming 16 mV (tt, found cold).
    * - R14
      - Power at tt was 314 uW against 300 uW, and nothing showed which group spent it.
      - serious
@@ -258,9 +259,19 @@ built yet, the case stands on ``signoff/pending``.
      - The knee of the trim search spread over ten codes under mismatch at tt, since
        RMATCH and SAEIN come from two independent chains.
      - serious
-     - Not built yet: the chain is shared in a later step. The trim bench now loads its
-       word line with the extracted 37.8 fF.
-     - Stands on ``signoff/pending`` (``trim_range_mismatch``).
+     - RDONE passes one buffer to two stages of one kind, each a copy of the cell's read
+       stack discharging a node that switched gates load: the match stage, held at code 2,
+       gives RMATCH, and the trimmed stage gives SAEIN, so only the two stages set the
+       pulse under mismatch. A code adds one unit of gate, 8.2 ps at tt and 11.4 ps at ss,
+       which puts the nominal knee at code 4 (ss) to 9 (fs). The trim bench loads its word
+       line with the extracted 37.8 fF.
+     - ``make mismatch`` (20 samples at tt, ss and ff, ``doc/tracking.md``): every sample
+       found a failing code, none clamped, at least 439 mV at the chosen code, and a knee
+       spread of 4, 6 and 3 codes. The own row ``knee`` holds the first failing code of
+       the trim bench between 3 and 11 at every corner, and the planted fault
+       ``rmatch_second_chain`` is caught by its copy at tt, ``knee_tt``. The spread at
+       ss and its two samples below code 3 stand on ``signoff/pending``
+       (``trim_range_mismatch``).
    * - R22
      - The 0.5 um kit delay gates of the timer were no slower at ss than at tt, so the ss
        runs never took the timer at slow timing.

@@ -18,8 +18,8 @@ delay line with a 4-bit trim, and the macro finds its own trim code after reset.
     |           | RSTB            |                |
     v           v                 |                v
  16 x        sopc_timing <-- RDONE -- sopc_replica <-- RWL
- wl_driver   PRE_N WLEN  <-- SAEIN -- sopc_delay_line (trim)
-    |        WDEN CLEN   <-- RMATCH - sopc_delay_line (code 0)
+ wl_driver   PRE_N WLEN  <-- SAEIN -- sopc_delay_line: trimmed stage
+    |        WDEN CLEN   <-- RMATCH -    and match stage (code 2)
     |        SAE
     v WL[15:0]
  +--------------------------+
@@ -63,10 +63,12 @@ Precharge runs for four stages of `sopc_timer_stage` after START, a stacked inve
 1.85 ns at ss in the trim bench), while the CL drivers hold every column line low. CLEN
 follows the registered access (RD or WR), so the column lines are driven from the first
 access of a burst and float from the edge of the first idle cycle, and CLEN does not
-toggle between accesses. A read then raises RWL, the replica bitline trips RDONE, and RDONE starts two
-delay lines whose stages copy the cell's read stack: the trimmed one gives SAEIN and a
-copy held at code 0 gives RMATCH. RMATCH raises WLEN and SAEIN ends it, so the trim code
-alone sets how long the column develops. SAE rises only after WLEN has been low for two
+toggle between accesses. A read then raises RWL, the replica bitline trips RDONE, and RDONE passes one
+buffer to two stages of one kind in `sopc_delay_line`, each a copy of the cell's read
+stack discharging a node loaded by four switched gates of 1, 2, 4 and 8 units. The
+trimmed stage takes the code and gives SAEIN, and the match stage, held at code 2, gives
+RMATCH. RMATCH raises WLEN and SAEIN ends it, so the two stages alone set the pulse, and
+each code adds one unit of gate (8.2 ps at tt in the model bench). SAE rises only after WLEN has been low for two
 small inverters, when every word line is below 0.3 V, so the StrongARM latch decides on a
 frozen bitline differential through the still conducting read mux, and resolves into an
 output latch that RSTB clears. A write raises WLEN and WDEN for three timer stages (0.50 ns

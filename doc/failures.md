@@ -758,3 +758,55 @@ CLK holds while high (1.800 V), and code 15 counts as a full read again: 3.908 n
 against 4.229 ns for the whole circuit, and a step of 4.83 ps (2.64 ps with the planted
 fault). The word line sizes were changed with the trim and column benches alone, which
 do not run the model's extraction.
+
+## One chain, first cut with the trimmed stage alone
+
+RDONE went through a buffer to RMATCH and on through a single trimmed stage to SAEIN, with
+the cut unchanged. Each code's gate was a fifth of what it needed (2.2 ps a step at tt),
+and the stage's own delay of about 160 ps at code 0 (node, inverter and the gates held
+off) went straight into the word line pulse, so every code passed with over 1.2 V at tt
+(`signoff sim signoff/sopclasram.toml trim --corner tt`, first failing code -1). A stage
+cannot be made short against its own step, since the gates held off still load the node.
+The match stage of the same kind on the RMATCH side takes that delay out of the pulse,
+and the code gates grew sixfold in area, with a read stack twice the cell's width.
+
+## Replica word line on the cut, not taken
+
+To make the knee follow the word line drivers' minimum pulse, the cut ran through a
+third-size copy of a word line driver and a third of a word line (12.6 fF and the gates of
+21 access devices), with the match stage at code 7. The trim bench put the knee at code 3
+(tt), 6 (ff), 1 (sf), 4 (fs), and at ss code 0 already gave 168 mV, so no code failed.
+The replica added 62 ps to the pulse at tt, 45 ps at ff and over 90 ps at ss: the time a
+word line takes to rise scales more with the corner than the pulse that the drivers need,
+which is the difference of two such edges. Without the replica and with the match stage
+at code 0, the knee sat at code 5 (ss), 7 (tt), 9 (ff), 3 (sf) and 9 (fs) on a 5.7 ps step
+at tt: the cut offset that the knee stands on is about 40 ps at tt, ss and ff alike while
+the step doubles from ff to ss. A longer step (8.3 ps at tt, gates of 1.5/0.3 um a unit)
+with the match stage at code 2 gave 4 (ss), 5 (sf), 7 (tt), 8 (ff) and 9 (fs), each three
+codes or more inside the range.
+
+## Knee spread under mismatch at ss
+
+On the one chain, `make mismatch` gave a knee spread of 4 codes at tt and 3 at ff, but 6
+at ss (codes 1 to 7), where two of 20 samples put the knee below code 3. The offset that
+the two stages set has a sigma of 9.7 ps at ss (0.8 codes) and accounts for about a third
+of the knee's variance there (sigma 1.5 codes), so the rest comes after SAEIN: the kit
+gates of the cut (buf_1, nor2_1, a31o_1, buf_8) and the word line driver's NAND, which
+must pass a pulse near its minimum at the knee. Wider read stacks in the two stages would
+take at most a third off the variance, at twice the stages' gate charge. The match stage
+at code 3 instead of 2 would lift the ss samples by a code and put ff at code 11 and fs at
+10, with no code to spare over the clamp. The design keeps code 2, and the spread at ss
+stands on `signoff/pending`.
+
+## Power after the one chain
+
+`make power-groups` on the one-chain delay line gave 291.2 uW at tt (array 89.5, column
+43.7, timer 63.6, replica and delay lines 10.1, word line drivers 16.2, logic 68.1 uW),
+0 errors, code 11, first failing code 7, 3.60 ns of access and 56.3 mV more least
+differential at SAE than before. The chains fell by 7.2 uW, but the array rose by 4.4 uW,
+since four codes of 8.2 ps above the knee leave the bitlines about 540 mV apart where four
+codes of 4.8 ps left about 400 mV, and each read restores that swing on all 16 columns of
+the row. The row stays met with 3% to spare and short of the 270 uW that the routed clock
+tree needs (`power_margin` on `signoff/pending`, with the attempts above: the row register
+decoded from four bits, the precharge equaliser removed, clkbuf_2 on the clock, narrower
+column line enables, the write timer gated by WR).

@@ -1,12 +1,15 @@
 # Trim tracking and mismatch records
 
-The self-timing develops the read column for a pulse that RMATCH (the code-0 delay line)
-starts and the trimmed SAEIN ends, and SAE rises only once the word line is below 0.3 V.
-Every trimmed stage starves its falling output through a copy of the cell's read stack,
-so the line should follow the read current over supply and temperature. The search finds
-its code once, after reset, and the part may then move across the whole range. These
-records show how far a code found at one extreme holds at the other. They take too long
-for CI, so they are make targets, and every figure below is from the schematic.
+The self-timing develops the read column for a pulse that RMATCH starts and SAEIN ends,
+and SAE rises only once the word line is below 0.3 V. RMATCH and SAEIN come from one chain:
+RDONE passes one buffer to a match stage held at code 2 and to the trimmed stage, each a
+copy of the cell's read stack discharging a node loaded by gates that the code switches,
+so the pulse should follow the read current over supply and temperature, and mismatch
+ahead of the two stages moves both edges alike. The search finds its code once, after
+reset, and the part may then move across the whole range. These records show how far a
+code found at one extreme holds at the other and how far the knee of the search moves
+under mismatch. They take too long for CI, so they are make targets, and every figure
+below is from the schematic.
 
 ## Trim sweep at the corners
 
@@ -39,9 +42,37 @@ above the knee resolves correctly.
 
 `make tracking` runs the trim bench at 1.98 V, 70 C and at 1.62 V, 0 C for tt, ss and ff,
 and `tools/tracking.py` takes the code chosen at each extreme and looks up its differential
-at the other. Each must give at least 100 mV. With SAE armed from the fall of WLEN
-(WLDOWN), the six runs (`signoff sim signoff/sopclasram.toml trim --corner C --at vdd=V
---at temp=T`, then `python3 tools/tracking.py build/tracking tt ss ff`) gave:
+at the other. Each must give at least 100 mV. On the one-chain delay line (match stage at
+code 2, trimmed stage of 8.2 ps a step at tt), the six runs (`signoff sim
+signoff/sopclasram.toml trim --corner C --at vdd=V --at temp=T`, then `python3
+tools/tracking.py build/tracking tt ss ff`) gave:
+
+| corner | code found at | code | dv at the other extreme (mV) | result |
+|---|---|---|---|---|
+| tt | 1.98 V, 70 C | 12 | 771.9 | pass |
+| tt | 1.62 V, 0 C | 10 | 401.8 | pass |
+| ss | 1.98 V, 70 C | 11 | 747.9 | pass |
+| ss | 1.62 V, 0 C | 8 | 177.8 | pass |
+| ff | 1.98 V, 70 C | 12 | 664.6 | pass |
+| ff | 1.62 V, 0 C | 11 | 468.6 | pass |
+
+| run | dv at codes 0 to 15 (mV) | first failing code | code chosen | dv there (mV) | word line below 0.3 V to SAE (ps) | write pulse (ns) |
+|---|---|---|---|---|---|---|
+| tt, 1.98 V, 70 C | 0 1 1 1 1 1 1 1 28 279 402 594 729 801 881 981 | 8 | 12 | 729 | 342 | 0.46 |
+| tt, 1.62 V, 0 C | 0 1 1 1 1 1 33 130 317 455 566 616 772 824 979 1045 | 6 | 10 | 566 | 513 | 0.60 |
+| ss, 1.98 V, 70 C | 0 1 1 1 1 1 1 1 178 357 573 660 763 861 949 994 | 7 | 11 | 660 | 421 | 0.57 |
+| ss, 1.62 V, 0 C | 0 1 0 0 0 259 246 340 561 542 652 748 826 950 1032 1092 | 4 | 8 | 561 | 670 | 0.78 |
+| ff, 1.98 V, 70 C | 0 1 1 1 1 1 1 1 1 94 284 469 663 774 901 975 | 8 | 12 | 663 | 312 | 0.36 |
+| ff, 1.62 V, 0 C | 0 1 0 0 1 1 1 1 344 345 533 571 665 734 903 997 | 7 | 11 | 571 | 421 | 0.47 |
+
+The knee moves by one to three codes between the extremes. The weakest case is the code
+found cold at ss (8) used hot, where the hot knee is code 7: it still gave 177.8 mV,
+since one step there is worth about 180 mV.
+
+### Earlier record, two delay lines
+
+With RMATCH from a second delay line of 15 stages held at code 0 and a 4.8 ps step at
+tt, and SAE armed from the fall of WLEN (WLDOWN):
 
 | corner | code found at | code | dv at the other extreme (mV) | result |
 |---|---|---|---|---|
@@ -51,23 +82,6 @@ at the other. Each must give at least 100 mV. With SAE armed from the fall of WL
 | ss | 1.62 V, 0 C | 9 | 540.7 | pass |
 | ff | 1.98 V, 70 C | 14 | 753.2 | pass |
 | ff | 1.62 V, 0 C | 11 | 396.8 | pass |
-
-| run | dv at codes 0 to 15 (mV) | first failing code | code chosen | word line below 0.3 V to SAE (ps) |
-|---|---|---|---|---|
-| tt, 1.98 V, 70 C | 0 2 1 1 1 1 1 1 176 352 535 629 693 744 793 835 | 7 | 11 | 358 |
-| tt, 1.62 V, 0 C | 0 2 1 1 1 1 440 583 608 588 732 710 729 858 871 937 | 5 | 9 | 529 |
-| ss, 1.98 V, 70 C | 0 3 0 0 0 0 0 20 394 541 609 682 729 767 803 852 | 7 | 11 | 446 |
-| ss, 1.62 V, 0 C | 0 2 0 0 0 4 368 523 673 741 795 860 877 955 895 1034 | 5 | 9 | 683 |
-| ff, 1.98 V, 70 C | 0 1 1 1 1 1 1 1 1 7 63 397 575 690 770 818 | 10 | 14 | 317 |
-| ff, 1.62 V, 0 C | 0 2 1 0 1 1 0 3 211 349 572 631 668 718 753 826 | 7 | 11 | 424 |
-
-The knee moves by two codes between the extremes at tt and ss and by three at ff, where
-the earlier arming moved it by four at tt. A code found cold is then one code above the
-hot knee at tt and ss and at it at ff (code 11 against a first failing code of 10, which
-still gave 397 mV, since the failing code is judged against the skew). The weakest case,
-351.5 mV at tt, is one code from the knee; the model (`make model-records`) picks one code
-lower than trim when cold and reads 73 mV at tt and 93 mV at ff there, which is the hot
-knee itself.
 
 ### Earlier record, SAE armed from WLEN and its delayed copy
 
@@ -107,15 +121,57 @@ the step stay short.
 
 ## Mismatch
 
-`make mismatch` runs 20 fixed-seed samples of the trim bench at tt and at ss through
-`benches/trim_records.toml` (row `trim_mismatch`). Each sample must give at least 100 mV
-at the code that its own search chooses. The table gives, for each sample (schematic),
-the first failing code (-1 where no code failed), the chosen code, its differential at SAE
-and the least time from the word line below 0.3 V to SAE over the sweep (row `wl_cut`).
-These runs are of the self-timing that arms SAE from the fall of WLEN (WLDOWN), at tt on
-`signoff sim benches/trim_records.toml trim --corner tt --samples 20 -j 3` and at ss on the
-same command at ss; the samples are not the draws of the earlier record below, since the
-netlist changed.
+`make mismatch` runs 20 fixed-seed samples of the trim bench at tt, ss and ff through
+`benches/trim_records.toml` (row `trim_mismatch`, at least 100 mV at the code that each
+sample's own search chooses) and types the tables below with `tools/mismatch.py`. Each
+table gives, for each sample (schematic), the first failing code (-1 where no code
+failed), the chosen code, its differential at SAE and the least time from the word line
+below 0.3 V to SAE over the sweep (row `wl_cut`). These runs are of the one-chain delay
+line, `signoff sim benches/trim_records.toml trim --corner tt,ss,ff --samples 20 -j 5`.
+
+| tt sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| first failing code | 7 | 9 | 7 | 7 | 7 | 7 | 7 | 6 | 6 | 5 | 7 | 8 | 7 | 8 | 6 | 7 | 6 | 8 | 6 | 6 |
+| chosen code | 11 | 13 | 11 | 11 | 11 | 11 | 11 | 10 | 10 | 9 | 11 | 12 | 11 | 12 | 10 | 11 | 10 | 12 | 10 | 10 |
+| dv at the chosen code (mV) | 653 | 557 | 596 | 759 | 547 | 533 | 534 | 712 | 773 | 697 | 544 | 605 | 621 | 535 | 597 | 578 | 698 | 665 | 485 | 570 |
+| least word line to SAE (ps) | 386 | 420 | 409 | 413 | 401 | 399 | 401 | 406 | 403 | 392 | 405 | 406 | 404 | 412 | 403 | 399 | 379 | 403 | 406 | 412 |
+
+tt, 20 samples: knee spread 4 codes (5 to 9), chosen codes 9 to 13, least dv 485 mV, 0 with no failing code, 0 clamped at code 15, 0 under 100 mV
+
+| ss sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| first failing code | 5 | 7 | 6 | 4 | 5 | 6 | 5 | 4 | 2 | 1 | 6 | 6 | 5 | 6 | 4 | 4 | 3 | 6 | 4 | 4 |
+| chosen code | 9 | 11 | 10 | 8 | 9 | 10 | 9 | 8 | 6 | 5 | 10 | 10 | 9 | 10 | 8 | 8 | 7 | 10 | 8 | 8 |
+| dv at the chosen code (mV) | 687 | 484 | 551 | 529 | 467 | 635 | 458 | 637 | 570 | 483 | 571 | 498 | 601 | 500 | 571 | 439 | 506 | 493 | 601 | 552 |
+| least word line to SAE (ps) | 640 | 700 | 689 | 693 | 671 | 660 | 669 | 682 | 673 | 652 | 674 | 670 | 676 | 679 | 669 | 670 | 627 | 664 | 685 | 687 |
+
+ss, 20 samples: knee spread 6 codes (1 to 7), chosen codes 5 to 11, least dv 439 mV, 0 with no failing code, 0 clamped at code 15, 0 under 100 mV
+
+| ff sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| first failing code | 8 | 10 | 8 | 8 | 8 | 9 | 9 | 8 | 7 | 7 | 9 | 10 | 8 | 10 | 8 | 8 | 8 | 9 | 9 | 8 |
+| chosen code | 12 | 14 | 12 | 12 | 12 | 13 | 13 | 12 | 11 | 11 | 13 | 14 | 12 | 14 | 12 | 12 | 12 | 13 | 13 | 12 |
+| dv at the chosen code (mV) | 696 | 645 | 715 | 776 | 640 | 659 | 698 | 814 | 820 | 807 | 694 | 742 | 683 | 675 | 726 | 595 | 884 | 668 | 747 | 742 |
+| least word line to SAE (ps) | 300 | 327 | 314 | 316 | 310 | 311 | 312 | 314 | 310 | 302 | 316 | 313 | 310 | 319 | 312 | 309 | 294 | 315 | 314 | 318 |
+
+ff, 20 samples: knee spread 3 codes (7 to 10), chosen codes 11 to 14, least dv 595 mV, 0 with no failing code, 0 clamped at code 15, 0 under 100 mV
+
+Every one of the 60 samples found a failing code, none was clamped at code 15 and none
+raised CAL_FAIL, and the least differential at the chosen code was 439 mV (ss). The knee
+spread over 4 codes at tt and 3 at ff, against 10 and 8 with two delay lines, but over 6 at
+ss, and two ss samples put it at code 2 and code 1, short of three codes above code 0.
+
+The pulse offset that the two stages set (SAEIN less RMATCH at code 0, from the figures
+`t_delay_code0_ps`, `t_wlen_rwl_ps` and `t_replica_ps`) has a sigma of 5.3 ps at tt, 9.7 ps
+at ss and 3.5 ps at ff over the samples, 0.6, 0.8 and 0.5 codes, and follows the knee with
+a correlation of -0.75, -0.65 and -0.73. The knee's own sigma is 0.9, 1.5 and 0.9 codes,
+so at ss about a third of its variance comes from the two stages and the rest from what
+follows SAEIN: the cut gates, the word line driver, whose pulse must pass its NAND and
+inverter, and the column.
+
+### Earlier record, two delay lines
+
+With RMATCH from a second delay line of 15 stages held at code 0, at tt and ss:
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|

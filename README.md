@@ -278,21 +278,22 @@ read, each to a new row. The logic's kit cells carry no junction areas in the ki
 so the logic group leaves out its junction capacitance. `make power-groups` splits it with
 a supply for each group (`top_groups` at tt, `bypass=1`, 0 errors in each run):
 
-| group | contents | 823351a, earlier count (uW) | ef1fa95 (uW) | d00eadc (uW) |
-|---|---|---|---|---|
-| array | cells, precharge, CL drivers, write select gates | 92.8 | 93.8 | 85.1 |
-| column | write drivers, read mux, sense amplifiers, read select gates, search gates | 42.9 | 50.7 | 44.8 |
-| timer | `sopc_timing` | 86.1 | 95.6 | 63.4 |
-| replica and delay lines | `sopc_replica`, both `sopc_delay_line` | 17.3 | 17.3 | 17.3 |
-| word line drivers | 16 `sopc_wl_driver` | 16.1 | 16.0 | 15.5 |
-| logic | `sopc_ctrl`, and from ef1fa95 the macro's clock buffer | 42.8 | 80.9 | 68.1 |
-| total | | 298.0 | 354.3 | 294.3 |
+| group | contents | 823351a, earlier count (uW) | ef1fa95 (uW) | d00eadc (uW) | 3326c7f (uW) |
+|---|---|---|---|---|---|
+| array | cells, precharge, CL drivers, write select gates | 92.8 | 93.8 | 85.1 | 89.5 |
+| column | write drivers, read mux, sense amplifiers, read select gates, search gates | 42.9 | 50.7 | 44.8 | 43.7 |
+| timer | `sopc_timing` | 86.1 | 95.6 | 63.4 | 63.6 |
+| replica and delay lines | `sopc_replica` and the delay line (two lines before 3326c7f) | 17.3 | 17.3 | 17.3 | 10.1 |
+| word line drivers | 16 `sopc_wl_driver` | 16.1 | 16.0 | 15.5 | 16.2 |
+| logic | `sopc_ctrl`, and from ef1fa95 the macro's clock buffer | 42.8 | 80.9 | 68.1 | 68.1 |
+| total | | 298.0 | 354.3 | 294.3 | 291.2 |
 
 Commit 823351a is the design before the full count, on the earlier window that changed
 the row on every second cycle and with the clock pins charged by the bench. Commit ef1fa95
-is the full count with the timer on own stages. Commit d00eadc is the design now, whose
-code the CI run below tested, and meets the row with 2% to spare. The cuts between the
-last two, each measured on its own (`doc/failures.md`):
+is the full count with the timer on own stages. Commit d00eadc added the last of the cuts
+below, and commit 3326c7f is the one-chain delay line of the design now (code 11, 3.60 ns
+of access at tt in that run). The cuts between ef1fa95 and d00eadc, each measured on its
+own (`doc/failures.md`):
 
 | step | saving at tt (uW) | measured by |
 |---|---|---|
@@ -301,8 +302,10 @@ last two, each measured on its own (`doc/failures.md`):
 | lighter gate loads on WLEN, PRE_N and WDEN, read select on nand2_2 | 7.4 | `make power-groups` |
 | Q pins under their slices, the search reading Q through gates that CAL_DONE closes | 8.4 | `make power-groups` |
 
+The one chain took 7.2 uW off the delay lines, and its longer step gave 4.4 uW back in
+the array, where four codes above the knee now leave the bitlines about 540 mV apart.
 The macro still lacks the 10% (270 uW) that the routed clock tree needs
-(`clock_tree_race` on `signoff/pending`). A split by block of the same window put the
+(`power_margin` and `clock_tree_race` on `signoff/pending`). A split by block of the same window put the
 bitline restore through the precharge devices at 44.5 uW, the column line drivers at
 30.4 uW and the sense amplifiers with their outputs at 45.9 uW, mostly the swings of the
 CLA write and of the read outputs (`doc/failures.md`, Power margin for the clock tree).
@@ -353,39 +356,31 @@ bench's column slice at codes 15, 0, 3, 6, 9 and 12, then at the codes inside th
 the sense amplifier's flip with CALRD high, all on the schematic, in about 3 minutes a
 corner. The model then runs reset, the calibration search and a read in Icarus. Its access
 time is CLK to Q through half supply, and the whole circuit's is CLK to the last Q bit
-within 10% of its final level, on the extracted array. In the CI run of commit 1f8a54a the
-model bench stopped with no read whose word line reached 90% of the supply, since it took
-the supply from the peak of CLK, which overshoots by 75 mV, and code 15 raised the word
-line to 1.676 V. Commit 061c734 takes the supply from the level CLK holds while high. The
-bench then gave 3.908 ns at tt (`signoff sim signoff/sopclasram.toml model --corner tt`),
-7.6% short of the whole circuit's 4.229 ns in the CI run, inside the 15% of the goal
-`model_error_pct`, with code 10, first failing code 6 and a delay line step of 4.83 ps
-(row `dl_step`; 2.64 ps with the planted fault `dl_trim_bits_swapped`). The table below is
-the record of commit 5ab869a, with the kit delay gates, and was not run again.
+within 10% of its final level, on the extracted array. The table is `make model-corners`
+on commit 3326c7f; the model's delay line is the one chain's, RDONE to SAEIN, with a code 0
+delay of 0.204 ns and a step of 8.23 ps at tt.
 
-| model (`make model-corners`) | tt | ss | ff | sf | fs |
+| model (`make model-corners`, commit 3326c7f) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| access time, model (ns) | 3.96 | 5.55 | 2.99 | 5.30 | 4.96 |
-| access time, whole circuit (ns, CI run) | 4.00 | 5.57 | 3.03 | 5.32 | 4.99 |
-| code chosen, first failing code, model | 10, 6 | 8, 4 | 13, 9 | 7, 3 | 12, 8 |
-| dv at SAE at the chosen code, model (mV) | 296 | 308 | 345 | 181 | 239 |
-| CLK to RWL (ns) | 1.50 | 1.77 | 1.12 | 2.13 | 1.85 |
-| replica, RWL to RDONE (ns) | 0.116 | 0.182 | 0.085 | 0.146 | 0.153 |
-| delay line at code 0 (ns) | 0.877 | 1.33 | 0.652 | 1.08 | 1.12 |
-| delay line step (ps, row `dl_step` at tt) | 4.80 | 7.19 | 3.51 | 5.27 | 7.16 |
-| SAEIN to word line below 0.3 V (ns) | 0.537 | 0.836 | 0.423 | 0.726 | 0.645 |
-| SAEIN to SAE (ns) | 0.960 | 1.53 | 0.742 | 1.33 | 1.15 |
-| SAE to Q (ns) | 0.454 | 0.680 | 0.346 | 0.577 | 0.601 |
-| threshold with CALRD high (mV) | 74.1 | 47.6 | 79.1 | 49.9 | 72.4 |
+| access time, model (ns) | 3.27 | 5.12 | 2.50 | 4.30 | 4.12 |
+| code chosen, first failing code, model | 11, 7 | 9, 5 | 12, 8 | 8, 4 | 13, 9 |
+| dv at SAE at the chosen code, model (mV) | 467 | 403 | 406 | 388 | 368 |
+| CLK to RWL (ns) | 1.46 | 2.34 | 1.10 | 1.94 | 1.85 |
+| replica, RWL to RDONE (ns) | 0.105 | 0.167 | 0.076 | 0.129 | 0.142 |
+| delay line at code 0, RDONE to SAEIN (ns) | 0.204 | 0.310 | 0.155 | 0.249 | 0.264 |
+| delay line step (ps, row `dl_step` at tt) | 8.23 | 11.4 | 6.55 | 9.35 | 9.78 |
+| SAEIN to word line below 0.3 V (ns) | 0.592 | 0.884 | 0.466 | 0.790 | 0.707 |
+| SAEIN to SAE (ns) | 0.993 | 1.55 | 0.776 | 1.38 | 1.17 |
+| SAE to Q (ns) | 0.421 | 0.649 | 0.308 | 0.531 | 0.564 |
+| threshold with CALRD high (mV) | 75.3 | 66.3 | 86.5 | 64.7 | 68.6 |
 
-The model picks the code of the fs whole circuit and one code lower at the other corners,
-where its slice finds the knee one code lower than the whole circuit. Its differential is
-a straight line that meets the threshold at the slice's knee and grows as the slice does
-between codes 12 and 15, so it stays below the whole circuit's least dv_sae, since the
-slice jumps by several hundred mV within a code at the knee. The step of 7.2 ps at ss is short
-of the 8 ps to 20 ps that the architecture (section Budgets) plans there. The row
-`dl_step` holds the step between 4 ps and 20 ps at tt alone, where the planted fault
-`dl_trim_bits_swapped` gives 2.6 ps.
+The step lies inside the 8 ps to 20 ps that the architecture (section Budgets) plans at
+ss. The row `dl_step` holds it between 6 ps and 20 ps at tt, three quarters of the 8 ps
+that the trimmed stage is sized for, where the planted fault `dl_trim_bits_swapped`, which
+puts bit 0 on the eight-unit gate, gives 4.08 ps (model bench at tt on a patched copy).
+The model's differential is a straight line that meets the threshold at the slice's knee
+and grows as the slice does between its two longest pulses, so it stays below the whole
+circuit's, since the slice jumps by a few hundred mV within a code at the knee.
 
 `make crossings` ran trim, column, sa_offset, wtp, rsnm and leak once at each of the 14
 crossings of process, supply, temperature and passives on commit 3f0b5ff, whose cells are
@@ -397,16 +392,18 @@ the same figures are 0.87, 1.01 and 1.26 ns, 0.36, 0.46 and 0.57 ns, and 2.65, 3
 3.74 ns. At ss, 1.62 V, 0 C the trim bench's knee is at code 1, where its search still
 fails, and the code chosen gives 185 mV.
 
-The records below were made with earlier timers and not run again. The 20-sample
-mismatch record of trim (`make mismatch`, in `doc/tracking.md`) was run with the arming of
-the kit delay gates: every sample met 100 mV at the code its search chose, 569 mV to
-729 mV at tt and 510 mV to 888 mV at ss. The knee spread over ten codes at tt (R21,
-`trim_range_mismatch` on `signoff/pending`).
+`make mismatch` runs 20 fixed-seed samples of the trim bench at tt, ss and ff on commit
+3326c7f (`doc/tracking.md`). Every one of the 60 samples found a failing code, none was
+clamped at code 15, and each gave at least 439 mV at the code that its search chose. The
+knee spread over 4 codes at tt (5 to 9), 6 at ss (1 to 7) and 3 at ff (7 to 10), where the
+two delay lines had spread it over 10 codes at tt. The spread at ss and its two samples
+below code 3 are `trim_range_mismatch` on `signoff/pending`.
 
 A code found at one extreme of supply and temperature holds at the other: `make tracking`
-(trim at 1.98 V, 70 C and at 1.62 V, 0 C at tt, ss and ff, `doc/tracking.md`) gave at
-least 351.5 mV in each direction, the weakest a code found cold and used hot at tt. The
-misses are on `signoff/pending` with their causes and attempts.
+(trim at 1.98 V, 70 C and at 1.62 V, 0 C at tt, ss and ff, commit 3326c7f,
+`doc/tracking.md`) gave at least 177.8 mV in each direction, the weakest a code found cold
+and used hot at ss, and `make model-records` found no miss on the model. The misses are on
+`signoff/pending` with their causes and attempts.
 
 The logic rows come from `signoff sim signoff/sopclasram.toml logic --corner tt`, on the
 model.

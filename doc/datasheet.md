@@ -100,34 +100,37 @@ delay gates (commit 5ab869a) and were not run again on the timer of own stages.
 
 The code is found once, after reset. `make tracking` runs the trim bench at 1.98 V, 70 C
 and at 1.62 V, 0 C at tt, ss and ff, and reads each code found at one point at the other
-(schematic, trim, `doc/tracking.md`):
+(schematic, trim, commit 3326c7f, `doc/tracking.md`):
 
 | corner | found at | code | dv at the other extreme (mV) | 100 mV |
 |---|---|---|---|---|
-| tt | 1.98 V, 70 C | 11 | 709.9 | met |
-| tt | 1.62 V, 0 C | 9 | 351.5 | met |
-| ss | 1.98 V, 70 C | 11 | 859.7 | met |
-| ss | 1.62 V, 0 C | 9 | 540.7 | met |
-| ff | 1.98 V, 70 C | 14 | 753.2 | met |
-| ff | 1.62 V, 0 C | 11 | 396.8 | met |
+| tt | 1.98 V, 70 C | 12 | 771.9 | met |
+| tt | 1.62 V, 0 C | 10 | 401.8 | met |
+| ss | 1.98 V, 70 C | 11 | 747.9 | met |
+| ss | 1.62 V, 0 C | 8 | 177.8 | met |
+| ff | 1.98 V, 70 C | 12 | 664.6 | met |
+| ff | 1.62 V, 0 C | 11 | 468.6 | met |
 
 `make model-records` does the same on the model (parameters from the schematic slice at
-each point):
+each point, commit 3326c7f):
 
 | corner | found at | code | first failing code | dv there (mV) | dv at the other extreme (mV) | 100 mV |
 |---|---|---|---|---|---|---|
-| tt | 1.98 V, 70 C | 12 | 8 | 298 | 570 | met |
-| tt | 1.62 V, 0 C | 8 | 4 | 311 | 73 | missed |
-| ss | 1.98 V, 70 C | 11 | 7 | 283 | 555 | met |
-| ss | 1.62 V, 0 C | 8 | 4 | 308 | 130 | met |
-| ff | 1.98 V, 70 C | 13 | 9 | 345 | 511 | met |
-| ff | 1.62 V, 0 C | 10 | 6 | 301 | 93 | missed |
+| tt | 1.98 V, 70 C | 12 | 8 | 434 | 647 | met |
+| tt | 1.62 V, 0 C | 10 | 6 | 440 | 255 | met |
+| ss | 1.98 V, 70 C | 11 | 7 | 421 | 584 | met |
+| ss | 1.62 V, 0 C | 9 | 5 | 403 | 233 | met |
+| ff | 1.98 V, 70 C | 12 | 8 | 406 | 648 | met |
+| ff | 1.62 V, 0 C | 11 | 7 | 525 | 311 | met |
 
-The transistors hold 100 mV in both directions at every corner, the weakest a code found
-cold and used hot at tt, one code above the hot knee. The model finds one code lower when
-cold, which lands on the hot knee, and misses there; on this record the trim bench, not the
-model, is the figure. The margin is one code, so the part should still be reset after a
+Both hold 100 mV in both directions at every corner. The weakest case on the transistors
+is a code found cold and used hot at ss, one code above the hot knee, where one step is
+worth about 180 mV. The margin is one code, so the part should still be reset after a
 large rise of supply or temperature.
+
+Under mismatch (`make mismatch`, 20 samples at tt, ss and ff, schematic, commit 3326c7f)
+every sample found a failing code without a clamp and gave at least 439 mV at its code.
+The knee spread over codes 5 to 9 at tt, 1 to 7 at ss and 7 to 10 at ff.
 
 ![One read at tt](plots/read_waveform.png)
 

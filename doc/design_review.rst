@@ -243,7 +243,9 @@ built yet, the case stands on ``signoff/pending``.
        lighter, and the Q pins sit under their slices with the search reading Q through
        gates that CAL_DONE closes.
      - The row ``power`` on the full count, and ``make power-groups`` before and after
-       (README, Results): 294.3 uW at tt against 354.3 uW before these cuts.
+       (README, Results): 291.2 uW at tt on the one chain of R21 and 294.3 uW before
+       it, against 354.3 uW before these cuts. The 10% that the routed clock tree needs
+       stands on ``signoff/pending`` (``power_margin``).
    * - R20
      - A read after an idle cycle waited for the registered ACC and an and2 before
        precharge began, 0.4 ns slower at ss than every read the pattern measured.

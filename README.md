@@ -155,7 +155,7 @@ by `make`; the sign-off compares the two.
 | bench | kind | what it shows |
 |---|---|---|
 | `top` | whole circuit | reset, calibration and, from CAL_DONE, a write and read pattern of 32 accesses and 4 idle cycles on the extracted array, at every corner and at tt, 1.3 V |
-| `trim` | design bench | one column with CALRD high swept over all 16 codes, the search's choice, word line cut to SAE, write pulse, kickback, the timer's own power, and the start of precharge after an idle cycle (row `pre_idle`) |
+| `trim` | design bench | one column with CALRD high swept over all 16 codes, the search's choice (row `knee`), word line cut to SAE (row `wl_cut`), write pulse, kickback, the timer's own power, and the start of precharge after an idle cycle (row `pre_idle`); with `benches/trim_records.toml` the mismatch record (`make mismatch`) |
 | `column` | design bench | one column slice writing and reading both values, early and late calibration reads |
 | `sa_offset` | cell | offset and CALRD skew of the sense amplifier, 50 samples |
 | `wtp`, `rsnm` | cell | write trip point with and without CLA, read static noise margin, 50 samples, schematic bitcell |
@@ -227,7 +227,7 @@ are ever unknown from the fall of RST_N on, with CE, WE, A and D unknown until C
 |---|---|
 | `make crossings` | each short bench at tt, ss and ff crossed with 1.62 V and 1.98 V, 0 C and 70 C, and the passives against the transistors, in `doc/crossings.md` |
 | `make tracking` | trim calibrated at one end of the supply and temperature range and read at the other, in `doc/tracking.md` |
-| `make mismatch` | 20 fixed-seed mismatch samples of the trim bench at tt and ss, in `doc/tracking.md` |
+| `make mismatch` | 20 fixed-seed mismatch samples of the trim bench at tt, ss and ff, typed by `tools/mismatch.py` into tables for `doc/tracking.md` |
 | `make power-groups` | power of the array, column, timer, replica and delay lines, word line drivers and logic at tt |
 | `make logic-power` | power of the logic and its clock buffer item by item on the power window, from a gate-level Icarus run of the Yosys netlist inside the model and OpenSTA's `report_power` at tt, with each output loaded by its wire estimate and receivers; a Liberty estimate, which carries the junction capacitance that the kit's SPICE of the logic lacks, so it reads higher than the SPICE group |
 | `make model-corners` | the model bench at tt, ss, ff, sf and fs, one after another, and a table of its figures |
@@ -251,26 +251,29 @@ that failed is on `signoff/pending`.
 
 ## Results
 
-The whole-circuit figures below come from the clean-clone CI run of commit 1f8a54a
+The whole-circuit figures below come from the clean-clone CI run of commit db48d9b
 (`signoff run signoff/sopclasram.toml`, Run times below), with the array as its extracted
 layout and the periphery and logic as schematic transistors (the logic as its
-sky130_fd_sc_hd netlist), on the 36-cycle pattern and `bypass=1`.
+sky130_fd_sc_hd netlist), on the 36-cycle pattern and `bypass=1`. The row of access times
+with two delay lines is the CI run of commit 1f8a54a, before the one chain.
 
 | row (top, extracted array) | limit | tt | ss | ff | sf | fs | tt, 1.3 V |
 |---|---|---|---|---|---|---|---|
 | pattern errors (`top.errors`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| calibration code, first failing code | reported | 10, 6 | 7, 3 | 14, 10 | 6, 2 | 13, 9 | 8, 4 |
-| access time (ns) | 7 max | 4.23 | 6.56 | 3.22 | 5.50 | 5.31 | 9.32 (no limit) |
-| slowest read (idle cycles before it) | reported | 3 (3) | 3 (3) | 3 (3) | 9 (0) | 3 (3) | 3 (3) |
-| access after an access (ns) | reported | 4.22 | 6.56 | 3.22 | 5.50 | 5.29 | 9.31 |
-| dv at SAE (mV) | 100 min | 332.5 | 308.1 | 445.3 | 283.6 | 333.5 | 239.6 |
-| power (uW) | 300 max, tt | 293.9 | 232.3 | 380.7 | 224.5 | 250.1 | 146.5 |
+| calibration code, first failing code | reported | 11, 7 | 9, 5 | 13, 9 | 9, 5 | 13, 9 | 10, 6 |
+| access time (ns) | 7 max | 3.60 | 5.61 | 2.76 | 4.70 | 4.50 | 8.03 (no limit) |
+| access time, two delay lines (ns) | | 4.23 | 6.56 | 3.22 | 5.50 | 5.31 | 9.32 |
+| slowest read (idle cycles before it) | reported | 3 (3) | 3 (3) | 3 (3) | 5 (0) | 3 (3) | 3 (3) |
+| access after an access (ns) | reported | 3.59 | 5.59 | 2.75 | 4.70 | 4.49 | 8.00 |
+| dv at SAE (mV) | 100 min | 535.1 | 445.0 | 664.1 | 644.2 | 366.2 | 350.3 |
+| power (uW) | 300 max, tt | 291.1 | 228.8 | 375.7 | 221.0 | 244.5 | 143.6 |
 
 The slowest read is numbered among the pattern's reads: read 3 follows three idle cycles,
-and read 9 is a read of the alternating part after a write to another row. Since START
-comes from the clock gate, a read after idle cycles is within 15 ps of one after an
-access at every corner. The read at ss has 0.44 ns to spare against the 7 ns row, where
-the CI run of commit 2093233 (five precharge stages) missed it at 7.18 ns.
+and read 5 is a read of the alternating part after a write to another row. Since START
+comes from the clock gate, a read after idle cycles is within 25 ps of one after an
+access at every corner. The word line now rises about 0.2 ns after RDONE instead of
+0.9 ns behind a second delay line, which took 0.6 ns to 1.0 ns off every read; the read at
+ss has 1.39 ns to spare against the 7 ns row.
 
 Power is judged at tt on the full count: a wire estimate on every periphery line, the
 macro's own clock buffer on VDD, and a window of 16 cycles that alternate a write with a
@@ -313,7 +316,7 @@ CLA write and of the read outputs (`doc/failures.md`, Power margin for the clock
 The bitcell rows come from `signoff sim signoff/sopclasram.toml BENCH --corner C` on the
 schematic bitcell with 50 fixed-seed samples, and leakage from `signoff run
 signoff/sopc_array.toml` on the extracted array. These blocks did not change, and the CI
-run of commit 1f8a54a gave the same figures (wtp 327.8 mV at fs, rsnm 256.2 mV at sf,
+run of commit db48d9b gave the same figures (wtp 327.8 mV at fs, rsnm 256.2 mV at sf,
 leakage 133.3 nA at fs at worst) as the run of commit 5ab869a that the table holds.
 
 | row | limit | tt | ss | ff | sf | fs |
@@ -325,30 +328,31 @@ leakage 133.3 nA at fs at worst) as the run of commit 5ab869a that the table hol
 | Q - QB of the cell xr0c1 in leak (V, extracted) | reported | 1.80 | 1.62 | 1.98 | 1.62 | 1.62 |
 
 The sense amplifier offset, untrimmed, has a mean of 2.65 mV and a sigma of 11.56 mV over
-50 samples at tt with the 3/0.3 um inputs (`sa_offset` in the CI run of commit 1f8a54a), against 7.40 mV
+50 samples at tt with the 3/0.3 um inputs (`sa_offset` in the CI run of commit db48d9b), against 7.40 mV
 with the earlier 4/0.5 um inputs. The CALRD skew is 75.3 mV at tt on the nominal amplifier,
 so three sigma of offset stays under half of it.
 
 The trim design bench sweeps one column over all 16 codes with CALRD high (schematic,
-`doc/tracking.md` has every code of an earlier timer). The code that its search picks
-matches the whole circuit at tt, ff and sf, and is two codes lower at ss and one lower at
-fs.
+every code in `doc/tracking.md`). The code that its search picks matches the whole circuit
+at tt, sf and fs, and is one code lower at ss and ff.
 
-| trim (schematic, CI run of commit 1f8a54a) | tt | ss | ff | sf | fs |
+| trim (schematic, CI run of commit db48d9b) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| first failing code, code chosen | 6, 10 | 1, 5 | 9, 13 | 2, 6 | 8, 12 |
-| dv at the chosen code (mV) | 396 | 185 | 438 | 533 | 328 |
-| word line below 0.3 V to SAE (ps, row `wl_cut`) | 412 | 676 | 325 | 601 | 476 |
-| write pulse (ns) | 0.50 | 0.78 | 0.36 | 0.69 | 0.62 |
+| first failing code, code chosen (row `knee`, 3 to 11) | 7, 11 | 4, 8 | 8, 12 | 5, 9 | 9, 13 |
+| dv at the chosen code (mV) | 624 | 561 | 663 | 778 | 470 |
+| word line below 0.3 V to SAE (ps, row `wl_cut`) | 402 | 670 | 312 | 594 | 470 |
+| write pulse (ns) | 0.50 | 0.78 | 0.36 | 0.70 | 0.62 |
 | CLK to the end of precharge (ns) | 1.15 | 1.85 | 0.87 | 1.55 | 1.45 |
-| CLK to SAE at code 15 (ns) | 3.50 | 5.48 | 2.65 | 4.60 | 4.34 |
-| precharge start after an idle cycle, less after a read (ps, row `pre_idle`) | -0.9 | 0.8 | 0.0 | -0.7 | 2.6 |
+| CLK to SAE at code 15 (ns) | 2.88 | 4.54 | 2.20 | 3.83 | 3.54 |
+| precharge start after an idle cycle, less after a read (ps, row `pre_idle`) | -2.0 | 0.5 | -0.6 | -3.5 | 1.4 |
 
 The write pulse is at least three flip times of the cell (0.224 ns at ss and 0.176 ns at
 sf in the column bench). The planted fault `start_from_registered_access` puts START back
 on CLK and a registered access, and moves the precharge start after an idle cycle by about
-180 ps. The trim bench's knee at ss sits at code 1, one code from the bottom of the range,
-where the whole circuit's is at code 3; the spread of the knee under mismatch is R21
+180 ps. The planted fault `rmatch_second_chain` takes RMATCH from RDONE through a buffer of
+its own in place of the match stage, so code 0 already passes and the trim bench at tt
+finds no failing code (row `knee_tt`). The knee sits three codes or more inside the range
+at every corner on the nominal circuit; its spread under mismatch is R21
 (`trim_range_mismatch` on `signoff/pending`).
 
 The real-number model takes its parameters from the `model` bench, which reads the trim
@@ -358,11 +362,14 @@ corner. The model then runs reset, the calibration search and a read in Icarus. 
 time is CLK to Q through half supply, and the whole circuit's is CLK to the last Q bit
 within 10% of its final level, on the extracted array. The table is `make model-corners`
 on commit 3326c7f; the model's delay line is the one chain's, RDONE to SAEIN, with a code 0
-delay of 0.204 ns and a step of 8.23 ps at tt.
+delay of 0.204 ns and a step of 8.23 ps at tt. In the CI run of commit db48d9b the model's
+3.274 ns at tt stood 9.0% short of the whole circuit's 3.597 ns, inside the 15% of the goal
+`model_error_pct`, and it runs 8.5% to 9.3% short at the other corners.
 
 | model (`make model-corners`, commit 3326c7f) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | access time, model (ns) | 3.27 | 5.12 | 2.50 | 4.30 | 4.12 |
+| access time, whole circuit (ns, CI run of commit db48d9b) | 3.60 | 5.61 | 2.76 | 4.70 | 4.50 |
 | code chosen, first failing code, model | 11, 7 | 9, 5 | 12, 8 | 8, 4 | 13, 9 |
 | dv at SAE at the chosen code, model (mV) | 467 | 403 | 406 | 388 | 368 |
 | CLK to RWL (ns) | 1.46 | 2.34 | 1.10 | 1.94 | 1.85 |
@@ -383,14 +390,16 @@ and grows as the slice does between its two longest pulses, so it stays below th
 circuit's, since the slice jumps by a few hundred mV within a code at the knee.
 
 `make crossings` ran trim, column, sa_offset, wtp, rsnm and leak once at each of the 14
-crossings of process, supply, temperature and passives on commit 3f0b5ff, whose cells are
-those of the design now, and all 84 runs met their rows (`doc/crossings.md`). The timer's
-delays are ordered ff, tt, ss at both ends of the range: at 1.62 V, 0 C the end of
-precharge comes 1.15, 1.43 and 1.85 ns after CLK, the write pulse lasts 0.48, 0.61 and
-0.78 ns, and SAE at code 15 rises 3.53, 4.32 and 5.48 ns after CLK, and at 1.98 V, 70 C
-the same figures are 0.87, 1.01 and 1.26 ns, 0.36, 0.46 and 0.57 ns, and 2.65, 3.06 and
-3.74 ns. At ss, 1.62 V, 0 C the trim bench's knee is at code 1, where its search still
-fails, and the code chosen gives 185 mV.
+crossings of process, supply, temperature and passives on commit db48d9b, and all 84 runs
+met their rows (`doc/crossings.md`). The trim runs and the other light benches ran as one
+`signoff sim` into `build/crossings` and the leak runs as a second one, whose folders were
+joined before `python3 tools/crossings.py --report-only` typed the record, since the leak
+runs hold 4.2 GB each and waited for the CI run's whole-circuit runs to end. The knee of the trim bench lies between
+codes 4 and 8 at every crossing. The timer's delays are ordered ff, tt, ss at both ends of
+the range: at 1.62 V, 0 C the end of precharge comes 1.15, 1.43 and 1.85 ns after CLK, the
+write pulse lasts 0.47, 0.60 and 0.78 ns, and SAE at code 15 rises 2.93, 3.56 and 4.54 ns
+after CLK, and at 1.98 V, 70 C the same figures are 0.87, 1.01 and 1.26 ns, 0.36, 0.46
+and 0.57 ns, and 2.21, 2.52 and 3.07 ns.
 
 `make mismatch` runs 20 fixed-seed samples of the trim bench at tt, ss and ff on commit
 3326c7f (`doc/tracking.md`). Every one of the 60 samples found a failing code, none was
@@ -472,26 +481,25 @@ after CLK, which took a window of five stages and left the read at ss at 7.18 ns
 
 ## Run times
 
-A `.ci/run` on a clean clone of commit 1f8a54a with an empty HOME took 5504 s (92
-minutes). `signoff/sopc_array.toml` ended in SIGNOFF PASS. `signoff/sopclasram.toml` met 21
-of its 22 specification rows and ended in SIGNOFF FAIL on the model bench alone: `dl_step`
-gave no value, and with it the goal `model_error_pct` and the planted fault
-`dl_trim_bits_swapped` (Results). Commit 061c734 mends the model bench, whose run at tt
-is given in Results; the whole CI was not run again on that commit.
+A `.ci/run` on a clean clone of commit db48d9b with an empty HOME took 4659 s (78
+minutes), and both configurations ended in SIGNOFF PASS. From its 26th to its 52nd minute
+the crossing runs of trim, column, sa_offset, wtp and rsnm shared the machine on three more
+cores, and from its 73rd minute the leak crossings on three cores.
 
 | step | wall time | result |
 |---|---|---|
-| pytest, synthesis, layout, generated netlists | under 2 min | 162 tests passed |
-| `signoff run signoff/sopc_array.toml` | 4 min | SIGNOFF PASS (DRC, LVS, extraction, leak at five corners, planted layout fault) |
-| specification checks of `signoff/sopclasram.toml`, four simulations side by side | 4988 s | 21 of 22 rows met (`dl_step` without a value) |
-| planted faults `sae_set_from_saein`, `start_from_registered_access` (trim at tt), `search_code_margin`, `dl_trim_bits_swapped` | 305 s | three caught, `dl_trim_bits_swapped` not judged |
+| pytest, synthesis, layout, generated netlists | under 2 min | 173 tests passed |
+| `signoff run signoff/sopc_array.toml` | 3 min | SIGNOFF PASS (DRC, LVS, extraction, leak at five corners, planted layout fault) |
+| specification checks of `signoff/sopclasram.toml`, four simulations side by side | 4191 s | 24 of 24 rows met, goal `model_error_pct` 8.97% |
+| planted faults `sae_set_from_saein`, `start_from_registered_access`, `rmatch_second_chain` (trim at tt), `search_code_margin` (logic), `dl_trim_bits_swapped` (model at tt) | 284 s | all five caught: `wl_cut_tt` -188.9 ps, `pre_idle_tt` 178.4 ps, `knee_tt` -1, 1324 failures in each simulator, `dl_step` 4.08 ps |
 
-A whole-circuit run took 34 to 51 minutes with four side by side (the 1.3 V run, which
-starts in the second wave, 41 minutes), and the top bench's `minutes` covers them. CI stays inside its 120 minutes but past the 75 that it must stay under once the
-array is extracted (`ci_run_time` on `signoff/pending`). Each whole-circuit run costs
-about 0.17 s a time point with 33,000 equations, a read about 350 points and a write about
-200, and holds 4.5 GB, because ngspice gives every kit transistor its own copy of its
-subcircuit's model cards, so no more than four run at once (`doc/failures.md`).
+A whole-circuit run took 30 to 39 minutes with four side by side (the fs run and the
+1.3 V run, which start in the second wave, 32 and 36 minutes), and the top bench's
+`minutes` covers them. CI stays inside its 120 minutes but past the 75 that it must stay
+under once the array is extracted (`ci_run_time` on `signoff/pending`). Each whole-circuit
+run costs about 0.17 s a time point with 33,000 equations, a read about 350 points and a
+write about 200, and holds 4.5 GB, because ngspice gives every kit transistor its own copy
+of its subcircuit's model cards, so no more than four run at once (`doc/failures.md`).
 
 The leak bench solves the operating point of the two extracted arrays with KLU, about 2 to
 4 minutes a corner in CI. On one core, one corner with all 50 samples takes 46 s for wtp,

@@ -15,20 +15,20 @@ supply and temperature alone, since none of these benches holds a kit resistor o
 
 | crossing | result | figures |
 |---|---|---|
-| tt_1v62_0c | met | first_fail_code 4, chosen_code 8, dv_chosen_mv 302.5, dv_code0_mv 0.05511, dv_code15_mv 779.8, t_wl_sae_min_ps 520.8, kick_max_mv 415.8, t_pre_ns 1.432, t_write_ns 0.6054, t_sae_code15_ns 4.32, t_pre_idle_extra_ps 0.793, p_timer_uw 49.71, sae_early 0 |
-| tt_1v62_70c | met | first_fail_code 6, chosen_code 10, dv_chosen_mv 323.2, dv_code0_mv 0.04907, dv_code15_mv 686.5, t_wl_sae_min_ps 497.1, kick_max_mv 439.3, t_pre_ns 1.397, t_write_ns 0.6085, t_sae_code15_ns 4.256, t_pre_idle_extra_ps -0.5837, p_timer_uw 51.34, sae_early 0 |
-| tt_1v98_0c | met | first_fail_code 6, chosen_code 10, dv_chosen_mv 447.6, dv_code0_mv 0.104, dv_code15_mv 791.9, t_wl_sae_min_ps 352.2, kick_max_mv 540.9, t_pre_ns 0.9825, t_write_ns 0.4294, t_sae_code15_ns 2.973, t_pre_idle_extra_ps -0.04857, p_timer_uw 77.02, sae_early 0 |
-| tt_1v98_70c | met | first_fail_code 8, chosen_code 12, dv_chosen_mv 485.2, dv_code0_mv 0.1261, dv_code15_mv 690.1, t_wl_sae_min_ps 352.2, kick_max_mv 561.1, t_pre_ns 1.011, t_write_ns 0.4578, t_sae_code15_ns 3.063, t_pre_idle_extra_ps 0.7953, p_timer_uw 79.75, sae_early 0 |
-| ss_1v62_0c | met | first_fail_code 1, chosen_code 5, dv_chosen_mv 185.5, dv_code0_mv -0.01323, dv_code15_mv 877.4, t_wl_sae_min_ps 676.2, kick_max_mv 400.7, t_pre_ns 1.85, t_write_ns 0.7763, t_sae_code15_ns 5.48, t_pre_idle_extra_ps 0.8345, p_timer_uw 48.89, sae_early 0 |
-| ss_1v62_70c | met | first_fail_code 4, chosen_code 8, dv_chosen_mv 373.1, dv_code0_mv 0.03612, dv_code15_mv 701.6, t_wl_sae_min_ps 644.7, kick_max_mv 418.8, t_pre_ns 1.812, t_write_ns 0.8018, t_sae_code15_ns 5.391, t_pre_idle_extra_ps -0.3414, p_timer_uw 50.08, sae_early 0 |
-| ss_1v98_0c | met | first_fail_code 5, chosen_code 9, dv_chosen_mv 539.6, dv_code0_mv 0.09147, dv_code15_mv 903.8, t_wl_sae_min_ps 426.4, kick_max_mv 527.3, t_pre_ns 1.214, t_write_ns 0.5361, t_sae_code15_ns 3.604, t_pre_idle_extra_ps -2.071, p_timer_uw 75.52, sae_early 0 |
-| ss_1v98_70c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 533.8, dv_code0_mv 0.1066, dv_code15_mv 753.8, t_wl_sae_min_ps 432.8, kick_max_mv 546.3, t_pre_ns 1.259, t_write_ns 0.572, t_sae_code15_ns 3.741, t_pre_idle_extra_ps -0.4741, p_timer_uw 77.8, sae_early 0 |
-| ff_1v62_0c | met | first_fail_code 6, chosen_code 10, dv_chosen_mv 391.6, dv_code0_mv 0.03566, dv_code15_mv 633.1, t_wl_sae_min_ps 427.7, kick_max_mv 433.8, t_pre_ns 1.148, t_write_ns 0.4781, t_sae_code15_ns 3.525, t_pre_idle_extra_ps -2.327, p_timer_uw 50.83, sae_early 0 |
-| ff_1v62_70c | met | first_fail_code 8, chosen_code 12, dv_chosen_mv 323.3, dv_code0_mv 0.07945, dv_code15_mv 607.7, t_wl_sae_min_ps 426.8, kick_max_mv 452.7, t_pre_ns 1.159, t_write_ns 0.4801, t_sae_code15_ns 3.557, t_pre_idle_extra_ps 0.7633, p_timer_uw 52.66, sae_early 0 |
-| ff_1v98_0c | met | first_fail_code 9, chosen_code 13, dv_chosen_mv 542.6, dv_code0_mv 0.1552, dv_code15_mv 669.2, t_wl_sae_min_ps 312.9, kick_max_mv 547.3, t_pre_ns 0.8344, t_write_ns 0.3446, t_sae_code15_ns 2.544, t_pre_idle_extra_ps 0.001877, p_timer_uw 78.71, sae_early 0 |
-| ff_1v98_70c | met | first_fail_code 9, chosen_code 13, dv_chosen_mv 438.3, dv_code0_mv 0.1597, dv_code15_mv 603.1, t_wl_sae_min_ps 325.3, kick_max_mv 561.5, t_pre_ns 0.8669, t_write_ns 0.3581, t_sae_code15_ns 2.653, t_pre_idle_extra_ps -0.01456, p_timer_uw 81.58, sae_early 0 |
-| ff_rc_high | met | first_fail_code 9, chosen_code 13, dv_chosen_mv 438.3, dv_code0_mv 0.1597, dv_code15_mv 603.1, t_wl_sae_min_ps 325.3, kick_max_mv 561.5, t_pre_ns 0.8669, t_write_ns 0.3581, t_sae_code15_ns 2.653, t_pre_idle_extra_ps -0.01456, p_timer_uw 81.58, sae_early 0 |
-| ss_rc_low | met | first_fail_code 1, chosen_code 5, dv_chosen_mv 185.5, dv_code0_mv -0.01323, dv_code15_mv 877.4, t_wl_sae_min_ps 676.2, kick_max_mv 400.7, t_pre_ns 1.85, t_write_ns 0.7763, t_sae_code15_ns 5.48, t_pre_idle_extra_ps 0.8345, p_timer_uw 48.89, sae_early 0 |
+| tt_1v62_0c | met | first_fail_code 6, chosen_code 10, dv_chosen_mv 565.9, dv_code0_mv 0.04363, dv_code15_mv 1045, t_wl_sae_min_ps 513.1, kick_max_mv 416, t_pre_ns 1.432, t_write_ns 0.5985, t_sae_code15_ns 3.564, t_pre_idle_extra_ps -0.4022, p_timer_uw 49.83, sae_early 0 |
+| tt_1v62_70c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 455.1, dv_code0_mv 0.03249, dv_code15_mv 797.2, t_wl_sae_min_ps 491.5, kick_max_mv 437.4, t_pre_ns 1.397, t_write_ns 0.6071, t_sae_code15_ns 3.501, t_pre_idle_extra_ps 0.1183, p_timer_uw 51.51, sae_early 0 |
+| tt_1v98_0c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 746.2, dv_code0_mv 0.1162, dv_code15_mv 1199, t_wl_sae_min_ps 341.6, kick_max_mv 542.7, t_pre_ns 0.9825, t_write_ns 0.431, t_sae_code15_ns 2.448, t_pre_idle_extra_ps -1.214, p_timer_uw 77.23, sae_early 0 |
+| tt_1v98_70c | met | first_fail_code 8, chosen_code 12, dv_chosen_mv 728.8, dv_code0_mv 0.1097, dv_code15_mv 981.3, t_wl_sae_min_ps 342, kick_max_mv 559, t_pre_ns 1.011, t_write_ns 0.4566, t_sae_code15_ns 2.52, t_pre_idle_extra_ps 1.147, p_timer_uw 79.96, sae_early 0 |
+| ss_1v62_0c | met | first_fail_code 4, chosen_code 8, dv_chosen_mv 560.8, dv_code0_mv 0.03478, dv_code15_mv 1092, t_wl_sae_min_ps 669.5, kick_max_mv 404.5, t_pre_ns 1.85, t_write_ns 0.7778, t_sae_code15_ns 4.537, t_pre_idle_extra_ps 0.5258, p_timer_uw 48.75, sae_early 0 |
+| ss_1v62_70c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 576.6, dv_code0_mv 0.05582, dv_code15_mv 853.4, t_wl_sae_min_ps 636.3, kick_max_mv 421.7, t_pre_ns 1.811, t_write_ns 0.7999, t_sae_code15_ns 4.461, t_pre_idle_extra_ps 0.4458, p_timer_uw 50.23, sae_early 0 |
+| ss_1v98_0c | met | first_fail_code 5, chosen_code 9, dv_chosen_mv 628.5, dv_code0_mv 0.08842, dv_code15_mv 1261, t_wl_sae_min_ps 417.6, kick_max_mv 526.9, t_pre_ns 1.214, t_write_ns 0.5314, t_sae_code15_ns 2.97, t_pre_idle_extra_ps -0.3945, p_timer_uw 75.8, sae_early 0 |
+| ss_1v98_70c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 659.7, dv_code0_mv 0.09991, dv_code15_mv 994.2, t_wl_sae_min_ps 421.1, kick_max_mv 546.1, t_pre_ns 1.259, t_write_ns 0.5733, t_sae_code15_ns 3.073, t_pre_idle_extra_ps -2.913, p_timer_uw 77.86, sae_early 0 |
+| ff_1v62_0c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 570.5, dv_code0_mv 0.04812, dv_code15_mv 997.3, t_wl_sae_min_ps 420.6, kick_max_mv 430.9, t_pre_ns 1.148, t_write_ns 0.4685, t_sae_code15_ns 2.925, t_pre_idle_extra_ps 0.1437, p_timer_uw 50.84, sae_early 0 |
+| ff_1v62_70c | met | first_fail_code 8, chosen_code 12, dv_chosen_mv 551.4, dv_code0_mv 0.07883, dv_code15_mv 775.6, t_wl_sae_min_ps 419.5, kick_max_mv 453.5, t_pre_ns 1.159, t_write_ns 0.4803, t_sae_code15_ns 2.933, t_pre_idle_extra_ps 0.9308, p_timer_uw 52.85, sae_early 0 |
+| ff_1v98_0c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 705.1, dv_code0_mv 0.135, dv_code15_mv 1153, t_wl_sae_min_ps 300.9, kick_max_mv 545.4, t_pre_ns 0.8344, t_write_ns 0.3416, t_sae_code15_ns 2.114, t_pre_idle_extra_ps 1.067, p_timer_uw 78.99, sae_early 0 |
+| ff_1v98_70c | met | first_fail_code 8, chosen_code 12, dv_chosen_mv 663.1, dv_code0_mv 0.1802, dv_code15_mv 975, t_wl_sae_min_ps 311.6, kick_max_mv 563.6, t_pre_ns 0.8668, t_write_ns 0.3579, t_sae_code15_ns 2.205, t_pre_idle_extra_ps -0.5534, p_timer_uw 82.01, sae_early 0 |
+| ff_rc_high | met | first_fail_code 8, chosen_code 12, dv_chosen_mv 663.1, dv_code0_mv 0.1802, dv_code15_mv 975, t_wl_sae_min_ps 311.6, kick_max_mv 563.6, t_pre_ns 0.8668, t_write_ns 0.3579, t_sae_code15_ns 2.205, t_pre_idle_extra_ps -0.5534, p_timer_uw 82.01, sae_early 0 |
+| ss_rc_low | met | first_fail_code 4, chosen_code 8, dv_chosen_mv 560.8, dv_code0_mv 0.03478, dv_code15_mv 1092, t_wl_sae_min_ps 669.5, kick_max_mv 404.5, t_pre_ns 1.85, t_write_ns 0.7778, t_sae_code15_ns 4.537, t_pre_idle_extra_ps 0.5258, p_timer_uw 48.75, sae_early 0 |
 
 ## column
 

@@ -56,14 +56,13 @@ CLK rising to the last Q bit within 10% of its final level, read after calibrati
 
 | corner | tt | ss | ff | sf | fs | tt, 1.3 V |
 |---|---|---|---|---|---|---|
-| access (ns), extracted, CI run of commit 1f8a54a | 4.23 | 6.56 | 3.22 | 5.50 | 5.31 | 9.32 |
-| access (ns), model, model bench of commit 061c734 at tt | 3.91 | not run | not run | not run | not run | not run |
-| access (ns), model, `make model-corners`, earlier timer | 3.96 | 5.55 | 2.99 | 5.30 | 4.96 | not run |
+| access (ns), extracted, CI run of commit db48d9b | 3.60 | 5.61 | 2.76 | 4.70 | 4.50 | 8.03 |
+| access (ns), model, `make model-corners` on commit 3326c7f | 3.27 | 5.12 | 2.50 | 4.30 | 4.12 | not run |
 | limit (ns) | 7 | 7 | 7 | 7 | 7 | none |
 
 The pattern's reads include reads after one and after three idle cycles, and every access
 starts at the clock edge through a clock gate on the next access, so a read after idle
-cycles is within 15 ps of one after an access.
+cycles is within 25 ps of one after an access.
 
 The setup and hold figures are the input constraints of `flow/sopc_ctrl/constraint.sdc`,
 met by the routed logic with a 5% derate at the slow (ss, 100 C, 1.60 V) and fast (ff,
@@ -77,13 +76,13 @@ differential at SAE over all reads and bits is the row `dv_sae` (limit 100 mV).
 
 | corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| first failing code, code (extracted, CI run of commit 1f8a54a) | 6, 10 | 3, 7 | 10, 14 | 2, 6 | 9, 13 |
-| least dv at SAE (mV, extracted, CI run of commit 1f8a54a) | 332.5 | 308.1 | 445.3 | 283.6 | 333.5 |
-| first failing code, code (schematic, trim, CI run of commit 1f8a54a) | 6, 10 | 1, 5 | 9, 13 | 2, 6 | 8, 12 |
-| dv at the chosen code (mV, schematic, trim, CI run of commit 1f8a54a) | 396 | 185 | 438 | 533 | 328 |
-| first failing code, code (model, `make model-corners`) | 6, 10 | 4, 8 | 9, 13 | 3, 7 | 8, 12 |
-| dv at the chosen code (mV, model) | 296 | 308 | 345 | 181 | 239 |
-| delay line step (ps, schematic slice in the model bench) | 4.80 | 7.19 | 3.51 | 5.27 | 7.16 |
+| first failing code, code (extracted, CI run of commit db48d9b) | 7, 11 | 5, 9 | 9, 13 | 5, 9 | 9, 13 |
+| least dv at SAE (mV, extracted, CI run of commit db48d9b) | 535.1 | 445.0 | 664.1 | 644.2 | 366.2 |
+| first failing code, code (schematic, trim, CI run of commit db48d9b) | 7, 11 | 4, 8 | 8, 12 | 5, 9 | 9, 13 |
+| dv at the chosen code (mV, schematic, trim, CI run of commit db48d9b) | 624 | 561 | 663 | 778 | 470 |
+| first failing code, code (model, `make model-corners` on commit 3326c7f) | 7, 11 | 5, 9 | 8, 12 | 4, 8 | 9, 13 |
+| dv at the chosen code (mV, model) | 467 | 403 | 406 | 388 | 368 |
+| delay line step (ps, schematic slice in the model bench) | 8.23 | 11.4 | 6.55 | 9.35 | 9.78 |
 
 ![Differential at SAE against the trim code](plots/dv_code.png)
 
@@ -92,11 +91,8 @@ at every corner, and the differential then rises steeply over one or two codes, 
 the word line drivers pass no pulse shorter than about 80 ps.
 
 The model fits a straight line to the differential above the knee, so its figure at the
-chosen code sits below the slice's, and it picks one code lower than the whole circuit at
-tt, ss, ff and sf.
-
-The model rows above, the plot and the records below were made with the earlier timer of kit
-delay gates (commit 5ab869a) and were not run again on the timer of own stages.
+chosen code sits below the slice's. It picks the code of the whole circuit at tt, ss and
+fs, and one code lower at ff and sf.
 
 The code is found once, after reset. `make tracking` runs the trim bench at 1.98 V, 70 C
 and at 1.62 V, 0 C at tt, ss and ff, and reads each code found at one point at the other
@@ -155,7 +151,7 @@ Mean minus three sigma of 50 fixed-seed samples (schematic bitcell, CI run):
 (schematic).
 
 The sense amplifier offset, untrimmed, has a mean of 2.65 mV and a sigma of 11.56 mV over 50
-samples at tt (schematic, `sa_offset`, CI run of commit 1f8a54a), and the CALRD skew is
+samples at tt (schematic, `sa_offset`, CI run of commit db48d9b), and the CALRD skew is
 75.3 mV at tt on the nominal amplifier.
 
 ## Leakage and power
@@ -163,9 +159,9 @@ samples at tt (schematic, `sa_offset`, CI run of commit 1f8a54a), and the CALRD 
 | figure | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | array leakage, word lines low, lines floating (nA, extracted) | 500 max | 2.6 | 1.5 | 79.3 | 1.5 | 133.3 |
-| average power, 50 MHz, alternating reads and writes, a new row on every access (uW, extracted, CI run of commit 1f8a54a) | 300 max at tt | 293.9 | 232.3 | 380.7 | 224.5 | 250.1 |
+| average power, 50 MHz, alternating reads and writes, a new row on every access (uW, extracted, CI run of commit db48d9b) | 300 max at tt | 291.1 | 228.8 | 375.7 | 221.0 | 244.5 |
 
-Power is judged at tt and meets its limit with 2% to spare on the full count: a wire
+Power is judged at tt and meets its limit with 3% to spare on the full count: a wire
 estimate on every periphery line, the macro's own clock buffer on VDD, and a window that
 alternates a write with a read, each to a new row (README, Results). The logic's kit cells
 carry no junction areas in the kit's SPICE, so the logic switches no junction capacitance
@@ -179,7 +175,7 @@ carries about 6.1 fF. The routed logic with its clock tree is not in these figur
 |---|---|---|
 | bitcell | 9.30 um x 2.10 um, 19.5 um2 | layout |
 | array with supply straps | 5173 um2 | extracted, `sopc_array.area_um2` in the CI run |
-| `sopc_ctrl` routed, core | 5473 um2, 219 cells without well taps and fillers | flow, `signoff sim ... flow` in the CI run of commit 1f8a54a |
+| `sopc_ctrl` routed, core | 5473 um2, 219 cells without well taps and fillers | flow, `signoff sim ... flow` in the CI run of commit db48d9b |
 
 The periphery (precharge, column line drivers, write drivers, read mux, sense amplifiers,
 self-timing and word line drivers) is not drawn yet.

@@ -15,25 +15,25 @@ below is from the schematic.
 
 `signoff sim signoff/sopclasram.toml trim --corner C`, one column with CALRD high, so a
 read passes only when the differential at SAE beats the skew. The figures are the trim runs
-of the clean-clone CI run named in the README (Run times), with SAE armed from the fall of
-WLEN. The search fails at the
-first failing code from 15 down and settles four codes above it.
+of the clean-clone CI run of commit db48d9b (README, Run times), on the one-chain delay
+line. The search fails at the first failing code from 15 down and settles four codes above
+it.
 
 | corner | dv at codes 0 to 15 (mV) | first failing code | code chosen | dv there (mV) | word line below 0.3 V to SAE (ps) | write pulse (ns) |
 |---|---|---|---|---|---|---|
-| tt | 0 2 1 1 1 1 3 154 507 512 635 682 735 766 809 859 | 6 | 10 | 635 | 416 | 0.42 |
-| ss | 0 2 0 0 0 4 368 523 673 741 795 860 877 955 895 1034 | 5 | 9 | 741 | 683 | 0.35 |
-| ff | 0 1 1 1 1 1 1 1 1 7 63 397 575 690 770 818 | 10 | 14 | 770 | 317 | 0.29 |
-| sf | 0 2 1 1 30 399 646 805 907 938 946 1137 1160 1176 1284 1270 | 4 | 8 | 907 | 591 | 0.66 |
-| fs | 0 2 0 1 0 0 1 0 10 250 377 429 463 527 561 572 | 8 | 12 | 463 | 503 | 0.48 |
+| tt | 0 1 0 0 1 1 1 1 214 361 601 624 753 822 918 1002 | 7 | 11 | 624 | 402 | 0.50 |
+| ss | 0 1 0 0 0 259 246 340 561 542 652 748 826 950 1032 1092 | 4 | 8 | 561 | 670 | 0.78 |
+| ff | 0 1 1 1 1 1 1 1 1 94 284 469 663 774 901 975 | 8 | 12 | 663 | 312 | 0.36 |
+| sf | 0 1 1 0 28 13 319 496 766 778 881 1062 1259 1266 1339 1437 | 5 | 9 | 778 | 594 | 0.70 |
+| fs | 0 1 0 1 0 0 0 0 1 7 119 265 389 470 503 575 | 9 | 13 | 470 | 470 | 0.62 |
 
 Code 0 stays under 30 mV and code 15 is far above the skew at every corner. The word line
 drivers pass no pulse shorter than about 80 ps, so the lowest codes give no differential
-and one step near the knee is worth 150 mV to 400 mV. The chosen code therefore holds 460
-mV to 910 mV instead of a few steps above the skew. The cell flips in 174 ps at sf (column,
-sf), so the write pulse there is 3.8 flip times.
+and one step at the knee is worth about 100 mV to 300 mV. The chosen code therefore holds 470
+mV to 780 mV instead of a few steps above the skew. The cell flips in 174 ps at sf (column,
+sf), so the write pulse there is 4.0 flip times.
 
-The high bitline sags by 584 mV to 867 mV within 1 ns of SAE (`kick_max_mv`), because the
+The high bitline sags by 405 mV to 564 mV within 1 ns of SAE (`kick_max_mv`), because the
 read mux stays conducting and the frozen bitlines carry the charge that the StrongARM
 input pair draws as TAIL falls. The sag is common to both lines and every read at or
 above the knee resolves correctly.

@@ -792,8 +792,8 @@ at ss (codes 1 to 7), where two of 20 samples put the knee below code 3. The off
 the two stages set has a sigma of 9.7 ps at ss (0.8 codes) and accounts for about a third
 of the knee's variance there (sigma 1.5 codes), so the rest comes after SAEIN: the kit
 gates of the cut (buf_1, nor2_1, a31o_1, buf_8) and the word line driver's NAND, which
-must pass a pulse near its minimum at the knee. Wider read stacks in the two stages would
-take at most a third off the variance, at twice the stages' gate charge. The match stage
+must pass a pulse near its minimum at the knee. The two changes measured below show that
+both parts count. The match stage
 at code 3 instead of 2 would lift the ss samples by a code and put ff at code 11 and fs at
 10, with no code to spare over the clamp. The design keeps code 2, and the spread at ss
 stands on `signoff/pending`.
@@ -810,3 +810,23 @@ the row. The row stays met with 3% to spare and short of the 270 uW that the rou
 tree needs (`power_margin` on `signoff/pending`, with the attempts above: the row register
 decoded from four bits, the precharge equaliser removed, clkbuf_2 on the clock, narrower
 column line enables, the write timer gated by WR).
+
+## Knee spread at ss, two changes measured and not yet taken
+
+Two changes were run against the same 20 seeds at ss (`signoff sim
+benches/trim_records.toml trim --corner ss --samples 20 -j 4` on copies of commit
+e2a3570, schematic):
+
+| change | nominal knee | knee over the samples | spread (codes) | least dv at the chosen code (mV) |
+|---|---|---|---|---|
+| none (the record in `doc/tracking.md`) | 4 | 1 to 7 | 6 | 439 |
+| read stacks of both stages 2.4 um, code gates 3/0.3 um a unit, trim inverters twice as wide | 5 | 3 to 7 | 4 | 391 |
+| cut gates one size up: buf_2, nor2_2 and a31o_2 in place of buf_1, nor2_1 and a31o_1 | 4 | 3 to 6 | 3 | 618 |
+
+Both bring the spread at ss under 5 codes and every sample to code 3 or above. The wider
+stages took the two low samples (codes 2 and 1) to code 3, so those came from the two
+stages, at twice their gate charge (about 5 uW more at tt). The larger cut gates narrowed
+the spread most, at the cost of a few fF more on SAEIN and CUTN. Neither was taken here:
+taking one means running the trim bench at every corner, `make mismatch` at tt, ss and ff,
+`make tracking`, the model records, the crossings, `make power-groups` and CI again, which
+did not fit after the CI run of commit db48d9b. The cut gates of size 2 are the next step.

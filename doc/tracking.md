@@ -165,9 +165,11 @@ The pulse offset that the two stages set (SAEIN less RMATCH at code 0, from the 
 `t_delay_code0_ps`, `t_wlen_rwl_ps` and `t_replica_ps`) has a sigma of 5.3 ps at tt, 9.7 ps
 at ss and 3.5 ps at ff over the samples, 0.6, 0.8 and 0.5 codes, and follows the knee with
 a correlation of -0.75, -0.65 and -0.73. The knee's own sigma is 0.9, 1.5 and 0.9 codes,
-so at ss about a third of its variance comes from the two stages and the rest from what
-follows SAEIN: the cut gates, the word line driver, whose pulse must pass its NAND and
-inverter, and the column.
+so by that correlation about a third of its variance at ss comes from the two stages and
+the rest from what follows SAEIN: the cut gates, the word line driver, whose pulse must
+pass its NAND and inverter, and the column. Two changes measured on the same seeds at ss,
+wider stages and cut gates one size up, brought the spread to 4 and 3 codes
+(`doc/failures.md`); neither is in this record.
 
 ### Earlier record, two delay lines
 

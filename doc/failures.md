@@ -823,10 +823,18 @@ e2a3570, schematic):
 | read stacks of both stages 2.4 um, code gates 3/0.3 um a unit, trim inverters twice as wide | 5 | 3 to 7 | 4 | 391 |
 | cut gates one size up: buf_2, nor2_2 and a31o_2 in place of buf_1, nor2_1 and a31o_1 | 4 | 3 to 6 | 3 | 618 |
 
-Both bring the spread at ss under 5 codes and every sample to code 3 or above. The wider
+The larger cut gates were then run at the other corners on the same copy. Nominal knees
+came to 6 (tt), 4 (ss), 8 (ff), 4 (sf) and 9 (fs), all inside the row `knee`. With 20
+samples, the spread was 3 codes at tt (5 to 8) and 2 at ff (7 to 9), and the least dv at
+the chosen code was 587 mV (`signoff sim benches/trim_records.toml trim --corner tt,ff
+--samples 20 -j 6`, and `signoff sim signoff/sopclasram.toml trim --corner sf,fs`). The
+write pulse grew from 0.70 ns to 0.77 ns at sf.
+
+Both changes bring the spread at ss under 5 codes and every sample to code 3 or above. The wider
 stages took the two low samples (codes 2 and 1) to code 3, so those came from the two
 stages, at twice their gate charge (about 5 uW more at tt). The larger cut gates narrowed
 the spread most, at the cost of a few fF more on SAEIN and CUTN. Neither was taken here:
 taking one means running the trim bench at every corner, `make mismatch` at tt, ss and ff,
 `make tracking`, the model records, the crossings, `make power-groups` and CI again, which
-did not fit after the CI run of commit db48d9b. The cut gates of size 2 are the next step.
+did not fit after the CI run of commit db48d9b. The cut gates of size 2 are the next step,
+and they put the knee within codes 3 to 9 on all 60 samples.

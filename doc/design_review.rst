@@ -99,15 +99,14 @@ built yet, the case stands on ``signoff/pending``.
        reset keeps its code, and nothing tests a code at another supply or
        temperature.
      - serious
-     - WLEN and SAE both wait for RDONE, WLEN through a second delay line held at
-       code 0, so the time the column has before SAE is the code's share of the line
-       alone. In ``trim`` at tt, ss and ff, each at 1.98 V and 70 C and at 1.62 V and
-       0 C, the code that the search would pick at one point gave at least 119 mV at
-       the other (tt, calibrated hot and read cold). These runs were made before the
-       word line was delayed two inverters behind RMATCH and were not repeated.
-     - ``trim`` runs with ``--at`` and CALRD high, outside CI. The top runs that ramp
-       VDD after CAL_DONE are not built yet, and the case stands on
-       ``signoff/pending``.
+     - The word line pulse runs from RMATCH to the trimmed SAEIN, both from one chain
+       of read-stack stages (R13, R21), so the column's time follows the read current.
+       In ``trim`` at tt, ss and ff, each at 1.98 V and 70 C and at 1.62 V and 0 C, the
+       code that the search picks at one point gave at least 177.8 mV at the other (ss,
+       calibrated cold and read hot, commit 3326c7f).
+     - ``make tracking`` (``trim`` runs with ``--at`` and CALRD high, outside CI,
+       ``doc/tracking.md``) and ``make model-records`` on the model. No whole-circuit
+       run ramps VDD after CAL_DONE; the trim runs stand for it.
    * - S2
      - The logic is simulated without a clock tree. Once the flow adds one, ROW can
        change after sopc_timing, which runs from the CLK pin, has raised WLEN.
@@ -137,8 +136,11 @@ built yet, the case stands on ``signoff/pending``.
      - WLEN waits for RDONE through a second delay line at code 0 and two inverters,
        so at code 0 the word line rises after SAE and the read fails against the skew.
        The inverters cover the time the sense amplifier takes to settle after SAE.
+       The word line pulse of R11 and R12 and the one chain of R21 replaced this: WLEN
+       now rises at RMATCH, from the match stage, and falls at the trimmed SAEIN.
      - ``top`` counts a search without a failing code at tt or ss in ``errors``.
-       ``trim`` prints the differential at every code.
+       ``trim`` prints the differential at every code, and the own row ``knee`` holds
+       its first failing code between 3 and 11 at every corner.
    * - R11
      - The StrongARM latch settles about 60 ps after SAE while the column falls at
        about 5 mV/ps, so the search calibrated the differential at the decision and the
@@ -192,9 +194,9 @@ built yet, the case stands on ``signoff/pending``.
        fifth faster. The top bench starts its pattern on CAL_DONE, stops the run after
        it, and plays 32 accesses instead of 40. A profile shows 0.17 s a time point,
        set by 33,000 equations and 0.76 MB for each kit transistor, so four runs fit at
-       once and each takes 38 to 55 minutes. The clean-clone CI run took 110 minutes,
-       inside its limit of 120 but over the 75 asked for, and the case stands on
-       ``signoff/pending``.
+       once and each takes 30 to 55 minutes. The clean-clone CI run of commit db48d9b
+       took 78 minutes, inside its limit of 120 but over the 75 asked for, and the case
+       stands on ``signoff/pending`` (``ci_run_time``).
      - The README gives every bench's run time from the CI run on a clean clone.
    * - R16
      - A read mux opened at the sense edge leaves about 2 fF on each latch input

@@ -85,7 +85,7 @@ $(VENV)/bin/pytest:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check pytest matplotlib
 
-pytest: venv
+pytest: venv logic
 	$(VENV)/bin/python -m pytest -q tests
 
 signoff: logic layout generated

@@ -59,7 +59,6 @@ def metric(metrics, key, source):
 # of our own, so flow/precharge_window.sp simulates it again at the supply and temperature
 # of each corner's Liberty, and a stale value stops the run.
 KIT_MODELS = KIT / "libs.tech/combined"
-KIT_CELLS = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 WINDOW_CORNERS = {"slow": ("ss", 1.60, 100), "fast": ("ff", 1.95, -40)}
 WINDOW_CELLS = ("sopc_timer_stage", "sopc_timing", "sopc_precharge", "sopc_replica")
 # SDC variable of each simulated figure
@@ -79,16 +78,35 @@ def window_header(process, vdd, temp):
               f".include {KIT_MODELS}/corners/{process}/specialized_cells.spice",
               f".include {KIT_MODELS}/rescap/res_typical__cap_typical.spice",
               f".include {KIT_MODELS}/rescap/res_typical__cap_typical__lin.spice",
-              f".temp {temp}", f".param vdd={vdd}", f".include {KIT_CELLS}"]
+              f".temp {temp}", f".param vdd={vdd}"]
+    lines += [f".include {netlist}" for netlist in extracted_kit_cells()]
     lines += [f".include {ROOT / 'cells' / cell}.spice" for cell in WINDOW_CELLS]
     return "\n".join(lines) + "\n"
+
+
+# The kit cells of the window are simulated as their layouts extracted by the sign-off's
+# Magic run, as in every bench of the macro.
+def extracted_kit_cells():
+    sys.path.insert(0, str(ROOT / "tools"))
+    import kit_cells
+    sources = [ROOT / "flow" / "precharge_window.sp"] + [ROOT / "cells" / f"{cell}.spice" for cell in WINDOW_CELLS]
+    try:
+        cells = sorted(kit_cells.placed(sources))
+    except kit_cells.KitCellError as error:
+        raise FlowError(str(error)) from None
+    run(["signoff", "extract", "signoff/sopclasram.toml"] + cells, WORK / "kit_cells.log")
+    netlists = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in cells]
+    for netlist in netlists:
+        if not netlist.is_file():
+            raise FlowError(f"signoff extract wrote no {netlist}")
+    return netlists
 
 
 def time_precharge_window(corner):
     process, vdd, temp = WINDOW_CORNERS[corner]
     folder = WORK / f"window_{corner}"
     folder.mkdir(parents=True, exist_ok=True)
-    for needed in (KIT_CELLS, KIT_MODELS / "corners" / f"{process}.spice"):
+    for needed in (KIT_MODELS / "corners" / f"{process}.spice",):
         if not needed.is_file():
             raise FlowError(f"{needed} is missing")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n")

@@ -12,7 +12,6 @@ import rawfile
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_DECK = ROOT / "benches" / "trim.sp"
 SKEW_DECK = ROOT / "benches" / "sa_offset.sp"
-KIT_LIBRARY = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 MODEL_RUN = ["python3", "model/run_model.py"]
 
 COARSE_CODES = (15, 0, 3, 6, 9, 12)  # the first read raises Q from its reset level
@@ -122,7 +121,7 @@ def includes():
     for path in (header, netlist):
         if not Path(path).is_file():
             raise ModelBenchError(f"{path} is missing")
-    return [f".include {header}", f".include {netlist}", ".include kit_cells.spice"]
+    return [f".include {header}", f".include {netlist}"]
 
 
 def slice_deck(codes, name):
@@ -141,25 +140,16 @@ def skew_deck():
     return "\n".join([f"{SKEW_NAME}: sense amplifier flip with CALRD high", ""] + includes() + body) + "\n"
 
 
-def kit_cells(decks):
-    """Subcircuits of the kit's cells that the decks use and the cells' netlist lacks."""
+def check_kit_cells(decks):
+    """Every kit cell that the decks place must come in the sign-off's netlist, which
+    holds each listed kit cell as its extracted layout."""
     defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
                              re.IGNORECASE | re.MULTILINE))
-    wanted = sorted(set(re.findall(r"^x\S*\s.*\s(sky130_fd_sc_hd__\w+)\s*$", "\n".join(decks),
-                                   re.IGNORECASE | re.MULTILINE)) - defined)
-    if not wanted:
-        return ""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LIBRARY
-    if not library.is_file():
-        raise ModelBenchError(f"{library} is missing")
-    text = library.read_text()
-    blocks = []
-    for cell in wanted:
-        match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-        if match is None:
-            raise ModelBenchError(f"{cell} is not in {library}")
-        blocks.append(match.group(0))
-    return "\n\n".join(blocks) + "\n"
+    wanted = set(re.findall(r"^x\S*\s.*\s(sky130_fd_sc_hd__\w+)\s*$", "\n".join(decks),
+                            re.IGNORECASE | re.MULTILINE))
+    missing = sorted(wanted - defined)
+    if missing:
+        raise ModelBenchError(f"the bench's cell list lacks {', '.join(missing)}")
 
 
 def simulate(folder, name, deck):
@@ -426,7 +416,7 @@ def main():
         (folder / ".spiceinit").write_text(SPICEINIT)
         coarse = slice_deck(COARSE_CODES, COARSE_NAME)
         skew = skew_deck()
-        (folder / "kit_cells.spice").write_text(kit_cells([coarse, skew]))
+        check_kit_cells([coarse, skew])
 
         simulate(folder, SKEW_NAME, skew)
         v_skew = skew_threshold(folder / SKEW_RAW)

@@ -20,8 +20,8 @@ set corner slow
 if {[info exists ::env(SOPC_CTRL_CORNER)]} {
     set corner $::env(SOPC_CTRL_CORNER)
 }
-set precharge_window_ns [dict get {slow 2.125 fast 0.959} $corner]
-set rdone_ns [dict get {slow 2.580 fast 1.159} $corner]
+set precharge_window_ns [dict get {slow 2.418 fast 1.079} $corner]
+set rdone_ns [dict get {slow 2.978 fast 1.316} $corner]
 
 # MACRO PINS
 # The SoC launches CE, WE, A and D from its own registers on the same CLK edge. The macro

@@ -1,0 +1,53 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import kit_cells  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+CONFIG = ROOT / "signoff" / "sopclasram.toml"
+
+
+def test_cells_not_listed_as_extracted():
+    gaps = kit_cells.missing(CASES / "kit_cells.toml", [CASES / "kit_cells.spice"])
+    assert [cell for cell, _ in gaps] == ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__nand2_1"]
+
+
+def test_bench_list_must_hold_the_cells():
+    gaps = kit_cells.missing(CASES / "kit_cells.toml", [CASES / "kit_cells.spice"], bench="model")
+    assert [cell for cell, _ in gaps] == ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1",
+                                          "sky130_fd_sc_hd__nand2_1"]
+
+
+def test_garbled_config_fails(tmp_path):
+    config = tmp_path / "broken.toml"
+    config.write_text((CASES / "kit_cells.toml").read_text()[:60] + "\n[[cell\n")
+    with pytest.raises(kit_cells.KitCellError):
+        kit_cells.missing(config, [CASES / "kit_cells.spice"])
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(kit_cells.KitCellError):
+        kit_cells.missing(CASES / "kit_cells.toml", [tmp_path / "absent.spice"])
+
+
+# THE PROJECT
+# Every kit cell of the macro and of its benches is simulated as its extracted layout.
+def test_macro_and_benches_listed():
+    files = [ROOT / "circuits" / "sopclasram.spice", ROOT / "build" / "sopc_ctrl.spice"]
+    files += sorted((ROOT / "cells").glob("*.spice")) + sorted((ROOT / "benches").glob("*.sp"))
+    assert kit_cells.missing(CONFIG, files) == []
+
+
+def test_model_bench_listed():
+    source = (ROOT / "tools" / "model_bench.py").read_text()
+    own = set(re.findall(r"sky130_fd_sc_hd__\w+", source))
+    files = [ROOT / "benches" / "trim.sp", ROOT / "benches" / "sa_offset.sp"] + sorted((ROOT / "cells").glob("*.spice"))
+    wanted = set(kit_cells.placed(files)) | own
+    listed = kit_cells.extracted(CONFIG) & kit_cells.bench_cells(CONFIG, "model")
+    assert sorted(wanted - listed) == []

@@ -185,8 +185,12 @@ RSEL1_N, WSEL0, WSEL1, CALRD and CAL_DONE, 33.8 fF on RSTB, 3.9 fF to 29.9 fF on
 and SEARCH_Q bits by the distance of their slice, 2 fF from each sense amplifier to its Q
 pin under the slice, 2.2 fF to 8.5 fF on the ROW lines, 8.7 fF on WLEN, 8 fF on
 each trim bit and 30 fF from the clock buffer to the logic and the timer
-(`python3 circuits/gen_top.py --wires`). The logic's kit cells carry no junction areas in
-the kit's SPICE, so the logic switches no junction capacitance in any figure here. The
+(`python3 circuits/gen_top.py --wires`). The kit's SPICE of sky130_fd_sc_hd has W and L
+alone, so every kit cell that the macro or a bench places is listed in
+`signoff/sopclasram.toml` with `parasitics = "c"`, and the sign-off simulates it as its
+layout extracted by Magic, with junction areas and the cell's own wiring. The logic, the
+clock buffer and the timer's gates switch that capacitance in every bench, and
+`tests/test_kit_cells.py` fails when a placed kit cell is missing from the list. The
 timer's delays are own devices with junction areas.
 
 ### Model and logic bench
@@ -251,6 +255,14 @@ that failed is on `signoff/pending`.
 
 ## Results
 
+The power row fails with every kit cell as its extracted layout. On that count the top
+bench at tt drew 342.9 uW against the 300 uW limit (`signoff sim signoff/sopclasram.toml
+top --corner tt`, 0 errors, code 11, first failing code 7, 3.90 ns, dv at SAE 675.6 mV),
+and `make power-groups` put the logic with its clock buffer at 112.7 uW, where the kit's
+SPICE gave 68.1 uW (array 92.7, column 43.5, timer 67.7, replica and delay line 10.1,
+word line drivers 16.5 uW). The power rows `power` and `power_kit_layouts` stand on
+`signoff/pending`. The tables below are runs on the kit's SPICE, before that count.
+
 The whole-circuit figures below come from the clean-clone CI run of commit db48d9b
 (`signoff run signoff/sopclasram.toml`, Run times below), with the array as its extracted
 layout and the periphery and logic as schematic transistors (the logic as its
@@ -277,8 +289,8 @@ ss has 1.39 ns to spare against the 7 ns row.
 
 Power is judged at tt on the full count: a wire estimate on every periphery line, the
 macro's own clock buffer on VDD, and a window of 16 cycles that alternate a write with a
-read, each to a new row. The logic's kit cells carry no junction areas in the kit's SPICE,
-so the logic group leaves out its junction capacitance. `make power-groups` splits it with
+read, each to a new row. In the runs of this table the kit cells came from the kit's
+SPICE, so the logic group leaves out its junction capacitance. `make power-groups` splits it with
 a supply for each group (`top_groups` at tt, `bypass=1`, 0 errors in each run):
 
 | group | contents | 823351a, earlier count (uW) | ef1fa95 (uW) | d00eadc (uW) | 3326c7f (uW) |
@@ -451,8 +463,9 @@ before the edge and hold 0.2 ns past it for the timer's clock gate, and RSTB wit
 cycle, since no access starts at the edge that raises it. The timer's delays are own
 transistors, so `flow/run_flow.py` simulates `flow/precharge_window.sp` (the timer with its
 precharge and replica loads) at the supply and temperature of each Liberty corner, and
-stops when the SDC's copy is stale: 2.125 ns to PH and 2.580 ns to RDONE at ss, 1.60 V,
-100 C, and 0.959 ns and 1.159 ns at ff, 1.95 V, -40 C.
+stops when the SDC's copy is stale: 2.418 ns to PH and 2.978 ns to RDONE at ss, 1.60 V,
+100 C, and 1.079 ns and 1.316 ns at ff, 1.95 V, -40 C. The window's kit cells are their
+layouts extracted by `signoff extract`, as in the benches.
 
 The clock tree is kept shallow, since every level adds to the outputs that the precharge
 window must cover. The flow places no port buffers, and its clock tree synthesis builds a
@@ -462,19 +475,18 @@ a dlclkp that drives its registers directly: a dlclkp_4 for the search registers
 reset synchroniser, which stop once the search has ended, a dlclkp_2 for the data register,
 and a dlclkp_1 for the half select and for each of the four groups of four row flops.
 
-| figure (`make flow` on commit 905cba0) | limit | value |
+| figure (`make flow`, window on extracted kit cells) | limit | value |
 |---|---|---|
 | detailed routing violations (`flow.violations`) | 0 | 0 |
-| setup slack, slow (ns) | 0 min | 0.030 |
-| hold slack, slow (ns) | 0 min | 0.446 |
-| setup slack, fast (ns) | 0 min | 0.235 |
-| hold slack, fast (ns) | 0 min | 0.144 |
+| setup slack, slow (ns) | 0 min | 0.260 |
+| hold slack, slow (ns) | 0 min | 0.437 |
+| setup slack, fast (ns) | 0 min | 0.345 |
+| hold slack, fast (ns) | 0 min | 0.140 |
 | core area (um2) | reported | 5473 |
-| cells, without well taps and fillers | reported | 219 |
+| cells, without well taps and fillers | reported | 222 |
 
-The worst setup paths at the slow corner are CAL_CODE against RDONE and DIN against the
-precharge window (+0.091 ns), behind the clock tree, their clock gate and the registers'
-clock to output. With the flow's stock tree (two levels of clkbuf_16 on every gated clock, and
+The worst setup paths at the slow corner are CAL_CODE against RDONE (+0.259 ns), behind
+the clock tree, the search's clock gate and the registers' clock to output. With the flow's stock tree (two levels of clkbuf_16 on every gated clock, and
 three delay buffers in front of the ungated registers) the outputs settled 2.4 ns to 2.9 ns
 after CLK, which took a window of five stages and left the read at ss at 7.18 ns
 (`doc/failures.md`). The whole run takes about 2 minutes on this machine.

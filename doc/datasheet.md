@@ -48,7 +48,7 @@ holds the last read word.
 | parameter | min | max | tag, run |
 |---|---|---|---|
 | CLK period | 20 ns | | specification |
-| CE, WE, A, D setup to CLK rising | 4 ns | | flow, met at both corners (the design's worst setup slack, 0.030 ns, is on an output) |
+| CE, WE, A, D setup to CLK rising | 4 ns | | flow, met at both corners (the design's worst setup slack, 0.259 ns, is on an output) |
 | CE, WE, A, D hold after CLK rising | 0 ns | | flow, met at both corners |
 | RST_N release to CAL_DONE | | 37 cycles | model, logic bench |
 
@@ -161,11 +161,13 @@ samples at tt (schematic, `sa_offset`, CI run of commit db48d9b), and the CALRD 
 | array leakage, word lines low, lines floating (nA, extracted) | 500 max | 2.6 | 1.5 | 79.3 | 1.5 | 133.3 |
 | average power, 50 MHz, alternating reads and writes, a new row on every access (uW, extracted, CI run of commit db48d9b) | 300 max at tt | 291.1 | 228.8 | 375.7 | 221.0 | 244.5 |
 
-Power is judged at tt and meets its limit with 3% to spare on the full count: a wire
-estimate on every periphery line, the macro's own clock buffer on VDD, and a window that
-alternates a write with a read, each to a new row (README, Results). The logic's kit cells
-carry no junction areas in the kit's SPICE, so the logic switches no junction capacitance
-in these figures. The timer's delays are own devices with junction areas. The CLK pin
+Power is judged at tt on the full count: a wire estimate on every periphery line, the
+macro's own clock buffer on VDD, and a window that alternates a write with a read, each to
+a new row (README, Results). The row above came from the kit's SPICE of the kit cells,
+which carries no junction areas or cell wiring. With every kit cell as its extracted
+layout, the macro drew 342.9 uW at tt (schematic periphery, extracted array, `signoff sim
+signoff/sopclasram.toml top --corner tt`), so the power row fails on that count. The
+timer's delays are own devices with junction areas. The CLK pin
 carries about 6.1 fF. The routed logic with its clock tree is not in these figures
 (`clock_tree_race` on `signoff/pending`).
 
@@ -175,7 +177,7 @@ carries about 6.1 fF. The routed logic with its clock tree is not in these figur
 |---|---|---|
 | bitcell | 9.30 um x 2.10 um, 19.5 um2 | layout |
 | array with supply straps | 5173 um2 | extracted, `sopc_array.area_um2` in the CI run |
-| `sopc_ctrl` routed, core | 5473 um2, 219 cells without well taps and fillers | flow, `signoff sim ... flow` in the CI run of commit db48d9b |
+| `sopc_ctrl` routed, core | 5473 um2, 222 cells without well taps and fillers | flow, `make flow` with the window on extracted kit cells |
 
 The periphery (precharge, column line drivers, write drivers, read mux, sense amplifiers,
 self-timing and word line drivers) is not drawn yet.

@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # A whole-circuit run holds about 4.3 GB, since every kit transistor carries its own copy
 # of the binned models, so more than four at once can exhaust a 24 GB machine.
 JOBS     ?= 4
-RTL      := rtl/sopc_clock_gate.sv rtl/sopc_ctrl.sv
+RTL      := rtl/sopc_clock_gate.sv rtl/sopc_access_latch.sv rtl/sopc_ctrl.sv
 
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)

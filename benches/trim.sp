@@ -1,4 +1,5 @@
 trim: self-timing and code sweep on one read column
+.include ../cells/sopc_timing.spice
 
 * SUPPLY
 vdd vdd 0 {vdd}

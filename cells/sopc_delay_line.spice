@@ -30,9 +30,9 @@ XBP2 S INN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=
 XBN2 S INN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives both stages
 
 * MATCH STAGE
-* Code 2 puts the knee of the search near code 4 at ss and code 8 at ff, three codes or more
-* inside the range at both ends.
-XM S MATCH VDD VSS VDD VDD VDD VSS sopc_delay_stage
+* Code 4 puts the knee of the search between code 3 at sf and code 10 at fs, inside the
+* range at both ends, with every kit gate of the cut as its extracted layout.
+XM S MATCH VDD VDD VSS VDD VDD VSS sopc_delay_stage
 
 * TRIMMED STAGE
 XT S OUT TN0 TN1 TN2 TN3 VDD VSS sopc_delay_stage

@@ -10,8 +10,8 @@ XSTART CLK ACC_NEXT VSS VSS VDD VDD START sky130_fd_sc_hd__dlclkp_1
 
 * PRECHARGE TIMER
 * Four stages from START. The stages slow with the corner as the column does. The window
-* also covers the routed control logic, whose outputs settle about 2.2 ns after CLK at the
-* slow Liberty corner (flow/precharge_window.sp times it for the flow).
+* also covers the registered outputs of the routed control logic (flow/precharge_window.sp
+* times it for the flow).
 XD1A START D1A VDD VSS sopc_timer_stage
 XD1B D1A D1B VDD VSS sopc_timer_stage
 XD1C D1B D1C VDD VSS sopc_timer_stage

@@ -118,6 +118,7 @@ def lines(groups=False):
     if groups:
         yield "* The macro of sopclasram.spice with a supply pin for each power group."
     yield ".include ../cells/sopc_array.spice"
+    yield ".include ../cells/sopc_timing.spice"
     yield ".include ../build/sopc_ctrl.spice"
     yield ""
     yield f".subckt {name} {pins}"

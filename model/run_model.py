@@ -12,6 +12,7 @@ MODEL_SOURCES = [
     "model/sopc_sense_model.sv",
     "model/sopclasram_model.sv",
     "rtl/sopc_clock_gate.sv",
+    "rtl/sopc_access_latch.sv",
     "rtl/sopc_ctrl.sv",
 ]
 SOURCES = MODEL_SOURCES + ["model/sopclasram_model_run.sv"]

@@ -137,30 +137,30 @@ module sopc_ctrl (
             WR <= access_next && write_next;
         end
 
-    // ROW AND HALF SELECT
-    // The row is decoded ahead of its register, so each word line driver sees one change
-    // at clock to output. The row register is clocked in groups of four rows. An access
-    // clocks the group of its row and the group that holds the old row, and the others
-    // keep their zeros. The half select is clocked only when an access changes it.
-    logic [15:0] row_next;
-    logic [3:0]  row_group_clocked;
-    logic [3:0]  row_clock;
-    logic        half_change;
-    logic        half_clock;
-    logic        data_clock;
+    // ROW
+    // The row address is latched while CLK is low, so the decoder settles before the edge
+    // that starts the access, and an access switches five latches where a one-hot row
+    // register clocked eight flops. A word line driver acts only while WLEN is high, in
+    // the high phase, so ROW may move in the low phase. The valid latch, which reset
+    // clears and the first access sets, keeps every row off until then.
+    logic       valid;
+    logic [3:0] row;
 
-    assign row_next    = 16'd1 << address_next[4:1];
+    sopc_access_latch #(.WIDTH(5)) row_latch (
+        .CLK(CLK), .ENABLE(access_next), .RESET_N(RSTB), .D({1'b1, address_next[4:1]}), .Q({valid, row})
+    );
+
+    assign ROW = valid ? 16'd1 << row : 16'd0;
+
+    // HALF SELECT AND DATA
+    // These change only at the edge, with RD and WR, since the column select gates and
+    // the column line drivers act on them together. The half select is clocked only when
+    // an access changes it.
+    logic half_change;
+    logic half_clock;
+    logic data_clock;
+
     assign half_change = access_next && !HSEL[address_next[0]];
-
-    for (genvar group = 0; group < 4; group++) begin : row_groups
-        assign row_group_clocked[group] = access_next && (address_next[4:3] == group || |ROW[4 * group +: 4]);
-
-        sopc_clock_gate row_gate (.CLK(CLK), .ENABLE(row_group_clocked[group]), .GCLK(row_clock[group]));
-
-        always_ff @(posedge row_clock[group] or negedge RSTB)
-            if (!RSTB) ROW[4 * group +: 4] <= 4'd0;
-            else       ROW[4 * group +: 4] <= row_next[4 * group +: 4];
-    end
 
     sopc_clock_gate half_gate (.CLK(CLK), .ENABLE(half_change), .GCLK(half_clock));
     sopc_clock_gate #(.DRIVE(2)) data_gate (.CLK(CLK), .ENABLE(access_next && write_next), .GCLK(data_clock));

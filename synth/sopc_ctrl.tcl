@@ -5,7 +5,7 @@ set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_h
 file mkdir build
 
 read_liberty -lib $liberty
-read_slang -D SYNTHESIS --top sopc_ctrl rtl/sopc_clock_gate.sv rtl/sopc_ctrl.sv
+read_slang -D SYNTHESIS --top sopc_ctrl rtl/sopc_clock_gate.sv rtl/sopc_access_latch.sv rtl/sopc_ctrl.sv
 hierarchy -check -top sopc_ctrl
 synth -top sopc_ctrl -flatten
 

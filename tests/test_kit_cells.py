@@ -1,5 +1,6 @@
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -42,6 +43,14 @@ def test_macro_and_benches_listed():
     files = [ROOT / "circuits" / "sopclasram.spice", ROOT / "build" / "sopc_ctrl.spice"]
     files += sorted((ROOT / "cells").glob("*.spice")) + sorted((ROOT / "benches").glob("*.sp"))
     assert kit_cells.missing(CONFIG, files) == []
+
+
+def test_listed_schematics_place_no_kit_cell():
+    """The sign-off gives a kit cell inside a listed schematic the kit's SPICE, so a block
+    that places kit cells must be included by the benches and not listed."""
+    data = tomllib.loads(CONFIG.read_text())
+    schematics = [ROOT / cell["schematic"] for cell in data["cell"] if cell.get("schematic")]
+    assert kit_cells.placed(schematics) == {}
 
 
 def test_model_bench_listed():

@@ -41,15 +41,21 @@ def test_items_take_the_lines_out_of_their_drivers():
     cells = {
         "xclock": ("sky130_fd_sc_hd__clkbuf_2", {"A": "CLK", "X": "CLK_BUFFERED"}),
         "core/g1": ("sky130_fd_sc_hd__dlclkp_1", {"CLK": "core/CLK", "GATE": "core/e", "GCLK": "core/row_clock"}),
-        "core/f1": ("sky130_fd_sc_hd__dfrtp_1", {"CLK": "core/row_clock", "Q": "core/ROW[3]"}),
+        "core/f1": ("sky130_fd_sc_hd__dfrtp_1", {"CLK": "core/row_clock", "Q": "core/WR"}),
+        "core/l1": ("sky130_fd_sc_hd__dlrtn_1", {"GATE_N": "core/gate_n", "Q": "core/DIN[3]"}),
+        "core/row_latch.gate": ("sky130_fd_sc_hd__or2b_1", {"A": "core/CLK", "B_N": "core/e", "X": "core/gate_n"}),
         "core/n1": ("sky130_fd_sc_hd__nand2_1", {"A": "core/a", "B": "core/b", "Y": "core/e"}),
     }
     power = {"xclock": (1e-6, 4e-6, 0.0), "core/g1": (2e-6, 1e-6, 0.0),
-             "core/f1": (3e-6, 2.5e-6, 1e-9), "core/n1": (0.5e-6, 0.25e-6, 0.0)}
-    items, leakage = logic_power.breakdown(cells, power, {"ROW3": 2.0})
-    assert items["ROW register flops"] == pytest.approx(3.0)
-    assert items["ROW register outputs inside the logic"] == pytest.approx(0.5)
-    assert items["output lines"] == pytest.approx(2.0)
+             "core/f1": (3e-6, 2.5e-6, 1e-9), "core/l1": (1.5e-6, 3e-6, 0.0),
+             "core/row_latch.gate": (0.4e-6, 0.2e-6, 0.0), "core/n1": (0.5e-6, 0.25e-6, 0.0)}
+    items, leakage = logic_power.breakdown(cells, power, {"WR": 2.0, "DIN3": 1.0})
+    assert items["RD and WR flops"] == pytest.approx(3.0)
+    assert items["RD and WR outputs inside the logic"] == pytest.approx(0.5)
+    assert items["DIN latches"] == pytest.approx(1.5)
+    assert items["DIN outputs inside the logic"] == pytest.approx(2.0)
+    assert items["gate of the row latches"] == pytest.approx(0.6)
+    assert items["output lines"] == pytest.approx(3.0)
     assert items["clock gate of row_clock"] == pytest.approx(2.0)
     assert items["combinational logic"] == pytest.approx(0.75)
     assert leakage == pytest.approx(1e-3)

@@ -385,15 +385,15 @@ def cell_pins(path):
 
 
 # ITEMS
-FLOP_GROUPS = ((r"sync|RSTB", "reset synchroniser"), (r"RD|WR", "RD and WR"), (r"ROW", "ROW register"),
-               (r"HSEL", "HSEL register"), (r"DIN", "DIN register"))
+REGISTER_GROUPS = ((r"sync|RSTB", "reset synchroniser"), (r"RD|WR", "RD and WR"), (r"row|valid", "row address"),
+                   (r"HSEL", "HSEL"), (r"DIN", "DIN"))
 
 
-def flop_group(output):
-    for pattern, group in FLOP_GROUPS:
+def register_group(output):
+    for pattern, group in REGISTER_GROUPS:
         if re.fullmatch(rf"(core/)?({pattern})(\[\d+\])?", output):
             return group
-    return "search registers"
+    return "search"
 
 
 def breakdown(cells, power, line_power):
@@ -416,9 +416,11 @@ def breakdown(cells, power, line_power):
             items[f"clock gate of {gated}"] += internal
             items[f"{gated}: flop clock pins"] += switching
         elif cell.startswith(("df", "dl")):
-            group = flop_group(output)
-            items[f"{group} flops"] += internal
+            group = register_group(output)
+            items[f"{group} {'latches' if cell.startswith('dl') else 'flops'}"] += internal
             items[f"{group} outputs inside the logic"] += switching
+        elif name.endswith("latch.gate"):
+            items["gate of the row latches"] += internal + switching
         else:
             items["combinational logic"] += internal + switching
     for net, value in line_power.items():

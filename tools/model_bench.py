@@ -12,6 +12,9 @@ import rawfile
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_DECK = ROOT / "benches" / "trim.sp"
 SKEW_DECK = ROOT / "benches" / "sa_offset.sp"
+# The timer is included and not listed, so that its kit cells come as their extracted
+# layouts from the sign-off's netlist.
+TIMING_CELL = ROOT / "cells" / "sopc_timing.spice"
 MODEL_RUN = ["python3", "model/run_model.py"]
 
 COARSE_CODES = (15, 0, 3, 6, 9, 12)  # the first read raises Q from its reset level
@@ -121,7 +124,7 @@ def includes():
     for path in (header, netlist):
         if not Path(path).is_file():
             raise ModelBenchError(f"{path} is missing")
-    return [f".include {header}", f".include {netlist}"]
+    return [f".include {header}", f".include {netlist}", f".include {TIMING_CELL}"]
 
 
 def slice_deck(codes, name):
@@ -416,7 +419,7 @@ def main():
         (folder / ".spiceinit").write_text(SPICEINIT)
         coarse = slice_deck(COARSE_CODES, COARSE_NAME)
         skew = skew_deck()
-        check_kit_cells([coarse, skew])
+        check_kit_cells([coarse, skew, TIMING_CELL.read_text()])
 
         simulate(folder, SKEW_NAME, skew)
         v_skew = skew_threshold(folder / SKEW_RAW)

@@ -8,7 +8,7 @@ export PLATFORM        = sky130hd
 # SOURCES
 # The slang frontend defines SYNTHESIS, so each clock gate becomes a sky130_fd_sc_hd__dlclkp.
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(SOPC_ROOT)/rtl/sopc_clock_gate.sv $(SOPC_ROOT)/rtl/sopc_ctrl.sv
+export VERILOG_FILES = $(SOPC_ROOT)/rtl/sopc_clock_gate.sv $(SOPC_ROOT)/rtl/sopc_access_latch.sv $(SOPC_ROOT)/rtl/sopc_ctrl.sv
 export SDC_FILE      = $(SOPC_ROOT)/flow/sopc_ctrl/constraint.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 20000
 

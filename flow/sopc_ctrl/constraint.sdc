@@ -25,12 +25,13 @@ set rdone_ns [dict get {slow 2.978 fast 1.316} $corner]
 
 # MACRO PINS
 # The SoC launches CE, WE, A and D from its own registers on the same CLK edge. The macro
-# asks for 4 ns of setup at its pins and no hold time, so an input may change right at
-# the edge.
+# asks for 4 ns of setup at its pins. The row latches close only as their gate rises
+# behind the clock tree, about 0.8 ns after the edge at the slow corner, so the inputs
+# must hold 0.5 ns past the edge at this block's clock port.
 set macro_inputs [get_ports {CE WE A[*] D[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 $macro_inputs
 set_input_delay -clock CLK -max 16 $macro_inputs
-set_input_delay -clock CLK -min 0 $macro_inputs
+set_input_delay -clock CLK -min 0.5 $macro_inputs
 
 # RESET
 # RST_N is asynchronous and reaches only the two synchroniser flops, which resolve its
@@ -56,6 +57,23 @@ set_input_delay -clock CLK -min 0 [get_ports {Q[*]}]
 set periphery_outputs [get_ports {ROW[*] HSEL[*] DIN[*] RD WR}]
 set_output_delay -clock CLK -max [expr {20 - $precharge_window_ns}] $periphery_outputs
 set_output_delay -clock CLK -min 0 $periphery_outputs
+
+# ROW comes from the row latches, which open while CLK is low, so it settles in
+# the low phase ahead of the edge whose window it must meet. Paths from the latches
+# are captured one edge later than those launched at an edge.
+set row_latches [all_registers -level_sensitive]
+set_multicycle_path -setup 2 -from $row_latches -to $periphery_outputs
+set_multicycle_path -hold 1 -from $row_latches -to $periphery_outputs
+
+# The latches' gate is CLK or the inverse of the access enable, which follows CE within
+# the low phase. A late enable only opens the latches late, so the gating check asks it
+# to settle 2 ns before the rising edge instead of before CLK falls, which leaves the
+# gate, the latch and the row decoder that time to settle ahead of the edge. A missing
+# gate leaves the stricter check in place.
+set latch_gate [get_cells -quiet row_latch.gate]
+if {[llength $latch_gate] == 1} {
+    set_clock_gating_check -setup -8.0 $latch_gate
+}
 
 # The trim steers only the delay line, whose stages start to switch at RDONE, and CALRD
 # only the skew of the sense amplifiers, which acts when SAE fires after the delay line.

@@ -15,58 +15,58 @@ supply and temperature alone, since none of these benches holds a kit resistor o
 
 | crossing | result | figures |
 |---|---|---|
-| tt_1v62_0c | met | first_fail_code 6, chosen_code 10, dv_chosen_mv 565.9, dv_code0_mv 0.04363, dv_code15_mv 1045, t_wl_sae_min_ps 513.1, kick_max_mv 416, t_pre_ns 1.432, t_write_ns 0.5985, t_sae_code15_ns 3.564, t_pre_idle_extra_ps -0.4022, p_timer_uw 49.83, sae_early 0 |
-| tt_1v62_70c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 455.1, dv_code0_mv 0.03249, dv_code15_mv 797.2, t_wl_sae_min_ps 491.5, kick_max_mv 437.4, t_pre_ns 1.397, t_write_ns 0.6071, t_sae_code15_ns 3.501, t_pre_idle_extra_ps 0.1183, p_timer_uw 51.51, sae_early 0 |
-| tt_1v98_0c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 746.2, dv_code0_mv 0.1162, dv_code15_mv 1199, t_wl_sae_min_ps 341.6, kick_max_mv 542.7, t_pre_ns 0.9825, t_write_ns 0.431, t_sae_code15_ns 2.448, t_pre_idle_extra_ps -1.214, p_timer_uw 77.23, sae_early 0 |
-| tt_1v98_70c | met | first_fail_code 8, chosen_code 12, dv_chosen_mv 728.8, dv_code0_mv 0.1097, dv_code15_mv 981.3, t_wl_sae_min_ps 342, kick_max_mv 559, t_pre_ns 1.011, t_write_ns 0.4566, t_sae_code15_ns 2.52, t_pre_idle_extra_ps 1.147, p_timer_uw 79.96, sae_early 0 |
-| ss_1v62_0c | met | first_fail_code 4, chosen_code 8, dv_chosen_mv 560.8, dv_code0_mv 0.03478, dv_code15_mv 1092, t_wl_sae_min_ps 669.5, kick_max_mv 404.5, t_pre_ns 1.85, t_write_ns 0.7778, t_sae_code15_ns 4.537, t_pre_idle_extra_ps 0.5258, p_timer_uw 48.75, sae_early 0 |
-| ss_1v62_70c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 576.6, dv_code0_mv 0.05582, dv_code15_mv 853.4, t_wl_sae_min_ps 636.3, kick_max_mv 421.7, t_pre_ns 1.811, t_write_ns 0.7999, t_sae_code15_ns 4.461, t_pre_idle_extra_ps 0.4458, p_timer_uw 50.23, sae_early 0 |
-| ss_1v98_0c | met | first_fail_code 5, chosen_code 9, dv_chosen_mv 628.5, dv_code0_mv 0.08842, dv_code15_mv 1261, t_wl_sae_min_ps 417.6, kick_max_mv 526.9, t_pre_ns 1.214, t_write_ns 0.5314, t_sae_code15_ns 2.97, t_pre_idle_extra_ps -0.3945, p_timer_uw 75.8, sae_early 0 |
-| ss_1v98_70c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 659.7, dv_code0_mv 0.09991, dv_code15_mv 994.2, t_wl_sae_min_ps 421.1, kick_max_mv 546.1, t_pre_ns 1.259, t_write_ns 0.5733, t_sae_code15_ns 3.073, t_pre_idle_extra_ps -2.913, p_timer_uw 77.86, sae_early 0 |
-| ff_1v62_0c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 570.5, dv_code0_mv 0.04812, dv_code15_mv 997.3, t_wl_sae_min_ps 420.6, kick_max_mv 430.9, t_pre_ns 1.148, t_write_ns 0.4685, t_sae_code15_ns 2.925, t_pre_idle_extra_ps 0.1437, p_timer_uw 50.84, sae_early 0 |
-| ff_1v62_70c | met | first_fail_code 8, chosen_code 12, dv_chosen_mv 551.4, dv_code0_mv 0.07883, dv_code15_mv 775.6, t_wl_sae_min_ps 419.5, kick_max_mv 453.5, t_pre_ns 1.159, t_write_ns 0.4803, t_sae_code15_ns 2.933, t_pre_idle_extra_ps 0.9308, p_timer_uw 52.85, sae_early 0 |
-| ff_1v98_0c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 705.1, dv_code0_mv 0.135, dv_code15_mv 1153, t_wl_sae_min_ps 300.9, kick_max_mv 545.4, t_pre_ns 0.8344, t_write_ns 0.3416, t_sae_code15_ns 2.114, t_pre_idle_extra_ps 1.067, p_timer_uw 78.99, sae_early 0 |
-| ff_1v98_70c | met | first_fail_code 8, chosen_code 12, dv_chosen_mv 663.1, dv_code0_mv 0.1802, dv_code15_mv 975, t_wl_sae_min_ps 311.6, kick_max_mv 563.6, t_pre_ns 0.8668, t_write_ns 0.3579, t_sae_code15_ns 2.205, t_pre_idle_extra_ps -0.5534, p_timer_uw 82.01, sae_early 0 |
-| ff_rc_high | met | first_fail_code 8, chosen_code 12, dv_chosen_mv 663.1, dv_code0_mv 0.1802, dv_code15_mv 975, t_wl_sae_min_ps 311.6, kick_max_mv 563.6, t_pre_ns 0.8668, t_write_ns 0.3579, t_sae_code15_ns 2.205, t_pre_idle_extra_ps -0.5534, p_timer_uw 82.01, sae_early 0 |
-| ss_rc_low | met | first_fail_code 4, chosen_code 8, dv_chosen_mv 560.8, dv_code0_mv 0.03478, dv_code15_mv 1092, t_wl_sae_min_ps 669.5, kick_max_mv 404.5, t_pre_ns 1.85, t_write_ns 0.7778, t_sae_code15_ns 4.537, t_pre_idle_extra_ps 0.5258, p_timer_uw 48.75, sae_early 0 |
+| tt_1v62_0c | met | first_fail_code 5, chosen_code 9, dv_chosen_mv 827.6, dv_code0_mv 0.002995, dv_code15_mv 1367, t_wl_sae_min_ps 714.9, kick_max_mv 419.4, t_pre_ns 1.575, t_write_ns 0.6616, t_sae_code15_ns 4.235, t_pre_idle_extra_ps -0.7857, p_timer_uw 57.54, sae_early 0 |
+| tt_1v62_70c | met | first_fail_code 8, chosen_code 12, dv_chosen_mv 738.3, dv_code0_mv 0.02918, dv_code15_mv 1060, t_wl_sae_min_ps 681.1, kick_max_mv 438, t_pre_ns 1.542, t_write_ns 0.6678, t_sae_code15_ns 4.153, t_pre_idle_extra_ps 0.2067, p_timer_uw 59.28, sae_early 0 |
+| tt_1v98_0c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 1040, dv_code0_mv 0.08614, dv_code15_mv 1501, t_wl_sae_min_ps 468.1, kick_max_mv 541, t_pre_ns 1.084, t_write_ns 0.4598, t_sae_code15_ns 2.879, t_pre_idle_extra_ps 0.507, p_timer_uw 88.8, sae_early 0 |
+| tt_1v98_70c | met | first_fail_code 9, chosen_code 13, dv_chosen_mv 989.9, dv_code0_mv 0.0785, dv_code15_mv 1128, t_wl_sae_min_ps 471.5, kick_max_mv 564.4, t_pre_ns 1.106, t_write_ns 0.4886, t_sae_code15_ns 2.957, t_pre_idle_extra_ps -3.545, p_timer_uw 91.48, sae_early 0 |
+| ss_1v62_0c | met | first_fail_code 5, chosen_code 9, dv_chosen_mv 997.5, dv_code0_mv 0.01598, dv_code15_mv 1436, t_wl_sae_min_ps 934, kick_max_mv 401.3, t_pre_ns 2.056, t_write_ns 0.8612, t_sae_code15_ns 5.454, t_pre_idle_extra_ps 0.3756, p_timer_uw 56.79, sae_early 0 |
+| ss_1v62_70c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 742.2, dv_code0_mv 0.04057, dv_code15_mv 1171, t_wl_sae_min_ps 894.4, kick_max_mv 422.7, t_pre_ns 2.006, t_write_ns 0.8552, t_sae_code15_ns 5.316, t_pre_idle_extra_ps 3.501, p_timer_uw 58.41, sae_early 0 |
+| ss_1v98_0c | met | first_fail_code 6, chosen_code 10, dv_chosen_mv 1068, dv_code0_mv 0.08795, dv_code15_mv 1558, t_wl_sae_min_ps 581, kick_max_mv 528.6, t_pre_ns 1.334, t_write_ns 0.5694, t_sae_code15_ns 3.515, t_pre_idle_extra_ps 0.05544, p_timer_uw 87.58, sae_early 0 |
+| ss_1v98_70c | met | first_fail_code 8, chosen_code 12, dv_chosen_mv 924.1, dv_code0_mv 0.08577, dv_code15_mv 1234, t_wl_sae_min_ps 589.2, kick_max_mv 547.8, t_pre_ns 1.387, t_write_ns 0.6149, t_sae_code15_ns 3.635, t_pre_idle_extra_ps 5.014, p_timer_uw 89.91, sae_early 0 |
+| ff_1v62_0c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 935.5, dv_code0_mv 0.02575, dv_code15_mv 1288, t_wl_sae_min_ps 569, kick_max_mv 436.3, t_pre_ns 1.273, t_write_ns 0.5037, t_sae_code15_ns 3.437, t_pre_idle_extra_ps -0.09031, p_timer_uw 58.52, sae_early 0 |
+| ff_1v62_70c | met | first_fail_code 9, chosen_code 13, dv_chosen_mv 757, dv_code0_mv 0.05299, dv_code15_mv 957.1, t_wl_sae_min_ps 566.9, kick_max_mv 449.4, t_pre_ns 1.273, t_write_ns 0.5159, t_sae_code15_ns 3.431, t_pre_idle_extra_ps -0.8042, p_timer_uw 60.34, sae_early 0 |
+| ff_1v98_0c | met | first_fail_code 7, chosen_code 11, dv_chosen_mv 933.7, dv_code0_mv 0.1007, dv_code15_mv 1448, t_wl_sae_min_ps 404.5, kick_max_mv 547.5, t_pre_ns 0.9166, t_write_ns 0.3642, t_sae_code15_ns 2.465, t_pre_idle_extra_ps 1.601, p_timer_uw 90.23, sae_early 0 |
+| ff_1v98_70c | met | first_fail_code 9, chosen_code 13, dv_chosen_mv 931.8, dv_code0_mv 0.1813, dv_code15_mv 1111, t_wl_sae_min_ps 419, kick_max_mv 561.4, t_pre_ns 0.9499, t_write_ns 0.3852, t_sae_code15_ns 2.559, t_pre_idle_extra_ps -3.234, p_timer_uw 93.48, sae_early 0 |
+| ff_rc_high | met | first_fail_code 9, chosen_code 13, dv_chosen_mv 931.8, dv_code0_mv 0.1813, dv_code15_mv 1111, t_wl_sae_min_ps 419, kick_max_mv 561.4, t_pre_ns 0.9499, t_write_ns 0.3852, t_sae_code15_ns 2.559, t_pre_idle_extra_ps -3.234, p_timer_uw 93.48, sae_early 0 |
+| ss_rc_low | met | first_fail_code 5, chosen_code 9, dv_chosen_mv 997.5, dv_code0_mv 0.01598, dv_code15_mv 1436, t_wl_sae_min_ps 934, kick_max_mv 401.3, t_pre_ns 2.056, t_write_ns 0.8612, t_sae_code15_ns 5.454, t_pre_idle_extra_ps 0.3756, p_timer_uw 56.79, sae_early 0 |
 
 ## column
 
 | crossing | result | figures |
 |---|---|---|
-| tt_1v62_0c | met | errors 0, dv_sae_mv 840.5, t_pre_ns 0.4275, t_write_ns 0.1376, t_flip_ns 0.1847, t_sae_q_ns 0.5152, half_bl_min_v 0.2191 |
-| tt_1v62_70c | met | errors 0, dv_sae_mv 785.2, t_pre_ns 0.4164, t_write_ns 0.1669, t_flip_ns 0.1998, t_sae_q_ns 0.5306, half_bl_min_v 0.3027 |
-| tt_1v98_0c | met | errors 0, dv_sae_mv 1617, t_pre_ns 0.297, t_write_ns 0.1084, t_flip_ns 0.1249, t_sae_q_ns 0.3583, half_bl_min_v 0.02079 |
-| tt_1v98_70c | met | errors 0, dv_sae_mv 1454, t_pre_ns 0.2921, t_write_ns 0.1367, t_flip_ns 0.1403, t_sae_q_ns 0.3849, half_bl_min_v 0.08323 |
-| ss_1v62_0c | met | errors 0, dv_sae_mv 538.5, t_pre_ns 0.539, t_write_ns 0.1603, t_flip_ns 0.2235, t_sae_q_ns 0.6397, half_bl_min_v 0.5641 |
-| ss_1v62_70c | met | errors 0, dv_sae_mv 530.3, t_pre_ns 0.5012, t_write_ns 0.1935, t_flip_ns 0.2405, t_sae_q_ns 0.6591, half_bl_min_v 0.6374 |
-| ss_1v98_0c | met | errors 0, dv_sae_mv 1312, t_pre_ns 0.3987, t_write_ns 0.1242, t_flip_ns 0.1488, t_sae_q_ns 0.426, half_bl_min_v 0.1218 |
-| ss_1v98_70c | met | errors 0, dv_sae_mv 1144, t_pre_ns 0.3992, t_write_ns 0.1559, t_flip_ns 0.1681, t_sae_q_ns 0.4588, half_bl_min_v 0.2466 |
-| ff_1v62_0c | met | errors 0, dv_sae_mv 1161, t_pre_ns 0.3223, t_write_ns 0.1165, t_flip_ns 0.1503, t_sae_q_ns 0.4257, half_bl_min_v 0.05669 |
-| ff_1v62_70c | met | errors 0, dv_sae_mv 1046, t_pre_ns 0.3058, t_write_ns 0.1408, t_flip_ns 0.1619, t_sae_q_ns 0.443, half_bl_min_v 0.1175 |
-| ff_1v98_0c | met | errors 0, dv_sae_mv 1815, t_pre_ns 0.2474, t_write_ns 0.09263, t_flip_ns 0.1038, t_sae_q_ns 0.3048, half_bl_min_v -0.02477 |
-| ff_1v98_70c | met | errors 0, dv_sae_mv 1685, t_pre_ns 0.2421, t_write_ns 0.116, t_flip_ns 0.1149, t_sae_q_ns 0.3268, half_bl_min_v 0.006809 |
-| ff_rc_high | met | errors 0, dv_sae_mv 1685, t_pre_ns 0.2421, t_write_ns 0.116, t_flip_ns 0.1149, t_sae_q_ns 0.3268, half_bl_min_v 0.006809 |
-| ss_rc_low | met | errors 0, dv_sae_mv 538.5, t_pre_ns 0.539, t_write_ns 0.1603, t_flip_ns 0.2235, t_sae_q_ns 0.6397, half_bl_min_v 0.5641 |
+| tt_1v62_0c | met | errors 0, dv_sae_mv 821, t_pre_ns 0.4316, t_write_ns 0.1399, t_flip_ns 0.1884, t_sae_q_ns 0.5202, half_bl_min_v 0.2022 |
+| tt_1v62_70c | met | errors 0, dv_sae_mv 768.4, t_pre_ns 0.4193, t_write_ns 0.1685, t_flip_ns 0.2027, t_sae_q_ns 0.5357, half_bl_min_v 0.2935 |
+| tt_1v98_0c | met | errors 0, dv_sae_mv 1606, t_pre_ns 0.2989, t_write_ns 0.1091, t_flip_ns 0.1273, t_sae_q_ns 0.3613, half_bl_min_v 0.01731 |
+| tt_1v98_70c | met | errors 0, dv_sae_mv 1441, t_pre_ns 0.2938, t_write_ns 0.137, t_flip_ns 0.1425, t_sae_q_ns 0.3881, half_bl_min_v 0.07912 |
+| ss_1v62_0c | met | errors 0, dv_sae_mv 505.5, t_pre_ns 0.5453, t_write_ns 0.1639, t_flip_ns 0.228, t_sae_q_ns 0.6468, half_bl_min_v 0.555 |
+| ss_1v62_70c | met | errors 0, dv_sae_mv 503, t_pre_ns 0.5058, t_write_ns 0.1965, t_flip_ns 0.2451, t_sae_q_ns 0.6664, half_bl_min_v 0.6487 |
+| ss_1v98_0c | met | errors 0, dv_sae_mv 1294, t_pre_ns 0.4012, t_write_ns 0.1254, t_flip_ns 0.152, t_sae_q_ns 0.4297, half_bl_min_v 0.1108 |
+| ss_1v98_70c | met | errors 0, dv_sae_mv 1125, t_pre_ns 0.4012, t_write_ns 0.1564, t_flip_ns 0.1709, t_sae_q_ns 0.4626, half_bl_min_v 0.2402 |
+| ff_1v62_0c | met | errors 0, dv_sae_mv 1146, t_pre_ns 0.3257, t_write_ns 0.1182, t_flip_ns 0.1537, t_sae_q_ns 0.4296, half_bl_min_v 0.04984 |
+| ff_1v62_70c | met | errors 0, dv_sae_mv 1032, t_pre_ns 0.3082, t_write_ns 0.1419, t_flip_ns 0.1651, t_sae_q_ns 0.447, half_bl_min_v 0.111 |
+| ff_1v98_0c | met | errors 0, dv_sae_mv 1809, t_pre_ns 0.2488, t_write_ns 0.09285, t_flip_ns 0.1058, t_sae_q_ns 0.3073, half_bl_min_v -0.02481 |
+| ff_1v98_70c | met | errors 0, dv_sae_mv 1678, t_pre_ns 0.2434, t_write_ns 0.1158, t_flip_ns 0.117, t_sae_q_ns 0.3295, half_bl_min_v 0.005958 |
+| ff_rc_high | met | errors 0, dv_sae_mv 1678, t_pre_ns 0.2434, t_write_ns 0.1158, t_flip_ns 0.117, t_sae_q_ns 0.3295, half_bl_min_v 0.005958 |
+| ss_rc_low | met | errors 0, dv_sae_mv 505.5, t_pre_ns 0.5453, t_write_ns 0.1639, t_flip_ns 0.228, t_sae_q_ns 0.6468, half_bl_min_v 0.555 |
 
 ## sa_offset
 
 | crossing | result | figures |
 |---|---|---|
-| tt_1v62_0c | met | offset_mv 0.239, skew_mv 64.32 |
-| tt_1v62_70c | met | offset_mv 0.011, skew_mv 66.97 |
-| tt_1v98_0c | met | offset_mv 0.037, skew_mv 83.17 |
-| tt_1v98_70c | met | offset_mv 0.041, skew_mv 85.17 |
-| ss_1v62_0c | met | offset_mv 0.691, skew_mv 65.64 |
-| ss_1v62_70c | met | offset_mv 0.244, skew_mv 68.53 |
-| ss_1v98_0c | met | offset_mv 0.012, skew_mv 83.68 |
-| ss_1v98_70c | met | offset_mv 0.022, skew_mv 87.55 |
-| ff_1v62_0c | met | offset_mv 0.03, skew_mv 65.42 |
-| ff_1v62_70c | met | offset_mv 0.037, skew_mv 66.28 |
-| ff_1v98_0c | met | offset_mv 0.045, skew_mv 85.93 |
-| ff_1v98_70c | met | offset_mv 0.265, skew_mv 86.21 |
-| ff_rc_high | met | offset_mv 0.265, skew_mv 86.21 |
-| ss_rc_low | met | offset_mv 0.691, skew_mv 65.64 |
+| tt_1v62_0c | met | offset_mv 0.242, skew_mv 65.72 |
+| tt_1v62_70c | met | offset_mv 0.011, skew_mv 67.42 |
+| tt_1v98_0c | met | offset_mv 0.042, skew_mv 82.19 |
+| tt_1v98_70c | met | offset_mv 0.046, skew_mv 84.19 |
+| ss_1v62_0c | met | offset_mv 0.703, skew_mv 64.45 |
+| ss_1v62_70c | met | offset_mv 0.271, skew_mv 67.87 |
+| ss_1v98_0c | met | offset_mv 0.013, skew_mv 81.24 |
+| ss_1v98_70c | met | offset_mv 0.025, skew_mv 86.58 |
+| ff_1v62_0c | met | offset_mv 0.035, skew_mv 64.45 |
+| ff_1v62_70c | met | offset_mv 0.041, skew_mv 64.94 |
+| ff_1v98_0c | met | offset_mv 0.052, skew_mv 82.1 |
+| ff_1v98_70c | met | offset_mv 0.057, skew_mv 84.12 |
+| ff_rc_high | met | offset_mv 0.057, skew_mv 84.12 |
+| ss_rc_low | met | offset_mv 0.703, skew_mv 64.45 |
 
 ## wtp
 

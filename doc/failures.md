@@ -838,3 +838,78 @@ taking one means running the trim bench at every corner, `make mismatch` at tt, 
 `make tracking`, the model records, the crossings, `make power-groups` and CI again, which
 did not fit after the CI run of commit db48d9b. The cut gates of size 2 are the next step,
 and they put the knee within codes 3 to 9 on all 60 samples.
+
+## Kit cells inside a listed schematic kept the kit's SPICE
+
+Listing every kit cell with `parasitics = "c"` gave the extracted layout only to the kit
+cells that a deck or the netlists it includes place. The sign-off added the kit's SPICE
+for the kit cells inside `sopc_timing`, which was a listed cell with a schematic, and
+ngspice took whichever definition came first, so the timer's gates were extracted only
+where the logic happened to place the same cell. The first run on the new count (top at
+tt on commit 02ea211) drew 342.9 uW, and a resynthesis of the logic changed which of the
+timer's gates were extracted, which moved the knee of the whole circuit by up to five
+codes. `sopc_timing` is now included by the top netlist, the trim bench and the model
+bench instead of being listed, and `tests/test_kit_cells.py` fails on a listed schematic
+that places a kit cell. With the timer extracted too, the design of 02ea211 drew 348.9 uW
+at tt (`signoff sim benches/top_groups.toml top_groups --corner tt --at vdd=1.8` on that
+design with the timer included: array 93.5, column 43.1, timer 73.0, replica and delay
+line 9.9, word line drivers 16.5, logic 112.9 uW, 0 errors, code 9, 4.16 ns).
+
+## Power on the extracted kit cells
+
+On the kit's SPICE the logic group drew 68.1 uW, and with its cells extracted 112.9 uW,
+since every dfrtp_1 clocked costs about 65 fJ a cycle and every idle dlclkp_1 27 fJ
+(single cells in ngspice at tt, extracted). The row register clocked eight of its sixteen
+flops and two of its four clock gates on every access. Three attempts on this count:
+
+1. The row address and a valid bit in five dlrtn latches that open while CLK is low,
+   with the row decoded behind them. Taken: the logic group fell to 91.5 uW and the macro
+   to 328.1 uW (top_groups at tt on commit 4624c57, 0 errors, code 11, 4.14 ns), and
+   ROW now settles before the edge.
+2. WLEN split into one line for each half of the driver column, each from an and2_4
+   gated by a new logic output that names the half, so an access charges eight drivers
+   and half the wire. The timer fell by about 7 uW (321.7 uW for the macro at tt), but
+   the and2_4 narrowed the word line pulse, and the trim bench put the knee at codes 9,
+   6, 12, 6 and 14 (tt, ss, ff, sf, fs), a spread of eight codes that the range of the
+   row `knee` cannot hold. Not taken.
+3. Smaller drivers: clkbuf_2 on the macro's clock, buf_2 on SAE and WDEN, nand2_1 on the
+   read selects and and2_2 on the write selects. The macro fell by 4.2 uW to 324.0 uW at
+   tt, but the read at ss took 7.03 ns (top at ss, 1.62 V, 0 C), past the 7 ns row. Not
+   taken.
+
+Two steps toward the first attempt were measured and dropped. Latching HSEL, RD, WR and
+DIN as well took the logic alone to 83 uW (a logic-only bench of the netlist with its
+output loads at tt), but HSEL then moved in the low phase while RD and WR still held the
+last access, which pulsed the other half's column selects, and the data latch, opened by
+WE, took D of the following read whenever WE and D changed together at the falling edge,
+so the column line drivers drove the lines twice in a cycle. The macro drew only 9 uW
+less. Gating the column selects with CLK instead toggled them on every access and cost
+more than it saved. Both were whole-circuit runs at tt with a supply for each block, on
+the kit cells as the sign-off supplied them before the timer was included.
+
+The same kind of split of the design of commit 02ea211 puts the rest in the bitline
+restore (about 50 uW, of which about 35 uW restore the written and half-selected columns,
+each bitline about 28 fF with its sixteen access junctions), the sense amplifiers (about
+39 uW, 156 fJ a read in the StrongARM core of each in a bench of one amplifier), the
+column line drivers (about 30 uW, the swing of the CLA write on eight lines of about
+25 fF) and the word lines (16.5 uW). The trim bench with a supply for each part of the
+extracted timer, on the variant of the second attempt, put about 40 uW in its gates and
+stages beside its lines. The row stays
+on `signoff/pending` with its best figure.
+
+## Knee on the extracted kit cells
+
+The extracted cut gates (buf_1, nor2_1, a31o_1, buf_8) lengthen the word line pulse at
+every code, and the trim bench put the knee at codes 5, 3, 7, 1 and 8 (tt, ss, ff, sf,
+fs), below the row `knee` at sf. The match stage now sits at code 4 instead of 2, which
+delays RMATCH by two units of the trimmed stage and moves the knee up by two codes at
+every corner: 7, 5, 9, 3 and 10. Code 3 left sf at code 2.
+
+With the match stage at code 4, `make tracking` moved the knee at tt from code 5 at
+1.62 V, 0 C to code 9 at 1.98 V, 70 C, so the code found cold (9) gives 0.9 mV hot. With
+code 2 the knee moved from 4 to 7 (trim at both extremes on the design of commit 02ea211
+with the timer included) and the code found cold held 512.8 mV hot. A second buf_1 in the
+cut with the match stage at code 8 lengthened the pulse by about nine codes at tt and
+still moved the knee four codes between the extremes, so the cut's kit gates and the
+stages do not follow each other over supply and temperature closely enough for the
+fourth code. The miss stands on `signoff/pending` (`trim_tracking`).

@@ -194,9 +194,8 @@ built yet, the case stands on ``signoff/pending``.
        fifth faster. The top bench starts its pattern on CAL_DONE, stops the run after
        it, and plays 32 accesses instead of 40. A profile shows 0.17 s a time point,
        set by 33,000 equations and 0.76 MB for each kit transistor, so four runs fit at
-       once and each takes 30 to 55 minutes. The clean-clone CI run of commit db48d9b
-       took 78 minutes, inside its limit of 120 but over the 75 asked for, and the case
-       stands on ``signoff/pending`` (``ci_run_time``).
+       once and each takes 30 to 55 minutes. The CI run that landed commit 82662cf
+       took 56 minutes, inside the 75 asked for.
      - The README gives every bench's run time from the CI run on a clean clone.
    * - R16
      - A read mux opened at the sense edge leaves about 2 fF on each latch input
@@ -264,17 +263,17 @@ built yet, the case stands on ``signoff/pending``.
        RMATCH and SAEIN come from two independent chains.
      - serious
      - RDONE passes one buffer to two stages of one kind, each a copy of the cell's read
-       stack discharging a node that switched gates load: the match stage, held at code 2,
+       stack discharging a node that switched gates load: the match stage, held at code 4,
        gives RMATCH, and the trimmed stage gives SAEIN, so only the two stages set the
-       pulse under mismatch. A code adds one unit of gate, 8.2 ps at tt and 11.4 ps at ss,
-       which puts the nominal knee at code 4 (ss) to 9 (fs). The trim bench loads its word
+       pulse under mismatch. A code adds one unit of gate, 8.4 ps at tt and 11.7 ps at ss,
+       which puts the nominal knee at code 3 (sf) to 10 (fs). The trim bench loads its word
        line with the extracted 37.8 fF.
      - ``make mismatch`` (20 samples at tt, ss and ff, ``doc/tracking.md``): every sample
-       found a failing code, none clamped, at least 439 mV at the chosen code, and a knee
-       spread of 4, 6 and 3 codes. The own row ``knee`` holds the first failing code of
+       found a failing code, none clamped, at least 697 mV at the chosen code, and a knee
+       spread of 3, 5 and 3 codes. The own row ``knee`` holds the first failing code of
        the trim bench between 3 and 11 at every corner, and the planted fault
        ``rmatch_second_chain`` is caught by its copy at tt, ``knee_tt``. The spread at
-       ss and its two samples below code 3 stand on ``signoff/pending``
+       ss and its sample below code 3 stand on ``signoff/pending``
        (``trim_range_mismatch``).
    * - R22
      - The 0.5 um kit delay gates of the timer were no slower at ss than at tt, so the ss
@@ -290,7 +289,12 @@ built yet, the case stands on ``signoff/pending``.
    * - R23
      - The periphery ran without wire loads and the kit cells without junction areas.
      - serious
-     - The wire estimates of R19, and the timer on own devices. The logic's kit cells
-       still switch no junction capacitance, which the README and datasheet state with the
-       power figures.
+     - The wire estimates of R19, the timer's delays on own devices, and every kit cell
+       as its extracted layout (R24).
      - The rows ``power`` and ``access``.
+   * - R24
+     - With every kit cell extracted, the macro drew 348.9 uW at tt and the knee fell to
+       code 1 at sf.
+     - serious
+     - Row address latched while CLK is low, match stage at code 4.
+     - ``power_kit_layouts`` and ``knee``, 328.1 uW pending.

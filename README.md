@@ -55,24 +55,26 @@ write driver serve a pair of columns.
 
 The macro buffers its own clock: a clkbuf_4 inside `sopclasram` drives the clock pins of
 `sopc_ctrl` and `sopc_timing`, so the CLK pin carries about 6.1 fF. An access is timed by
-`sopc_timing` inside the high phase of CLK. `sopc_ctrl` gives ACC_NEXT, the access that
-the coming edge takes, and a kit latch clock gate in the timer makes START from CLK and
-ACC_NEXT, so an access after an idle cycle starts at the edge as one after an access does.
-Precharge runs for four stages of `sopc_timer_stage` after START, a stacked inverter of
-0.15 um devices that slows with the corner (PRE_N returns 1.15 ns after CLK at tt and
-1.85 ns at ss in the trim bench), while the CL drivers hold every column line low. CLEN
+`sopc_timing` inside the high phase of CLK. `sopc_ctrl` latches the row address while
+CLK is low, so ROW settles before the edge, and registers RD, WR, HSEL and DIN at the
+edge. It also gives ACC_NEXT, the access that the coming edge takes, and a kit latch clock
+gate in the timer makes START from CLK and ACC_NEXT, so an access after an idle cycle
+starts at the edge as one after an access does. Precharge runs for four stages of
+`sopc_timer_stage` after START, a stacked inverter of 0.15 um devices that slows with the
+corner (PRE_N returns 1.27 ns after CLK at tt and 2.06 ns at ss in the trim bench), while
+the CL drivers hold every column line low. CLEN
 follows the registered access (RD or WR), so the column lines are driven from the first
 access of a burst and float from the edge of the first idle cycle, and CLEN does not
 toggle between accesses. A read then raises RWL, the replica bitline trips RDONE, and RDONE passes one
 buffer to two stages of one kind in `sopc_delay_line`, each a copy of the cell's read
 stack discharging a node loaded by four switched gates of 1, 2, 4 and 8 units. The
-trimmed stage takes the code and gives SAEIN, and the match stage, held at code 2, gives
+trimmed stage takes the code and gives SAEIN, and the match stage, held at code 4, gives
 RMATCH. RMATCH raises WLEN and SAEIN ends it, so the two stages alone set the pulse, and
-each code adds one unit of gate (8.2 ps at tt in the model bench). SAE rises only after WLEN has been low for two
+each code adds one unit of gate (8.4 ps at tt in the model bench). SAE rises only after WLEN has been low for two
 small inverters, when every word line is below 0.3 V, so the StrongARM latch decides on a
 frozen bitline differential through the still conducting read mux, and resolves into an
-output latch that RSTB clears. A write raises WLEN and WDEN for three timer stages (0.50 ns
-at tt and 0.78 ns at ss in the trim bench, at least three flip times of the cell at ss and
+output latch that RSTB clears. A write raises WLEN and WDEN for three timer stages (0.55 ns
+at tt and 0.86 ns at ss in the trim bench, at least three flip times of the cell at ss and
 sf), and the selected column lines follow the data.
 
 After reset, `sopc_ctrl` writes 0x55 and 0xAA to the two words of row 0 and reads both
@@ -188,10 +190,13 @@ each trim bit and 30 fF from the clock buffer to the logic and the timer
 (`python3 circuits/gen_top.py --wires`). The kit's SPICE of sky130_fd_sc_hd has W and L
 alone, so every kit cell that the macro or a bench places is listed in
 `signoff/sopclasram.toml` with `parasitics = "c"`, and the sign-off simulates it as its
-layout extracted by Magic, with junction areas and the cell's own wiring. The logic, the
-clock buffer and the timer's gates switch that capacitance in every bench, and
-`tests/test_kit_cells.py` fails when a placed kit cell is missing from the list. The
-timer's delays are own devices with junction areas.
+layout extracted by Magic, with junction areas and the cell's own wiring. The sign-off
+gives a kit cell inside a listed schematic the kit's SPICE instead, so `sopc_timing`,
+which places kit gates, is included by the top netlist, the trim bench and the model
+bench and not listed. The logic, the clock buffer and the timer's gates switch that
+capacitance in every bench, and `tests/test_kit_cells.py` fails when a placed kit cell is
+missing from the list or a listed schematic places one. The timer's delays are own
+devices with junction areas.
 
 ### Model and logic bench
 
@@ -233,7 +238,7 @@ are ever unknown from the fall of RST_N on, with CE, WE, A and D unknown until C
 | `make tracking` | trim calibrated at one end of the supply and temperature range and read at the other, in `doc/tracking.md` |
 | `make mismatch` | 20 fixed-seed mismatch samples of the trim bench at tt, ss and ff, typed by `tools/mismatch.py` into tables for `doc/tracking.md` |
 | `make power-groups` | power of the array, column, timer, replica and delay lines, word line drivers and logic at tt |
-| `make logic-power` | power of the logic and its clock buffer item by item on the power window, from a gate-level Icarus run of the Yosys netlist inside the model and OpenSTA's `report_power` at tt, with each output loaded by its wire estimate and receivers; a Liberty estimate, which carries the junction capacitance that the kit's SPICE of the logic lacks, so it reads higher than the SPICE group |
+| `make logic-power` | power of the logic and its clock buffer item by item on the power window, from a gate-level Icarus run of the Yosys netlist inside the model and OpenSTA's `report_power` at tt, with each output loaded by its wire estimate and receivers; a Liberty estimate, 89.9 uW on commit 4624c57 where the logic group of `make power-groups` drew 91.5 uW |
 | `make model-corners` | the model bench at tt, ss, ff, sf and fs, one after another, and a table of its figures |
 | `make model-records` | the model bench at 1.98 V, 70 C and 1.62 V, 0 C at tt, ss and ff, and the differential that the code found at one point gives at the other, in `doc/datasheet.md` |
 
@@ -255,75 +260,61 @@ that failed is on `signoff/pending`.
 
 ## Results
 
-The power row fails with every kit cell as its extracted layout. On that count the top
-bench at tt drew 342.9 uW against the 300 uW limit (`signoff sim signoff/sopclasram.toml
-top --corner tt`, 0 errors, code 11, first failing code 7, 3.90 ns, dv at SAE 675.6 mV),
-and `make power-groups` put the logic with its clock buffer at 112.7 uW, where the kit's
-SPICE gave 68.1 uW (array 92.7, column 43.5, timer 67.7, replica and delay line 10.1,
-word line drivers 16.5 uW). The power rows `power` and `power_kit_layouts` stand on
-`signoff/pending`. The tables below are runs on the kit's SPICE, before that count.
+The whole-circuit figures below come from `signoff sim signoff/sopclasram.toml top` at
+ss, ff, sf, fs and tt at 1.3 V on commit 4624c57, whose circuits commit 82662cf keeps, and
+at tt from `make power-groups` on the same commit (the `top_groups` bench, the same
+netlist with a supply for each group), with the array and every kit cell as their
+extracted layouts and the periphery as schematic transistors (the logic as its
+sky130_fd_sc_hd netlist), on the 36-cycle pattern and `bypass=1`. The row of access
+times on the kit's SPICE is the CI run of commit db48d9b, before the extracted count.
 
-The whole-circuit figures below come from the clean-clone CI run of commit db48d9b
-(`signoff run signoff/sopclasram.toml`, Run times below), with the array as its extracted
-layout and the periphery and logic as schematic transistors (the logic as its
-sky130_fd_sc_hd netlist), on the 36-cycle pattern and `bypass=1`. The row of access times
-with two delay lines is the CI run of commit 1f8a54a, before the one chain.
-
-| row (top, extracted array) | limit | tt | ss | ff | sf | fs | tt, 1.3 V |
+| row (top, extracted array and kit cells) | limit | tt | ss | ff | sf | fs | tt, 1.3 V |
 |---|---|---|---|---|---|---|---|
 | pattern errors (`top.errors`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| calibration code, first failing code | reported | 11, 7 | 9, 5 | 13, 9 | 9, 5 | 13, 9 | 10, 6 |
-| access time (ns) | 7 max | 3.60 | 5.61 | 2.76 | 4.70 | 4.50 | 8.03 (no limit) |
-| access time, two delay lines (ns) | | 4.23 | 6.56 | 3.22 | 5.50 | 5.31 | 9.32 |
-| slowest read (idle cycles before it) | reported | 3 (3) | 3 (3) | 3 (3) | 5 (0) | 3 (3) | 3 (3) |
-| access after an access (ns) | reported | 3.59 | 5.59 | 2.75 | 4.70 | 4.49 | 8.00 |
-| dv at SAE (mV) | 100 min | 535.1 | 445.0 | 664.1 | 644.2 | 366.2 | 350.3 |
-| power (uW) | 300 max, tt | 291.1 | 228.8 | 375.7 | 221.0 | 244.5 | 143.6 |
+| calibration code, first failing code | reported | 11, 7 | 9, 5 | 13, 9 | 7, 3 | 14, 10 | 9, 5 |
+| access time (ns) | 7 max | 4.14 | 6.54 | 3.13 | 5.42 | 5.21 | 9.40 (no limit) |
+| access time on the kit's SPICE (ns) | | 3.60 | 5.61 | 2.76 | 4.70 | 4.50 | 8.03 |
+| slowest read (idle cycles before it) | reported | 3 (3) | 3 (3) | 2 (1) | 3 (3) | 3 (3) | 3 (3) |
+| access after an access (ns) | reported | 4.13 | 6.53 | 3.13 | 5.42 | 5.20 | 9.36 |
+| dv at SAE (mV) | 100 min | 719.9 | 799.8 | 775.8 | 853.0 | 481.4 | 608.3 |
+| power (uW) | 300 max, tt | 328.1 | 260.8 | 418.1 | 250.9 | 275.7 | 164.0 |
 
-The slowest read is numbered among the pattern's reads: read 3 follows three idle cycles,
-and read 5 is a read of the alternating part after a write to another row. Since START
-comes from the clock gate, a read after idle cycles is within 25 ps of one after an
-access at every corner. The word line now rises about 0.2 ns after RDONE instead of
-0.9 ns behind a second delay line, which took 0.6 ns to 1.0 ns off every read; the read at
-ss has 1.39 ns to spare against the 7 ns row.
+The power row fails at tt, 28.1 uW over its limit, and stands on `signoff/pending` with the
+own row `power_kit_layouts`, which holds the same figure. Every other row of the whole
+circuit holds at every corner. The slowest read is numbered among the pattern's reads:
+read 3 follows three idle cycles and read 2 one. Since START comes from the clock gate, a
+read after idle cycles is within 15 ps of one after an access at every corner (43 ps at
+1.3 V). The extracted count slowed every read by 0.4 ns to 0.9 ns, and the read at ss has
+0.46 ns to spare against the 7 ns row.
 
 Power is judged at tt on the full count: a wire estimate on every periphery line, the
-macro's own clock buffer on VDD, and a window of 16 cycles that alternate a write with a
-read, each to a new row. In the runs of this table the kit cells came from the kit's
-SPICE, so the logic group leaves out its junction capacitance. `make power-groups` splits it with
-a supply for each group (`top_groups` at tt, `bypass=1`, 0 errors in each run):
+macro's own clock buffer on VDD, every kit cell as its extracted layout, and a window of
+16 cycles that alternate a write with a read, each to a new row. `make power-groups`
+splits it with a supply for each group (`top_groups` at tt, `bypass=1`, 0 errors in each
+run):
 
-| group | contents | 823351a, earlier count (uW) | ef1fa95 (uW) | d00eadc (uW) | 3326c7f (uW) |
-|---|---|---|---|---|---|
-| array | cells, precharge, CL drivers, write select gates | 92.8 | 93.8 | 85.1 | 89.5 |
-| column | write drivers, read mux, sense amplifiers, read select gates, search gates | 42.9 | 50.7 | 44.8 | 43.7 |
-| timer | `sopc_timing` | 86.1 | 95.6 | 63.4 | 63.6 |
-| replica and delay lines | `sopc_replica` and the delay line (two lines before 3326c7f) | 17.3 | 17.3 | 17.3 | 10.1 |
-| word line drivers | 16 `sopc_wl_driver` | 16.1 | 16.0 | 15.5 | 16.2 |
-| logic | `sopc_ctrl`, and from ef1fa95 the macro's clock buffer | 42.8 | 80.9 | 68.1 | 68.1 |
-| total | | 298.0 | 354.3 | 294.3 | 291.2 |
+| group | contents | 3326c7f, kit's SPICE (uW) | 02ea211, extracted (uW) | 4624c57, extracted (uW) |
+|---|---|---|---|---|
+| array | cells, precharge, CL drivers, write select gates | 89.5 | 93.5 | 93.3 |
+| column | write drivers, read mux, sense amplifiers, read select gates, search gates | 43.7 | 43.1 | 43.3 |
+| timer | `sopc_timing` | 63.6 | 73.0 | 73.1 |
+| replica and delay line | `sopc_replica` and `sopc_delay_line` | 10.1 | 9.9 | 10.5 |
+| word line drivers | 16 `sopc_wl_driver` | 16.2 | 16.5 | 16.5 |
+| logic | `sopc_ctrl` and the macro's clock buffer | 68.1 | 112.9 | 91.5 |
+| total | | 291.2 | 348.9 | 328.1 |
 
-Commit 823351a is the design before the full count, on the earlier window that changed
-the row on every second cycle and with the clock pins charged by the bench. Commit ef1fa95
-is the full count with the timer on own stages. Commit d00eadc added the last of the cuts
-below, and commit 3326c7f is the one-chain delay line of the design now (code 11, 3.60 ns
-of access at tt in that run). The cuts between ef1fa95 and d00eadc, each measured on its
-own (`doc/failures.md`):
-
-| step | saving at tt (uW) | measured by |
-|---|---|---|
-| CLEN follows the registered access and stays high through a burst | 29.9 | `make power-groups` |
-| row register clocked in groups of four, reset synchroniser on the search clock, search logic still after CAL_DONE | 14.3 | `make power-groups` |
-| lighter gate loads on WLEN, PRE_N and WDEN, read select on nand2_2 | 7.4 | `make power-groups` |
-| Q pins under their slices, the search reading Q through gates that CAL_DONE closes | 8.4 | `make power-groups` |
-
-The one chain took 7.2 uW off the delay lines, and its longer step gave 4.4 uW back in
-the array, where four codes above the knee now leave the bitlines about 540 mV apart.
-The macro still lacks the 10% (270 uW) that the routed clock tree needs
-(`power_margin` and `clock_tree_race` on `signoff/pending`). A split by block of the same window put the
-bitline restore through the precharge devices at 44.5 uW, the column line drivers at
-30.4 uW and the sense amplifiers with their outputs at 45.9 uW, mostly the swings of the
-CLA write and of the read outputs (`doc/failures.md`, Power margin for the clock tree).
+Commit 3326c7f is the one-chain delay line on the kit's SPICE of the kit cells. The
+column 02ea211 is that design with every kit cell extracted and the timer included by the
+benches (run on a copy, `doc/failures.md`), and 4624c57 is the design now, with the row
+address latched while CLK is low. The extracted count added 44.8 uW to the logic and
+9.4 uW to the timer, whose kit gates carry their junctions and wiring, and the latched row
+address took 21.4 uW back from the logic. The three attempts on this count, the two that
+were not taken among them, are in `doc/failures.md` (Power on the extracted kit cells). The
+rest goes to the bitline restore (about 50 uW, most of it the written and half-selected
+columns of the writes), the sense amplifiers (about 39 uW), the column line drivers (about
+30 uW), the timer's lines and gates, and the word lines. The macro also lacks the 10%
+(270 uW) that the routed clock tree needs (`power_margin` and `clock_tree_race` on
+`signoff/pending`).
 
 The bitcell rows come from `signoff sim signoff/sopclasram.toml BENCH --corner C` on the
 schematic bitcell with 50 fixed-seed samples, and leakage from `signoff run
@@ -346,26 +337,27 @@ so three sigma of offset stays under half of it.
 
 The trim design bench sweeps one column over all 16 codes with CALRD high (schematic,
 every code in `doc/tracking.md`). The code that its search picks matches the whole circuit
-at tt, sf and fs, and is one code lower at ss and ff.
+at every corner.
 
-| trim (schematic, CI run of commit db48d9b) | tt | ss | ff | sf | fs |
+| trim (schematic, `signoff sim` on commit 4624c57) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| first failing code, code chosen (row `knee`, 3 to 11) | 7, 11 | 4, 8 | 8, 12 | 5, 9 | 9, 13 |
-| dv at the chosen code (mV) | 624 | 561 | 663 | 778 | 470 |
-| word line below 0.3 V to SAE (ps, row `wl_cut`) | 402 | 670 | 312 | 594 | 470 |
-| write pulse (ns) | 0.50 | 0.78 | 0.36 | 0.70 | 0.62 |
-| CLK to the end of precharge (ns) | 1.15 | 1.85 | 0.87 | 1.55 | 1.45 |
-| CLK to SAE at code 15 (ns) | 2.88 | 4.54 | 2.20 | 3.83 | 3.54 |
-| precharge start after an idle cycle, less after a read (ps, row `pre_idle`) | -2.0 | 0.5 | -0.6 | -3.5 | 1.4 |
+| first failing code, code chosen (row `knee`, 3 to 11) | 7, 11 | 5, 9 | 9, 13 | 3, 7 | 10, 14 |
+| dv at the chosen code (mV) | 882 | 998 | 932 | 1211 | 635 |
+| word line below 0.3 V to SAE (ps, row `wl_cut`) | 554 | 934 | 419 | 803 | 665 |
+| write pulse (ns) | 0.55 | 0.86 | 0.39 | 0.76 | 0.66 |
+| CLK to the end of precharge (ns) | 1.27 | 2.06 | 0.95 | 1.72 | 1.59 |
+| CLK to SAE at code 15 (ns) | 3.40 | 5.45 | 2.56 | 4.55 | 4.21 |
+| precharge start after an idle cycle, less after a read (ps, row `pre_idle`) | -1.8 | 0.4 | -3.2 | 0.8 | -0.3 |
 
-The write pulse is at least three flip times of the cell (0.224 ns at ss and 0.176 ns at
-sf in the column bench). The planted fault `start_from_registered_access` puts START back
-on CLK and a registered access, and moves the precharge start after an idle cycle by about
-180 ps. The planted fault `rmatch_second_chain` takes RMATCH from RDONE through a buffer of
-its own in place of the match stage, so code 0 already passes and the trim bench at tt
-finds no failing code (row `knee_tt`). The knee sits three codes or more inside the range
-at every corner on the nominal circuit; its spread under mismatch is R21
-(`trim_range_mismatch` on `signoff/pending`).
+The write pulse is at least three flip times of the cell (0.228 ns at ss and 0.179 ns at
+sf in the column bench on commit 82662cf). The planted fault `start_from_registered_access` puts START back
+on CLK and a registered access, and moves the precharge start after an idle cycle past
+the 50 ps of the row `pre_idle_tt`. The planted fault `rmatch_second_chain` takes RMATCH from RDONE through a
+buffer of its own in place of the match stage, so code 0 already passes and the trim bench
+at tt finds no failing code (row `knee_tt`). The knee sits at code 3 at sf, at the bottom
+of the row `knee`, since the extracted cut gates lengthen the pulse there most, and the
+match stage at code 4 moves it up two codes at every corner from where code 2 left it; its
+spread under mismatch is R21 (`trim_range_mismatch` on `signoff/pending`).
 
 The real-number model takes its parameters from the `model` bench, which reads the trim
 bench's column slice at codes 15, 0, 3, 6, 9 and 12, then at the codes inside the knee, and
@@ -373,58 +365,58 @@ the sense amplifier's flip with CALRD high, all on the schematic, in about 3 min
 corner. The model then runs reset, the calibration search and a read in Icarus. Its access
 time is CLK to Q through half supply, and the whole circuit's is CLK to the last Q bit
 within 10% of its final level, on the extracted array. The table is `make model-corners`
-on commit 3326c7f; the model's delay line is the one chain's, RDONE to SAEIN, with a code 0
-delay of 0.204 ns and a step of 8.23 ps at tt. In the CI run of commit db48d9b the model's
-3.274 ns at tt stood 9.0% short of the whole circuit's 3.597 ns, inside the 15% of the goal
-`model_error_pct`, and it runs 8.5% to 9.3% short at the other corners.
+on commit 4624c57; the model's delay line is the one chain's, RDONE to SAEIN, with a code 0
+delay of 0.209 ns and a step of 8.38 ps at tt. The model's 3.79 ns at tt stands 8.5% short
+of the whole circuit's 4.14 ns (`make power-groups` on commit 4624c57), inside the 15% of
+the goal `model_error_pct`, and it runs 7.6% to 8.6% short at the other corners.
 
-| model (`make model-corners`, commit 3326c7f) | tt | ss | ff | sf | fs |
+| model (`make model-corners`, commit 4624c57) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| access time, model (ns) | 3.27 | 5.12 | 2.50 | 4.30 | 4.12 |
-| access time, whole circuit (ns, CI run of commit db48d9b) | 3.60 | 5.61 | 2.76 | 4.70 | 4.50 |
-| code chosen, first failing code, model | 11, 7 | 9, 5 | 12, 8 | 8, 4 | 13, 9 |
-| dv at SAE at the chosen code, model (mV) | 467 | 403 | 406 | 388 | 368 |
-| CLK to RWL (ns) | 1.46 | 2.34 | 1.10 | 1.94 | 1.85 |
-| replica, RWL to RDONE (ns) | 0.105 | 0.167 | 0.076 | 0.129 | 0.142 |
-| delay line at code 0, RDONE to SAEIN (ns) | 0.204 | 0.310 | 0.155 | 0.249 | 0.264 |
-| delay line step (ps, row `dl_step` at tt) | 8.23 | 11.4 | 6.55 | 9.35 | 9.78 |
-| SAEIN to word line below 0.3 V (ns) | 0.592 | 0.884 | 0.466 | 0.790 | 0.707 |
-| SAEIN to SAE (ns) | 0.993 | 1.55 | 0.776 | 1.38 | 1.17 |
-| SAE to Q (ns) | 0.421 | 0.649 | 0.308 | 0.531 | 0.564 |
-| threshold with CALRD high (mV) | 75.3 | 66.3 | 86.5 | 64.7 | 68.6 |
+| access time, model (ns) | 3.79 | 6.04 | 2.86 | 5.01 | 4.78 |
+| access time, whole circuit (ns, top on commit 4624c57) | 4.14 | 6.54 | 3.13 | 5.42 | 5.21 |
+| code chosen, first failing code, model | 11, 7 | 9, 5 | 13, 9 | 8, 4 | 14, 10 |
+| dv at SAE at the chosen code, model (mV) | 441 | 150 | 478 | 101 | 274 |
+| CLK to RWL (ns) | 1.69 | 2.75 | 1.26 | 2.23 | 2.15 |
+| replica, RWL to RDONE (ns) | 0.109 | 0.176 | 0.078 | 0.135 | 0.149 |
+| delay line at code 0, RDONE to SAEIN (ns) | 0.209 | 0.313 | 0.158 | 0.256 | 0.270 |
+| delay line step (ps, row `dl_step` at tt) | 8.38 | 11.7 | 6.68 | 9.30 | 9.97 |
+| SAEIN to word line below 0.3 V (ns) | 0.717 | 1.11 | 0.554 | 0.975 | 0.838 |
+| SAEIN to SAE (ns) | 1.27 | 2.04 | 0.972 | 1.78 | 1.50 |
+| SAE to Q (ns) | 0.423 | 0.654 | 0.310 | 0.532 | 0.565 |
+| threshold with CALRD high (mV) | 73.8 | 65.2 | 84.2 | 63.7 | 66.6 |
 
 The step lies inside the 8 ps to 20 ps that the architecture (section Budgets) plans at
 ss. The row `dl_step` holds it between 6 ps and 20 ps at tt, three quarters of the 8 ps
 that the trimmed stage is sized for, where the planted fault `dl_trim_bits_swapped`, which
-puts bit 0 on the eight-unit gate, gives 4.08 ps (model bench at tt on a patched copy).
+puts bit 0 on the eight-unit gate, gives a step below 6 ps (model bench at tt on a patched copy).
 The model's differential is a straight line that meets the threshold at the slice's knee
 and grows as the slice does between its two longest pulses, so it stays below the whole
-circuit's, since the slice jumps by a few hundred mV within a code at the knee.
+circuit's, since the slice jumps by a few hundred mV within a code at the knee. The
+model's slice puts the knee at sf one code above the trim bench's, at code 4.
 
 `make crossings` ran trim, column, sa_offset, wtp, rsnm and leak once at each of the 14
-crossings of process, supply, temperature and passives on commit db48d9b, and all 84 runs
-met their rows (`doc/crossings.md`). The trim runs and the other light benches ran as one
-`signoff sim` into `build/crossings` and the leak runs as a second one, whose folders were
-joined before `python3 tools/crossings.py --report-only` typed the record, since the leak
-runs hold 4.2 GB each and waited for the CI run's whole-circuit runs to end. The knee of the trim bench lies between
-codes 4 and 8 at every crossing. The timer's delays are ordered ff, tt, ss at both ends of
-the range: at 1.62 V, 0 C the end of precharge comes 1.15, 1.43 and 1.85 ns after CLK, the
-write pulse lasts 0.47, 0.60 and 0.78 ns, and SAE at code 15 rises 2.93, 3.56 and 4.54 ns
-after CLK, and at 1.98 V, 70 C the same figures are 0.87, 1.01 and 1.26 ns, 0.36, 0.46
-and 0.57 ns, and 2.21, 2.52 and 3.07 ns.
+crossings of process, supply, temperature and passives on commit 4624c57, and all 84 runs
+met their rows (`doc/crossings.md`), with three runs at a time beside the runs of `make
+power-groups`. The knee of the trim bench lies between codes 5 and 9 at every crossing.
+The timer's delays are ordered ff, tt, ss at both ends of the range: at 1.62 V, 0 C the end
+of precharge comes 1.27, 1.58 and 2.06 ns after CLK, the write pulse lasts 0.50, 0.66 and
+0.86 ns, and SAE at code 15 rises 3.44, 4.24 and 5.45 ns after CLK, and at 1.98 V, 70 C the
+same figures are 0.95, 1.11 and 1.39 ns, 0.39, 0.49 and 0.61 ns, and 2.56, 2.96 and
+3.64 ns.
 
 `make mismatch` runs 20 fixed-seed samples of the trim bench at tt, ss and ff on commit
-3326c7f (`doc/tracking.md`). Every one of the 60 samples found a failing code, none was
-clamped at code 15, and each gave at least 439 mV at the code that its search chose. The
-knee spread over 4 codes at tt (5 to 9), 6 at ss (1 to 7) and 3 at ff (7 to 10), where the
-two delay lines had spread it over 10 codes at tt. The spread at ss and its two samples
-below code 3 are `trim_range_mismatch` on `signoff/pending`.
+4624c57 (`doc/tracking.md`). Every one of the 60 samples found a failing code, none was
+clamped at code 15, and each gave at least 697 mV at the code that its search chose. The
+knee spread over 3 codes at tt (6 to 9), 5 at ss (2 to 7) and 3 at ff (8 to 11). The
+spread at ss and its one sample below code 3 are `trim_range_mismatch` on
+`signoff/pending`.
 
-A code found at one extreme of supply and temperature holds at the other: `make tracking`
-(trim at 1.98 V, 70 C and at 1.62 V, 0 C at tt, ss and ff, commit 3326c7f,
-`doc/tracking.md`) gave at least 177.8 mV in each direction, the weakest a code found cold
-and used hot at ss, and `make model-records` found no miss on the model. The misses are on
-`signoff/pending` with their causes and attempts.
+A code found at one extreme of supply and temperature does not always hold at the other:
+`make tracking` (trim at 1.98 V, 70 C and at 1.62 V, 0 C at tt, ss and ff, commit 4624c57,
+`doc/tracking.md`) gave at least 479.9 mV in five of the six cases, but the code found
+cold at tt is the hot knee and gives 0.9 mV there, and `make model-records` finds the same
+miss on the model (68 mV). It stands on `signoff/pending` as `trim_tracking`, with the
+other misses and their causes and attempts.
 
 The logic rows come from `signoff sim signoff/sopclasram.toml logic --corner tt`, on the
 model.
@@ -454,10 +446,13 @@ the detailed router's violation count, the core area and the cell count. The flo
 flow's reports.
 
 The SDC times the logic against the rest of the macro. CE, WE, A and D have 4 ns of setup
-at the pins and no hold time, RST_N keeps only a bound of half a period, and Q arrives
+and 0.5 ns of hold at the logic's clock port, since the row latches close only as their
+gate rises behind the clock tree, RST_N keeps only a bound of half a period, and Q arrives
 within the 7 ns access time. ROW, HSEL, DIN, RD and WR must settle before `sopc_timing`,
 clocked by the macro's clock buffer as the logic is, ends precharge and starts the access
-phase (design review, R8 and S2). CAL_CODE and CALRD must settle before RDONE, since they
+phase (design review, R8 and S2). ROW leaves latches that are open while CLK is low, so
+its paths are captured one edge later, and the latches' gate, an or2b of CLK and the
+inverted access enable, may see the enable settle up to 2 ns before the edge. CAL_CODE and CALRD must settle before RDONE, since they
 steer only the delay line and the skew of the sense amplifiers. ACC_NEXT must settle
 before the edge and hold 0.2 ns past it for the timer's clock gate, and RSTB within the
 cycle, since no access starts at the edge that raises it. The timer's delays are own
@@ -472,29 +467,35 @@ window must cover. The flow places no port buffers, and its clock tree synthesis
 tree for CLK alone, of clkbuf_4 and clkbuf_8, without delay buffers to balance the gated
 and the ungated registers (`CTS_ARGS` in `flow/sopc_ctrl/config.mk`). Each gated clock is
 a dlclkp that drives its registers directly: a dlclkp_4 for the search registers and the
-reset synchroniser, which stop once the search has ended, a dlclkp_2 for the data register,
-and a dlclkp_1 for the half select and for each of the four groups of four row flops.
+reset synchroniser, which stop once the search has ended, a dlclkp_2 for the data register
+and a dlclkp_1 for the half select.
 
-| figure (`make flow`, window on extracted kit cells) | limit | value |
+| figure (`make flow` on commit 4624c57) | limit | value |
 |---|---|---|
 | detailed routing violations (`flow.violations`) | 0 | 0 |
-| setup slack, slow (ns) | 0 min | 0.260 |
-| hold slack, slow (ns) | 0 min | 0.437 |
-| setup slack, fast (ns) | 0 min | 0.345 |
-| hold slack, fast (ns) | 0 min | 0.140 |
-| core area (um2) | reported | 5473 |
-| cells, without well taps and fillers | reported | 222 |
+| setup slack, slow (ns) | 0 min | 0.000 |
+| hold slack, slow (ns) | 0 min | 0.194 |
+| setup slack, fast (ns) | 0 min | 0.000 |
+| hold slack, fast (ns) | 0 min | 0.120 |
+| core area (um2) | reported | 4144 |
+| cells, without well taps and fillers | reported | 185 |
 
-The worst setup paths at the slow corner are CAL_CODE against RDONE (+0.259 ns), behind
-the clock tree, the search's clock gate and the registers' clock to output. With the flow's stock tree (two levels of clkbuf_16 on every gated clock, and
+The setup slack reads 0 at both corners because CE, WE and A arrive at the row latches
+while they are open, and OpenSTA gives such a path the time it borrows and a slack of 0 at
+the latch. The paths after the latches have their own slack: ROW settles 3.38 ns ahead of
+the window at the slow corner. The least slack at an output is CAL_CODE against RDONE
+(+0.308 ns) at the slow corner and DIN against the precharge window (+0.373 ns) at the
+fast one, behind the clock tree, the clock gates and the registers' clock to output. With the flow's stock tree (two levels of clkbuf_16 on every gated clock, and
 three delay buffers in front of the ungated registers) the outputs settled 2.4 ns to 2.9 ns
 after CLK, which took a window of five stages and left the read at ss at 7.18 ns
 (`doc/failures.md`). The whole run takes about 2 minutes on this machine.
 
 ## Run times
 
-A `.ci/run` on a clean clone of commit db48d9b with an empty HOME took 4659 s (78
-minutes), and both configurations ended in SIGNOFF PASS. From its 26th to its 52nd minute
+The CI run that landed commit 82662cf passed in 3358 s (56 minutes). Its log is not kept
+here, so the steps below are those of the last run whose log was read: a `.ci/run` on a
+clean clone of commit db48d9b with an empty HOME took 4659 s (78 minutes), and both
+configurations ended in SIGNOFF PASS. From its 26th to its 52nd minute
 the crossing runs of trim, column, sa_offset, wtp and rsnm shared the machine on three more
 cores, and from its 73rd minute the leak crossings on three cores.
 
@@ -507,8 +508,8 @@ cores, and from its 73rd minute the leak crossings on three cores.
 
 A whole-circuit run took 30 to 39 minutes with four side by side (the fs run and the
 1.3 V run, which start in the second wave, 32 and 36 minutes), and the top bench's
-`minutes` covers them. CI stays inside its 120 minutes but past the 75 that it must stay
-under once the array is extracted (`ci_run_time` on `signoff/pending`). Each whole-circuit
+`minutes` covers them. The run of commit 82662cf stayed inside the 75 minutes that CI must
+stay under with the array extracted. Each whole-circuit
 run costs about 0.17 s a time point with 33,000 equations, a read about 350 points and a
 write about 200, and holds 4.5 GB, because ngspice gives every kit transistor its own copy
 of its subcircuit's model cards, so no more than four run at once (`doc/failures.md`).

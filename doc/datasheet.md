@@ -9,7 +9,7 @@ Every figure below is tagged with the view that made it and the run that printed
 
 | tag | meaning |
 |---|---|
-| extracted | whole circuit in ngspice with the array as its Magic-extracted layout, periphery and logic as schematic transistors (logic as its sky130_fd_sc_hd netlist) |
+| extracted | whole circuit in ngspice with the array and every kit cell as their Magic-extracted layouts, the periphery as schematic transistors and the logic as its sky130_fd_sc_hd netlist |
 | schematic | a block bench on schematic transistors |
 | model | the real-number SystemVerilog model |
 | flow | static timing and reports of `sopc_ctrl` routed by the stock OpenROAD flow |
@@ -48,21 +48,21 @@ holds the last read word.
 | parameter | min | max | tag, run |
 |---|---|---|---|
 | CLK period | 20 ns | | specification |
-| CE, WE, A, D setup to CLK rising | 4 ns | | flow, met at both corners (the design's worst setup slack, 0.259 ns, is on an output) |
-| CE, WE, A, D hold after CLK rising | 0 ns | | flow, met at both corners |
+| CE, WE, A, D setup to CLK rising | 4 ns | | flow, met at both corners (the least slack at an output is 0.308 ns) |
+| CE, WE, A, D hold after CLK rising | 0.5 ns at the logic's clock port | | flow, met at both corners |
 | RST_N release to CAL_DONE | | 37 cycles | model, logic bench |
 
 CLK rising to the last Q bit within 10% of its final level, read after calibration:
 
 | corner | tt | ss | ff | sf | fs | tt, 1.3 V |
 |---|---|---|---|---|---|---|
-| access (ns), extracted, CI run of commit db48d9b | 3.60 | 5.61 | 2.76 | 4.70 | 4.50 | 8.03 |
-| access (ns), model, `make model-corners` on commit 3326c7f | 3.27 | 5.12 | 2.50 | 4.30 | 4.12 | not run |
+| access (ns), extracted, top on commit 4624c57 (tt: `make power-groups`) | 4.14 | 6.54 | 3.13 | 5.42 | 5.21 | 9.40 |
+| access (ns), model, `make model-corners` on commit 4624c57 | 3.79 | 6.04 | 2.86 | 5.01 | 4.78 | not run |
 | limit (ns) | 7 | 7 | 7 | 7 | 7 | none |
 
 The pattern's reads include reads after one and after three idle cycles, and every access
 starts at the clock edge through a clock gate on the next access, so a read after idle
-cycles is within 25 ps of one after an access.
+cycles is within 15 ps of one after an access (43 ps at 1.3 V).
 
 The setup and hold figures are the input constraints of `flow/sopc_ctrl/constraint.sdc`,
 met by the routed logic with a 5% derate at the slow (ss, 100 C, 1.60 V) and fast (ff,
@@ -71,18 +71,18 @@ met by the routed logic with a 5% derate at the slow (ss, 100 C, 1.60 V) and fas
 ## Calibration range
 
 The trim design bench sweeps one read column over all 16 codes (schematic, `trim` with
-CALRD high). The whole circuit runs the search itself (extracted, CI run), and its least
+CALRD high). The whole circuit runs the search itself (extracted), and its least
 differential at SAE over all reads and bits is the row `dv_sae` (limit 100 mV).
 
 | corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| first failing code, code (extracted, CI run of commit db48d9b) | 7, 11 | 5, 9 | 9, 13 | 5, 9 | 9, 13 |
-| least dv at SAE (mV, extracted, CI run of commit db48d9b) | 535.1 | 445.0 | 664.1 | 644.2 | 366.2 |
-| first failing code, code (schematic, trim, CI run of commit db48d9b) | 7, 11 | 4, 8 | 8, 12 | 5, 9 | 9, 13 |
-| dv at the chosen code (mV, schematic, trim, CI run of commit db48d9b) | 624 | 561 | 663 | 778 | 470 |
-| first failing code, code (model, `make model-corners` on commit 3326c7f) | 7, 11 | 5, 9 | 8, 12 | 4, 8 | 9, 13 |
-| dv at the chosen code (mV, model) | 467 | 403 | 406 | 388 | 368 |
-| delay line step (ps, schematic slice in the model bench) | 8.23 | 11.4 | 6.55 | 9.35 | 9.78 |
+| first failing code, code (extracted, top on commit 4624c57) | 7, 11 | 5, 9 | 9, 13 | 3, 7 | 10, 14 |
+| least dv at SAE (mV, extracted, top on commit 4624c57) | 719.9 | 799.8 | 775.8 | 853.0 | 481.4 |
+| first failing code, code (schematic, trim on commit 4624c57) | 7, 11 | 5, 9 | 9, 13 | 3, 7 | 10, 14 |
+| dv at the chosen code (mV, schematic, trim on commit 4624c57) | 882 | 998 | 932 | 1211 | 635 |
+| first failing code, code (model, `make model-corners` on commit 4624c57) | 7, 11 | 5, 9 | 9, 13 | 4, 8 | 10, 14 |
+| dv at the chosen code (mV, model) | 441 | 150 | 478 | 101 | 274 |
+| delay line step (ps, schematic slice in the model bench) | 8.38 | 11.7 | 6.68 | 9.30 | 9.97 |
 
 ![Differential at SAE against the trim code](plots/dv_code.png)
 
@@ -91,42 +91,42 @@ at every corner, and the differential then rises steeply over one or two codes, 
 the word line drivers pass no pulse shorter than about 80 ps.
 
 The model fits a straight line to the differential above the knee, so its figure at the
-chosen code sits below the slice's. It picks the code of the whole circuit at tt, ss and
-fs, and one code lower at ff and sf.
+chosen code sits below the slice's. It picks the code of the whole circuit at tt, ss, ff
+and fs, and one code higher at sf.
 
 The code is found once, after reset. `make tracking` runs the trim bench at 1.98 V, 70 C
 and at 1.62 V, 0 C at tt, ss and ff, and reads each code found at one point at the other
-(schematic, trim, commit 3326c7f, `doc/tracking.md`):
+(schematic, trim, commit 4624c57, `doc/tracking.md`):
 
 | corner | found at | code | dv at the other extreme (mV) | 100 mV |
 |---|---|---|---|---|
-| tt | 1.98 V, 70 C | 12 | 771.9 | met |
-| tt | 1.62 V, 0 C | 10 | 401.8 | met |
-| ss | 1.98 V, 70 C | 11 | 747.9 | met |
-| ss | 1.62 V, 0 C | 8 | 177.8 | met |
-| ff | 1.98 V, 70 C | 12 | 664.6 | met |
-| ff | 1.62 V, 0 C | 11 | 468.6 | met |
+| tt | 1.98 V, 70 C | 13 | 1227.2 | met |
+| tt | 1.62 V, 0 C | 9 | 0.9 | missed |
+| ss | 1.98 V, 70 C | 12 | 1325.4 | met |
+| ss | 1.62 V, 0 C | 9 | 479.9 | met |
+| ff | 1.98 V, 70 C | 13 | 1210.7 | met |
+| ff | 1.62 V, 0 C | 11 | 572.0 | met |
 
 `make model-records` does the same on the model (parameters from the schematic slice at
-each point, commit 3326c7f):
+each point, commit 4624c57):
 
 | corner | found at | code | first failing code | dv there (mV) | dv at the other extreme (mV) | 100 mV |
 |---|---|---|---|---|---|---|
-| tt | 1.98 V, 70 C | 12 | 8 | 434 | 647 | met |
-| tt | 1.62 V, 0 C | 10 | 6 | 440 | 255 | met |
-| ss | 1.98 V, 70 C | 11 | 7 | 421 | 584 | met |
-| ss | 1.62 V, 0 C | 9 | 5 | 403 | 233 | met |
-| ff | 1.98 V, 70 C | 12 | 8 | 406 | 648 | met |
-| ff | 1.62 V, 0 C | 11 | 7 | 525 | 311 | met |
+| tt | 1.98 V, 70 C | 13 | 9 | 498 | 493 | met |
+| tt | 1.62 V, 0 C | 9 | 5 | 275 | 68 | missed |
+| ss | 1.98 V, 70 C | 12 | 8 | 471 | 216 | met |
+| ss | 1.62 V, 0 C | 9 | 5 | 150 | 171 | met |
+| ff | 1.98 V, 70 C | 13 | 9 | 478 | 514 | met |
+| ff | 1.62 V, 0 C | 11 | 7 | 361 | 245 | met |
 
-Both hold 100 mV in both directions at every corner. The weakest case on the transistors
-is a code found cold and used hot at ss, one code above the hot knee, where one step is
-worth about 180 mV. The margin is one code, so the part should still be reset after a
-large rise of supply or temperature.
+A code found at 1.62 V, 0 C at tt fails at 1.98 V, 70 C, where the knee has moved up four
+codes to the code itself, so after a large rise of supply and temperature the part must
+be reset to calibrate again (`trim_tracking` on `signoff/pending`). The other five cases
+hold at least 479.9 mV on the transistors.
 
-Under mismatch (`make mismatch`, 20 samples at tt, ss and ff, schematic, commit 3326c7f)
-every sample found a failing code without a clamp and gave at least 439 mV at its code.
-The knee spread over codes 5 to 9 at tt, 1 to 7 at ss and 7 to 10 at ff.
+Under mismatch (`make mismatch`, 20 samples at tt, ss and ff, schematic, commit 4624c57)
+every sample found a failing code without a clamp and gave at least 697 mV at its code.
+The knee spread over codes 6 to 9 at tt, 2 to 7 at ss and 8 to 11 at ff.
 
 ![One read at tt](plots/read_waveform.png)
 
@@ -159,17 +159,15 @@ samples at tt (schematic, `sa_offset`, CI run of commit db48d9b), and the CALRD 
 | figure | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | array leakage, word lines low, lines floating (nA, extracted) | 500 max | 2.6 | 1.5 | 79.3 | 1.5 | 133.3 |
-| average power, 50 MHz, alternating reads and writes, a new row on every access (uW, extracted, CI run of commit db48d9b) | 300 max at tt | 291.1 | 228.8 | 375.7 | 221.0 | 244.5 |
+| average power, 50 MHz, alternating reads and writes, a new row on every access (uW, extracted, top on commit 4624c57, tt: `make power-groups`) | 300 max at tt | 328.1 | 260.8 | 418.1 | 250.9 | 275.7 |
 
 Power is judged at tt on the full count: a wire estimate on every periphery line, the
-macro's own clock buffer on VDD, and a window that alternates a write with a read, each to
-a new row (README, Results). The row above came from the kit's SPICE of the kit cells,
-which carries no junction areas or cell wiring. With every kit cell as its extracted
-layout, the macro drew 342.9 uW at tt (schematic periphery, extracted array, `signoff sim
-signoff/sopclasram.toml top --corner tt`), so the power row fails on that count. The
-timer's delays are own devices with junction areas. The CLK pin
-carries about 6.1 fF. The routed logic with its clock tree is not in these figures
-(`clock_tree_race` on `signoff/pending`).
+macro's own clock buffer on VDD, every kit cell as its extracted layout, and a window that
+alternates a write with a read, each to a new row (README, Results). The macro misses the
+power row at tt by 28.1 uW on that count, and the row stands on `signoff/pending` with the
+attempts that brought it down from 348.9 uW. The timer's delays are own devices with
+junction areas. The CLK pin carries about 6.1 fF. The routed logic with its clock tree is
+not in these figures (`clock_tree_race` on `signoff/pending`).
 
 ## Area
 
@@ -177,7 +175,7 @@ carries about 6.1 fF. The routed logic with its clock tree is not in these figur
 |---|---|---|
 | bitcell | 9.30 um x 2.10 um, 19.5 um2 | layout |
 | array with supply straps | 5173 um2 | extracted, `sopc_array.area_um2` in the CI run |
-| `sopc_ctrl` routed, core | 5473 um2, 222 cells without well taps and fillers | flow, `make flow` with the window on extracted kit cells |
+| `sopc_ctrl` routed, core | 4144 um2, 185 cells without well taps and fillers | flow, `make flow` on commit 4624c57 |
 
 The periphery (precharge, column line drivers, write drivers, read mux, sense amplifiers,
 self-timing and word line drivers) is not drawn yet.

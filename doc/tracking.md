@@ -2,38 +2,37 @@
 
 The self-timing develops the read column for a pulse that RMATCH starts and SAEIN ends,
 and SAE rises only once the word line is below 0.3 V. RMATCH and SAEIN come from one chain:
-RDONE passes one buffer to a match stage held at code 2 and to the trimmed stage, each a
+RDONE passes one buffer to a match stage held at code 4 and to the trimmed stage, each a
 copy of the cell's read stack discharging a node loaded by gates that the code switches,
 so the pulse should follow the read current over supply and temperature, and mismatch
 ahead of the two stages moves both edges alike. The search finds its code once, after
 reset, and the part may then move across the whole range. These records show how far a
 code found at one extreme holds at the other and how far the knee of the search moves
 under mismatch. They take too long for CI, so they are make targets, and every figure
-below is from the schematic.
+below is from the schematic, with every kit cell as its extracted layout.
 
 ## Trim sweep at the corners
 
 `signoff sim signoff/sopclasram.toml trim --corner C`, one column with CALRD high, so a
 read passes only when the differential at SAE beats the skew. The figures are the trim runs
-of the clean-clone CI run of commit db48d9b (README, Run times), on the one-chain delay
-line. The search fails at the first failing code from 15 down and settles four codes above
-it.
+of `signoff sim` at each corner on commit 4624c57. The search fails at the
+first failing code from 15 down and settles four codes above it.
 
 | corner | dv at codes 0 to 15 (mV) | first failing code | code chosen | dv there (mV) | word line below 0.3 V to SAE (ps) | write pulse (ns) |
 |---|---|---|---|---|---|---|
-| tt | 0 1 0 0 1 1 1 1 214 361 601 624 753 822 918 1002 | 7 | 11 | 624 | 402 | 0.50 |
-| ss | 0 1 0 0 0 259 246 340 561 542 652 748 826 950 1032 1092 | 4 | 8 | 561 | 670 | 0.78 |
-| ff | 0 1 1 1 1 1 1 1 1 94 284 469 663 774 901 975 | 8 | 12 | 663 | 312 | 0.36 |
-| sf | 0 1 1 0 28 13 319 496 766 778 881 1062 1259 1266 1339 1437 | 5 | 9 | 778 | 594 | 0.70 |
-| fs | 0 1 0 1 0 0 0 0 1 7 119 265 389 470 503 575 | 9 | 13 | 470 | 470 | 0.62 |
+| tt | 0 1 1 1 1 1 1 1 242 621 777 882 999 1155 1177 1304 | 7 | 11 | 882 | 554 | 0.55 |
+| ss | 0 1 0 0 0 0 654 703 868 998 1152 1179 1325 1347 1380 1436 | 5 | 9 | 998 | 934 | 0.86 |
+| ff | 0 1 1 1 1 1 1 1 1 1 245 572 776 932 1041 1111 | 9 | 13 | 932 | 419 | 0.39 |
+| sf | 0 1 1 1 260 529 758 1211 1351 1381 1513 1499 1524 1518 1553 1548 | 3 | 7 | 1211 | 803 | 0.76 |
+| fs | 0 1 1 0 0 0 0 0 1 1 1 171 444 528 635 660 | 10 | 14 | 635 | 665 | 0.66 |
 
 Code 0 stays under 30 mV and code 15 is far above the skew at every corner. The word line
 drivers pass no pulse shorter than about 80 ps, so the lowest codes give no differential
-and one step at the knee is worth about 100 mV to 300 mV. The chosen code therefore holds 470
-mV to 780 mV instead of a few steps above the skew. The cell flips in 174 ps at sf (column,
-sf), so the write pulse there is 4.0 flip times.
+and one step at the knee is worth about 200 mV to 650 mV. The chosen code therefore holds
+635 mV to 1210 mV instead of a few steps above the skew. The knee sits at code 3 at sf,
+the bottom of the row `knee`, and at code 10 at fs.
 
-The high bitline sags by 405 mV to 564 mV within 1 ns of SAE (`kick_max_mv`), because the
+The high bitline sags by 401 mV to 561 mV within 1 ns of SAE (`kick_max_mv`), because the
 read mux stays conducting and the frozen bitlines carry the charge that the StrongARM
 input pair draws as TAIL falls. The sag is common to both lines and every read at or
 above the knee resolves correctly.
@@ -42,32 +41,40 @@ above the knee resolves correctly.
 
 `make tracking` runs the trim bench at 1.98 V, 70 C and at 1.62 V, 0 C for tt, ss and ff,
 and `tools/tracking.py` takes the code chosen at each extreme and looks up its differential
-at the other. Each must give at least 100 mV. On the one-chain delay line (match stage at
-code 2, trimmed stage of 8.2 ps a step at tt), the six runs (`signoff sim
-signoff/sopclasram.toml trim --corner C --at vdd=V --at temp=T`, then `python3
+at the other. Each must give at least 100 mV. On commit 4624c57 the six runs (`signoff
+sim signoff/sopclasram.toml trim --corner C --at vdd=V --at temp=T`, then `python3
 tools/tracking.py build/tracking tt ss ff`) gave:
 
 | corner | code found at | code | dv at the other extreme (mV) | result |
 |---|---|---|---|---|
-| tt | 1.98 V, 70 C | 12 | 771.9 | pass |
-| tt | 1.62 V, 0 C | 10 | 401.8 | pass |
-| ss | 1.98 V, 70 C | 11 | 747.9 | pass |
-| ss | 1.62 V, 0 C | 8 | 177.8 | pass |
-| ff | 1.98 V, 70 C | 12 | 664.6 | pass |
-| ff | 1.62 V, 0 C | 11 | 468.6 | pass |
+| tt | 1.98 V, 70 C | 13 | 1227.2 | pass |
+| tt | 1.62 V, 0 C | 9 | 0.9 | FAIL |
+| ss | 1.98 V, 70 C | 12 | 1325.4 | pass |
+| ss | 1.62 V, 0 C | 9 | 479.9 | pass |
+| ff | 1.98 V, 70 C | 13 | 1210.7 | pass |
+| ff | 1.62 V, 0 C | 11 | 572.0 | pass |
 
 | run | dv at codes 0 to 15 (mV) | first failing code | code chosen | dv there (mV) | word line below 0.3 V to SAE (ps) | write pulse (ns) |
 |---|---|---|---|---|---|---|
-| tt, 1.98 V, 70 C | 0 1 1 1 1 1 1 1 28 279 402 594 729 801 881 981 | 8 | 12 | 729 | 342 | 0.46 |
-| tt, 1.62 V, 0 C | 0 1 1 1 1 1 33 130 317 455 566 616 772 824 979 1045 | 6 | 10 | 566 | 513 | 0.60 |
-| ss, 1.98 V, 70 C | 0 1 1 1 1 1 1 1 178 357 573 660 763 861 949 994 | 7 | 11 | 660 | 421 | 0.57 |
-| ss, 1.62 V, 0 C | 0 1 0 0 0 259 246 340 561 542 652 748 826 950 1032 1092 | 4 | 8 | 561 | 670 | 0.78 |
-| ff, 1.98 V, 70 C | 0 1 1 1 1 1 1 1 1 94 284 469 663 774 901 975 | 8 | 12 | 663 | 312 | 0.36 |
-| ff, 1.62 V, 0 C | 0 1 0 0 1 1 1 1 344 345 533 571 665 734 903 997 | 7 | 11 | 571 | 421 | 0.47 |
+| tt, 1.98 V, 70 C | 0 1 1 0 1 1 1 1 1 1 533 749 854 990 1086 1128 | 9 | 13 | 990 | 472 | 0.49 |
+| tt, 1.62 V, 0 C | 0 1 0 1 0 1 102 493 741 828 1033 1016 1160 1227 1293 1367 | 5 | 9 | 828 | 715 | 0.66 |
+| ss, 1.98 V, 70 C | 0 1 1 1 1 1 1 1 1 480 664 807 924 1043 1123 1234 | 8 | 12 | 924 | 589 | 0.61 |
+| ss, 1.62 V, 0 C | 0 1 0 0 0 0 654 703 868 998 1152 1179 1325 1347 1380 1436 | 5 | 9 | 998 | 934 | 0.86 |
+| ff, 1.98 V, 70 C | 0 1 1 1 1 1 1 1 1 1 245 572 776 932 1041 1111 | 9 | 13 | 932 | 419 | 0.39 |
+| ff, 1.62 V, 0 C | 0 1 0 0 0 0 0 1 297 697 804 936 1092 1211 1290 1288 | 7 | 11 | 936 | 569 | 0.50 |
 
-The knee moves by one to three codes between the extremes. The weakest case is the code
-found cold at ss (8) used hot, where the hot knee is code 7: it still gave 177.8 mV,
-since one step there is worth about 180 mV.
+The knee moves by two to four codes between the extremes. At tt it moves from code 5
+cold to code 9 hot, so the code found cold (9) is the hot knee and gives 0.9 mV, a miss
+that stands on `signoff/pending` (`trim_tracking`). `make model-records` finds the same
+miss on the model (68 mV at tt). With the match stage at code 2 the knee at tt moved from
+4 to 7 and the code found cold held 512.8 mV hot, but the knee at sf fell to code 1
+(`doc/failures.md`, Knee on the extracted kit cells).
+
+### Earlier record, one chain on the kit's SPICE
+
+On commit 3326c7f, with the kit cells on the kit's SPICE and the match stage at code 2,
+the weakest case was the code found cold at ss (8) used hot, with 177.8 mV; every case
+passed.
 
 ### Earlier record, two delay lines
 
@@ -126,50 +133,51 @@ the step stay short.
 sample's own search chooses) and types the tables below with `tools/mismatch.py`. Each
 table gives, for each sample (schematic), the first failing code (-1 where no code
 failed), the chosen code, its differential at SAE and the least time from the word line
-below 0.3 V to SAE over the sweep (row `wl_cut`). These runs are of the one-chain delay
-line, `signoff sim benches/trim_records.toml trim --corner tt,ss,ff --samples 20 -j 5`.
+below 0.3 V to SAE over the sweep (row `wl_cut`). These runs are of commit 4624c57,
+`signoff sim benches/trim_records.toml trim --corner tt,ss,ff --samples 20 -j 4`.
 
 | tt sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| first failing code | 7 | 9 | 7 | 7 | 7 | 7 | 7 | 6 | 6 | 5 | 7 | 8 | 7 | 8 | 6 | 7 | 6 | 8 | 6 | 6 |
-| chosen code | 11 | 13 | 11 | 11 | 11 | 11 | 11 | 10 | 10 | 9 | 11 | 12 | 11 | 12 | 10 | 11 | 10 | 12 | 10 | 10 |
-| dv at the chosen code (mV) | 653 | 557 | 596 | 759 | 547 | 533 | 534 | 712 | 773 | 697 | 544 | 605 | 621 | 535 | 597 | 578 | 698 | 665 | 485 | 570 |
-| least word line to SAE (ps) | 386 | 420 | 409 | 413 | 401 | 399 | 401 | 406 | 403 | 392 | 405 | 406 | 404 | 412 | 403 | 399 | 379 | 403 | 406 | 412 |
+| first failing code | 7 | 8 | 7 | 8 | 8 | 7 | 7 | 8 | 7 | 6 | 6 | 7 | 7 | 7 | 9 | 6 | 6 | 8 | 9 | 8 |
+| chosen code | 11 | 12 | 11 | 12 | 12 | 11 | 11 | 12 | 11 | 10 | 10 | 11 | 11 | 11 | 13 | 10 | 10 | 12 | 13 | 12 |
+| dv at the chosen code (mV) | 849 | 893 | 884 | 978 | 826 | 719 | 828 | 1100 | 1061 | 985 | 913 | 812 | 845 | 855 | 995 | 697 | 983 | 791 | 950 | 844 |
+| least word line to SAE (ps) | 532 | 574 | 559 | 573 | 563 | 554 | 561 | 553 | 559 | 555 | 546 | 554 | 552 | 564 | 553 | 549 | 549 | 549 | 564 | 568 |
 
-tt, 20 samples: knee spread 4 codes (5 to 9), chosen codes 9 to 13, least dv 485 mV, 0 with no failing code, 0 clamped at code 15, 0 under 100 mV
+tt, 20 samples: knee spread 3 codes (6 to 9), chosen codes 10 to 13, least dv 697 mV, 0 with no failing code, 0 clamped at code 15, 0 under 100 mV
 
 | ss sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| first failing code | 5 | 7 | 6 | 4 | 5 | 6 | 5 | 4 | 2 | 1 | 6 | 6 | 5 | 6 | 4 | 4 | 3 | 6 | 4 | 4 |
-| chosen code | 9 | 11 | 10 | 8 | 9 | 10 | 9 | 8 | 6 | 5 | 10 | 10 | 9 | 10 | 8 | 8 | 7 | 10 | 8 | 8 |
-| dv at the chosen code (mV) | 687 | 484 | 551 | 529 | 467 | 635 | 458 | 637 | 570 | 483 | 571 | 498 | 601 | 500 | 571 | 439 | 506 | 493 | 601 | 552 |
-| least word line to SAE (ps) | 640 | 700 | 689 | 693 | 671 | 660 | 669 | 682 | 673 | 652 | 674 | 670 | 676 | 679 | 669 | 670 | 627 | 664 | 685 | 687 |
+| first failing code | 4 | 6 | 5 | 4 | 6 | 5 | 5 | 5 | 4 | 4 | 2 | 5 | 6 | 4 | 7 | 4 | 3 | 5 | 6 | 5 |
+| chosen code | 8 | 10 | 9 | 8 | 10 | 9 | 9 | 9 | 8 | 8 | 6 | 9 | 10 | 8 | 11 | 8 | 7 | 9 | 10 | 9 |
+| dv at the chosen code (mV) | 1029 | 928 | 969 | 883 | 763 | 834 | 984 | 1029 | 1073 | 1097 | 878 | 880 | 1075 | 920 | 1161 | 853 | 1063 | 740 | 779 | 751 |
+| least word line to SAE (ps) | 891 | 973 | 954 | 962 | 961 | 934 | 962 | 936 | 937 | 939 | 918 | 931 | 928 | 955 | 932 | 917 | 928 | 922 | 946 | 951 |
 
-ss, 20 samples: knee spread 6 codes (1 to 7), chosen codes 5 to 11, least dv 439 mV, 0 with no failing code, 0 clamped at code 15, 0 under 100 mV
+ss, 20 samples: knee spread 5 codes (2 to 7), chosen codes 6 to 11, least dv 740 mV, 0 with no failing code, 0 clamped at code 15, 0 under 100 mV
 
 | ff sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| first failing code | 8 | 10 | 8 | 8 | 8 | 9 | 9 | 8 | 7 | 7 | 9 | 10 | 8 | 10 | 8 | 8 | 8 | 9 | 9 | 8 |
-| chosen code | 12 | 14 | 12 | 12 | 12 | 13 | 13 | 12 | 11 | 11 | 13 | 14 | 12 | 14 | 12 | 12 | 12 | 13 | 13 | 12 |
-| dv at the chosen code (mV) | 696 | 645 | 715 | 776 | 640 | 659 | 698 | 814 | 820 | 807 | 694 | 742 | 683 | 675 | 726 | 595 | 884 | 668 | 747 | 742 |
-| least word line to SAE (ps) | 300 | 327 | 314 | 316 | 310 | 311 | 312 | 314 | 310 | 302 | 316 | 313 | 310 | 319 | 312 | 309 | 294 | 315 | 314 | 318 |
+| first failing code | 9 | 10 | 9 | 9 | 10 | 10 | 9 | 10 | 9 | 8 | 8 | 10 | 10 | 9 | 10 | 9 | 8 | 10 | 11 | 10 |
+| chosen code | 13 | 14 | 13 | 13 | 14 | 14 | 13 | 14 | 13 | 12 | 12 | 14 | 14 | 13 | 14 | 13 | 12 | 14 | 15 | 14 |
+| dv at the chosen code (mV) | 960 | 964 | 1007 | 925 | 876 | 889 | 918 | 1078 | 1094 | 1028 | 901 | 959 | 966 | 897 | 972 | 756 | 1045 | 804 | 955 | 956 |
+| least word line to SAE (ps) | 405 | 430 | 421 | 428 | 421 | 423 | 421 | 417 | 419 | 416 | 412 | 418 | 417 | 427 | 418 | 413 | 411 | 420 | 426 | 425 |
 
-ff, 20 samples: knee spread 3 codes (7 to 10), chosen codes 11 to 14, least dv 595 mV, 0 with no failing code, 0 clamped at code 15, 0 under 100 mV
+ff, 20 samples: knee spread 3 codes (8 to 11), chosen codes 12 to 15, least dv 756 mV, 0 with no failing code, 0 clamped at code 15, 0 under 100 mV
 
 Every one of the 60 samples found a failing code, none was clamped at code 15 and none
-raised CAL_FAIL, and the least differential at the chosen code was 439 mV (ss). The knee
-spread over 4 codes at tt and 3 at ff, against 10 and 8 with two delay lines, but over 6 at
-ss, and two ss samples put it at code 2 and code 1, short of three codes above code 0.
+raised CAL_FAIL, and the least differential at the chosen code was 697 mV (tt). The knee
+spread over 3 codes at tt and at ff, and over 5 at ss, where one sample put it at code 2,
+short of three codes above code 0 (`trim_range_mismatch` on `signoff/pending`). One ff
+sample chose code 15 from a knee at code 11, at the top of the range.
 
-The pulse offset that the two stages set (SAEIN less RMATCH at code 0, from the figures
-`t_delay_code0_ps`, `t_wlen_rwl_ps` and `t_replica_ps`) has a sigma of 5.3 ps at tt, 9.7 ps
-at ss and 3.5 ps at ff over the samples, 0.6, 0.8 and 0.5 codes, and follows the knee with
-a correlation of -0.75, -0.65 and -0.73. The knee's own sigma is 0.9, 1.5 and 0.9 codes,
-so by that correlation about a third of its variance at ss comes from the two stages and
-the rest from what follows SAEIN: the cut gates, the word line driver, whose pulse must
-pass its NAND and inverter, and the column. Two changes measured on the same seeds at ss,
-wider stages and cut gates one size up, brought the spread to 4 and 3 codes
-(`doc/failures.md`); neither is in this record.
+### Earlier record, one chain on the kit's SPICE
+
+On commit 3326c7f, with the kit cells on the kit's SPICE and the match stage at code 2,
+the knee spread over 4 codes at tt (5 to 9), 6 at ss (1 to 7) and 3 at ff (7 to 10), and
+the least differential at the chosen code was 439 mV. The pulse offset that the two
+stages set had a sigma of 5.3 ps at tt, 9.7 ps at ss and 3.5 ps at ff, about a third of
+the knee's variance at ss, and the rest came from the cut gates, the word line driver and
+the column. Two changes measured on those seeds at ss, wider stages and cut gates one size
+up, brought the spread to 4 and 3 codes (`doc/failures.md`).
 
 ### Earlier record, two delay lines
 

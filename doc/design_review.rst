@@ -298,3 +298,10 @@ built yet, the case stands on ``signoff/pending``.
      - serious
      - Row address latched while CLK is low, match stage at code 4.
      - ``power_kit_layouts`` and ``knee``, 328.1 uW pending.
+   * - R25
+     - The documents gave CE, WE, A and D 0 ns of hold at the pins, where the logic is
+       clocked behind the macro's clock buffer.
+     - serious
+     - The datasheet holds them until CLK falls; the SDC's 0.5 ns is at the logic's
+       clock port.
+     - Datasheet, Timing.

@@ -447,7 +447,9 @@ flow's reports.
 
 The SDC times the logic against the rest of the macro. CE, WE, A and D have 4 ns of setup
 and 0.5 ns of hold at the logic's clock port, since the row latches close only as their
-gate rises behind the clock tree, RST_N keeps only a bound of half a period, and Q arrives
+gate rises behind the clock tree. That hold is at the logic's clock port and not at the
+macro's pins, which lie ahead of the macro's clock buffer; the whole-circuit runs hold the
+inputs until CLK falls (datasheet, Timing). RST_N keeps only a bound of half a period, and Q arrives
 within the 7 ns access time. ROW, HSEL, DIN, RD and WR must settle before `sopc_timing`,
 clocked by the macro's clock buffer as the logic is, ends precharge and starts the access
 phase (design review, R8 and S2). ROW leaves latches that are open while CLK is low, so

@@ -49,7 +49,7 @@ holds the last read word.
 |---|---|---|---|
 | CLK period | 20 ns | | specification |
 | CE, WE, A, D setup to CLK rising | 4 ns | | flow, met at both corners (the least slack at an output is 0.308 ns) |
-| CE, WE, A, D hold after CLK rising | 0.5 ns at the logic's clock port | | flow, met at both corners |
+| CE, WE, A, D hold after CLK rising | until CLK falls (10 ns) | | extracted, the whole-circuit runs (top), which change the inputs at CLK falling |
 | RST_N release to CAL_DONE | | 37 cycles | model, logic bench |
 
 CLK rising to the last Q bit within 10% of its final level, read after calibration:
@@ -64,9 +64,11 @@ The pattern's reads include reads after one and after three idle cycles, and eve
 starts at the clock edge through a clock gate on the next access, so a read after idle
 cycles is within 15 ps of one after an access (43 ps at 1.3 V).
 
-The setup and hold figures are the input constraints of `flow/sopc_ctrl/constraint.sdc`,
-met by the routed logic with a 5% derate at the slow (ss, 100 C, 1.60 V) and fast (ff,
--40 C, 1.95 V) Liberty corners of the cell library. They are not measured on transistors.
+The setup figure is an input constraint of `flow/sopc_ctrl/constraint.sdc`, met by the
+routed logic with a 5% derate at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty corners of the cell library, and is not measured on transistors. A hold
+of 0 ns at the pins fails on transistors, because the logic is clocked behind the macro's
+clock buffer. The SDC's hold of 0.5 ns is at the logic's clock port, not at the pins.
 
 ## Calibration range
 

@@ -11,6 +11,8 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS     ?= 4
 RTL      := rtl/sopc_clock_gate.sv rtl/sopc_access_latch.sv rtl/sopc_ctrl.sv
 
+comma    := ,
+
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -95,17 +97,16 @@ signoff: logic layout generated
 test: pytest signoff
 
 # RECORDS OUTSIDE CI
-# Results go to doc/tracking.md. A trim run takes about 5 minutes a corner.
-TRACKING_CORNERS := tt ss ff
+# The tracking bench at tt, ss and ff, as the sign-off runs it, then its record as markdown
+# for doc/tracking.md. A run takes two trim runs, about 10 minutes a corner.
+TRACKING_CORNERS := tt,ss,ff
 
 tracking: logic layout generated
-	@for corner in $(TRACKING_CORNERS); do \
-	  $(SIGNOFF) sim signoff/sopclasram.toml trim --corner $$corner --at vdd=1.98 --at temp=70 \
-	    --out build/tracking/$${corner}_hot || exit 1; \
-	  $(SIGNOFF) sim signoff/sopclasram.toml trim --corner $$corner --at vdd=1.62 --at temp=0 \
-	    --out build/tracking/$${corner}_cold || exit 1; \
-	done
-	$(PYTHON) tools/tracking.py build/tracking $(TRACKING_CORNERS)
+	@status=0; \
+	$(SIGNOFF) sim signoff/sopclasram.toml tracking --corner $(TRACKING_CORNERS) -j 3 \
+	  --out build/tracking || status=1; \
+	$(PYTHON) tools/tracking.py --table build/tracking $(subst $(comma), ,$(TRACKING_CORNERS)) || status=1; \
+	exit $$status
 
 # 20 fixed-seed samples of the trim bench at tt, ss and ff and one nominal run at each, about
 # 70 minutes on four jobs, then the record as markdown. A void run or a missed nominal row

@@ -60,3 +60,10 @@ def test_model_bench_listed():
     wanted = set(kit_cells.placed(files)) | own
     listed = kit_cells.extracted(CONFIG) & kit_cells.bench_cells(CONFIG, "model")
     assert sorted(wanted - listed) == []
+
+
+def test_tracking_bench_listed():
+    files = [ROOT / "benches" / "trim.sp"] + sorted((ROOT / "cells").glob("*.spice"))
+    wanted = set(kit_cells.placed(files))
+    listed = kit_cells.extracted(CONFIG) & kit_cells.bench_cells(CONFIG, "tracking")
+    assert sorted(wanted - listed) == []

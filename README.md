@@ -163,6 +163,7 @@ by `make`; the sign-off compares the two.
 | `wtp`, `rsnm` | cell | write trip point with and without CLA, read static noise margin, 50 samples, schematic bitcell |
 | `leak` | array | standby current of the extracted array in checkerboard and all-zero states |
 | `model` | command | the trim bench's column slice read at a few codes and the sense amplifier's flip with CALRD high, from which `tools/model_bench.py` extracts the real-number model's parameters and runs the model |
+| `tracking` | command | the trim bench at 1.62 V, 0 C and at 1.98 V, 70 C on each corner's models, and the differential at SAE that the code found at one point gives at the other (`tools/tracking.py`, rows `tracking_cold_to_hot` and `tracking_hot_to_cold` at tt, ss and ff) |
 | `top_groups` | record | `top` at tt with a supply for each of six power groups (`make power-groups`) |
 | `flow` | command bench | `sopc_ctrl` routed by the stock OpenROAD flow, its routing violations and its slack at the slow and fast corners |
 | `logic` | model | `sopc_ctrl` around the real-number model in Icarus and Verilator at seven parameter sets, and the reset test |
@@ -235,7 +236,7 @@ are ever unknown from the fall of RST_N on, with CE, WE, A and D unknown until C
 | target | result |
 |---|---|
 | `make crossings` | each short bench at tt, ss and ff crossed with 1.62 V and 1.98 V, 0 C and 70 C, and the passives against the transistors, in `doc/crossings.md` |
-| `make tracking` | trim calibrated at one end of the supply and temperature range and read at the other, in `doc/tracking.md` |
+| `make tracking` | the tracking bench at tt, ss and ff, and its record as markdown, in `doc/tracking.md` |
 | `make mismatch` | 20 fixed-seed mismatch samples of the trim bench at tt, ss and ff, typed by `tools/mismatch.py` into tables for `doc/tracking.md` |
 | `make power-groups` | power of the array, column, timer, replica and delay lines, word line drivers and logic at tt |
 | `make logic-power` | power of the logic and its clock buffer item by item on the power window, from a gate-level Icarus run of the Yosys netlist inside the model and OpenSTA's `report_power` at tt, with each output loaded by its wire estimate and receivers; a Liberty estimate, 89.9 uW on commit 4624c57 where the logic group of `make power-groups` drew 91.5 uW |
@@ -415,7 +416,8 @@ A code found at one extreme of supply and temperature does not always hold at th
 `make tracking` (trim at 1.98 V, 70 C and at 1.62 V, 0 C at tt, ss and ff, commit 4624c57,
 `doc/tracking.md`) gave at least 479.9 mV in five of the six cases, but the code found
 cold at tt is the hot knee and gives 0.9 mV there, and `make model-records` finds the same
-miss on the model (68 mV). It stands on `signoff/pending` as `trim_tracking`, with the
+miss on the model (68 mV). The tracking bench shows it as the row `tracking_cold_to_hot`
+at tt (0.9 mV), which stands on `signoff/pending` with the
 other misses and their causes and attempts.
 
 The logic rows come from `signoff sim signoff/sopclasram.toml logic --corner tt`, on the

@@ -123,7 +123,7 @@ each point, commit 4624c57):
 
 A code found at 1.62 V, 0 C at tt fails at 1.98 V, 70 C, where the knee has moved up four
 codes to the code itself, so after a large rise of supply and temperature the part must
-be reset to calibrate again (`trim_tracking` on `signoff/pending`). The other five cases
+be reset to calibrate again (row `tracking_cold_to_hot` on `signoff/pending`). The other five cases
 hold at least 479.9 mV on the transistors.
 
 Under mismatch (`make mismatch`, 20 samples at tt, ss and ff, schematic, commit 4624c57)

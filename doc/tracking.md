@@ -39,11 +39,14 @@ above the knee resolves correctly.
 
 ## Code reuse across supply and temperature
 
-`make tracking` runs the trim bench at 1.98 V, 70 C and at 1.62 V, 0 C for tt, ss and ff,
-and `tools/tracking.py` takes the code chosen at each extreme and looks up its differential
-at the other. Each must give at least 100 mV. On commit 4624c57 the six runs (`signoff
-sim signoff/sopclasram.toml trim --corner C --at vdd=V --at temp=T`, then `python3
-tools/tracking.py build/tracking tt ss ff`) gave:
+The tracking bench (`tools/tracking.py`, a command bench of the sign-off) runs the trim
+bench at 1.98 V, 70 C and at 1.62 V, 0 C on a corner's models, takes the code chosen at each
+extreme and looks up its differential at the other; the rows `tracking_cold_to_hot` and
+`tracking_hot_to_cold` hold each at 100 mV or more at tt, ss and ff, and `make tracking`
+types its record. At tt on commit 5a7c1c7 it gave the codes and figures of the tt rows
+below (0.9 mV for the code found cold). The table is the six trim runs of commit 4624c57
+(`signoff sim signoff/sopclasram.toml trim --corner C --at vdd=V --at temp=T`), which the
+bench replaced:
 
 | corner | code found at | code | dv at the other extreme (mV) | result |
 |---|---|---|---|---|
@@ -65,7 +68,7 @@ tools/tracking.py build/tracking tt ss ff`) gave:
 
 The knee moves by two to four codes between the extremes. At tt it moves from code 5
 cold to code 9 hot, so the code found cold (9) is the hot knee and gives 0.9 mV, a miss
-that stands on `signoff/pending` (`trim_tracking`). `make model-records` finds the same
+that stands on `signoff/pending` (row `tracking_cold_to_hot`). `make model-records` finds the same
 miss on the model (68 mV at tt). With the match stage at code 2 the knee at tt moved from
 4 to 7 and the code found cold held 512.8 mV hot, but the knee at sf fell to code 1
 (`doc/failures.md`, Knee on the extracted kit cells).

@@ -44,13 +44,13 @@ XWPH PH WR D2N VSS VSS VDD VDD WPH sky130_fd_sc_hd__and3_1
 XWDEN WPH VSS VSS VDD VDD WDEN sky130_fd_sc_hd__buf_4
 
 * WORD LINE ENABLE
-* RMATCH raises WLEN and the trimmed SAEIN ends it. The buffer on the cut sets the pulse at
-* code 0 short of what the word line drivers pass, so the lowest codes develop almost no
-* differential and each code above adds one step of the trimmed stage. The cut inverter is
-* a nor2 with its inputs tied: its second input on SAEIN_D lengthens the pulse by about
-* 12 ps at tt, which the extracted word line needs.
-XCUT1 SAEIN VSS VSS VDD VDD SAEIN_D sky130_fd_sc_hd__buf_1
-XCUT2 SAEIN_D SAEIN_D VSS VSS VDD VDD CUTN sky130_fd_sc_hd__nor2_1
+* RMATCH raises WLEN and the trimmed SAEIN ends it. The delay line's fixed gate sets the
+* pulse at code 0 short of what the word line drivers pass, so the lowest codes develop
+* almost no differential and each code above adds one step of the trimmed stage. The cut
+* is one gate straight from SAEIN, so that the delay line's stages, which follow the read
+* current, set nearly all of the pulse. It is a nor2 with its inputs tied, whose second
+* input lengthens the pulse by about 12 ps at tt against an inverter.
+XCUT2 SAEIN SAEIN VSS VSS VDD VDD CUTN sky130_fd_sc_hd__nor2_1
 XWLEN RMATCH RWL CUTN WPH VSS VSS VDD VDD WLEN_X sky130_fd_sc_hd__a31o_1
 XWLENB WLEN_X VSS VSS VDD VDD WLEN sky130_fd_sc_hd__buf_8
 
@@ -80,9 +80,9 @@ XWLDP WLDOWN_N WLDOWN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 XWLDN WLDOWN_N WLDOWN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XWLLP WLDOWN_LATE WLDOWN_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ rises as fast as the first inverter falls
 XWLLN WLDOWN_LATE WLDOWN_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-* ARM keeps the o211a so that SAEIN_D, which also makes the cut, sees the same load: the
+* ARM keeps the o211a so that SAEIN, which also makes the cut, sees the same load: the
 * knee of the word line pulse moves by a code for each 5 ps on the cut.
-XARM WLDOWN WLDOWN WLDOWN_LATE SAEIN_D VSS VSS VDD VDD ARM sky130_fd_sc_hd__o211a_1
+XARM WLDOWN WLDOWN WLDOWN_LATE SAEIN VSS VSS VDD VDD ARM sky130_fd_sc_hd__o211a_1
 
 * SAE holds itself through the o21a until CLK or RSTB falls.
 XSCLR CLK RSTB VSS VSS VDD VDD SCLRN sky130_fd_sc_hd__and2_1

@@ -912,4 +912,44 @@ with the timer included) and the code found cold held 512.8 mV hot. A second buf
 cut with the match stage at code 8 lengthened the pulse by about nine codes at tt and
 still moved the knee four codes between the extremes, so the cut's kit gates and the
 stages do not follow each other over supply and temperature closely enough for the
-fourth code. The miss stands on `signoff/pending` (`trim_tracking`).
+fourth code. The next section has the repair.
+
+## Code found cold read hot: the cut's offset moved into the delay line
+
+The tracking bench at tt (trim at 1.62 V, 0 C and at 1.98 V, 70 C on the tt models) found
+code 9 cold, with first failing code 5, and code 9 is the first failing code hot, where it
+gave 0.9 mV at SAE. The knee in codes is the part of the word line pulse that the code does
+not set, less the pulse that the word line drivers need, divided by the step. That part was
+the buf_1 on the cut, plain logic that slows by more than a stage from hot to cold, so the
+knee moved four codes (Knee drift traced to the logic offset of the cut).
+
+Three changes were measured with trim at tt at both points (schematic, every kit cell
+extracted), one at each, with the first failing code cold and hot, the code found cold
+and its differential hot:
+
+1. Match stage back at code 2: knee 4 cold and 7 hot, code 8 gives 513 mV hot; at ss 3
+   and 6 (220 mV), at ff 5 and 7 (635 mV). The whole circuit drew 327.96 uW at tt (make
+   power-groups, code 10). It leaves the knee at sf at code 1, below the row `knee`, and
+   the cut's logic offset in place, so it passes by a code. Not taken.
+2. The trimmed and the match stage's gates 1.25 times wider, a step of about 10.5 ps at
+   tt: knee 6 and 7 at tt (655 mV), 4 and 7 at ss (273 mV), 7 and 9 at ff (822 mV). 1.5
+   times wider: 5 and 7 at tt, 5 and 7 at ss. Each code is longer, so the chosen code
+   holds more swing (906 mV and 1211 mV at tt against 882 mV) and each read switches more
+   gate: 329.69 uW at tt for 1.25 times (make power-groups, code 11). The knee moves fewer
+   codes only because each code is longer. Not taken.
+3. The buf_1 taken off the cut, and the pulse's offset at code 0 given to the trimmed stage
+   as a fixed gate of eight units that the match stage, now at code 0, lacks. The offset is
+   then read-stack delay, which follows the cell. Without the buf_1 and with no fixed gate
+   the knee sat at code 13 cold and hot; with six units at 8 and 7, with eight units at 5
+   and 5 at tt, 7 and 5 at ss and 6 and 6 at ff. Taken, with eight units.
+
+With eight units the whole circuit drew 329.86 uW at tt (make power-groups: array 93.7,
+column 43.0, timer 72.0, replica and delay line 13.1, word line drivers 16.5, logic
+91.5 uW; code 9, first failing code 5, 4.14 ns, 0 errors), 1.8 uW above the 328.1 uW of
+the design before. The timer lost 1.1 uW with the buf_1, and the replica and delay line
+gained 2.6 uW: the trimmed stage switches 17 units at code 9 where it switched 11 and the
+match stage 4, and its node falls more slowly through the plain output inverter. So the
+tracking rows hold at tt, ss and ff with the knee inside the row `knee` at every corner,
+and the power row, already missed, is missed by 1.8 uW more. A stage with half the read
+stack and half the gates would give the same delays for half the switched gate and has not
+been run; it raises the current mismatch of each stage by about 1.4 times (R21).

@@ -170,11 +170,11 @@ built yet, the case stands on ``signoff/pending``.
      - serious
      - Each delay stage slows only its falling output, through a copy of the cell's
        read stack, and returns unstarved. In the one chain of R21 the code switches the
-       gates that this stack discharges.
-     - ``make tracking`` (trim at 1.98 V, 70 C and at 1.62 V, 0 C for tt, ss and ff,
-       recorded in ``doc/tracking.md``). On the one chain every code found at one extreme
-       gave at least 177.8 mV at the other (ss, found cold); on the two delay lines
-       351.5 mV (tt, found cold), and with the earlier arming 16 mV (tt, found cold).
+       gates that this stack discharges, the pulse's offset at code 0 is a fixed gate on
+       the trimmed stage, and the cut is one gate from SAEIN (R26).
+     - The tracking bench (rows ``tracking_cold_to_hot`` and ``tracking_hot_to_cold``
+       at tt, ss and ff, ``make tracking``, ``doc/tracking.md``): every code found at
+       one extreme gave at least 739.7 mV at the other (ss, found hot).
    * - R14
      - Power at tt was 314 uW against 300 uW, and nothing showed which group spent it.
      - serious
@@ -263,11 +263,11 @@ built yet, the case stands on ``signoff/pending``.
        RMATCH and SAEIN come from two independent chains.
      - serious
      - RDONE passes one buffer to two stages of one kind, each a copy of the cell's read
-       stack discharging a node that switched gates load: the match stage, held at code 4,
-       gives RMATCH, and the trimmed stage gives SAEIN, so only the two stages set the
-       pulse under mismatch. A code adds one unit of gate, 8.4 ps at tt and 11.7 ps at ss,
-       which puts the nominal knee at code 3 (sf) to 10 (fs). The trim bench loads its word
-       line with the extracted 37.8 fF.
+       stack discharging a node that switched gates load: the match stage, at code 0,
+       gives RMATCH, and the trimmed stage, with a fixed gate of eight units, gives SAEIN,
+       so only the two stages set the pulse under mismatch. A code adds one unit of gate,
+       8.3 ps at tt and 11.4 ps at ss, which puts the nominal knee at code 5 (tt, sf) to
+       7 (ss, fs). The trim bench loads its word line with the extracted 37.8 fF.
      - ``make mismatch`` (20 samples at tt, ss and ff, ``doc/tracking.md``): every sample
        found a failing code, none clamped, at least 697 mV at the chosen code, and a knee
        spread of 3, 5 and 3 codes. The own row ``knee`` holds the first failing code of
@@ -296,8 +296,8 @@ built yet, the case stands on ``signoff/pending``.
      - With every kit cell extracted, the macro drew 348.9 uW at tt and the knee fell to
        code 1 at sf.
      - serious
-     - Row address latched while CLK is low, match stage at code 4.
-     - ``power_kit_layouts`` and ``knee``, 328.1 uW pending.
+     - Row address latched while CLK is low; the fixed gate of R26 holds the knee.
+     - ``power_kit_layouts`` and ``knee``, 329.9 uW pending.
    * - R25
      - The documents gave CE, WE, A and D 0 ns of hold at the pins, where the logic is
        clocked behind the macro's clock buffer.
@@ -305,3 +305,9 @@ built yet, the case stands on ``signoff/pending``.
      - The datasheet holds them until CLK falls; the SDC's 0.5 ns is at the logic's
        clock port.
      - Datasheet, Timing.
+   * - R26
+     - At tt a code found at 1.62 V, 0 C failed at 1.98 V, 70 C: a kit buffer set part
+       of the pulse.
+     - serious
+     - The cut is one gate from SAEIN; a fixed read-stack gate sets the offset.
+     - ``tracking_cold_to_hot``, ``tracking_hot_to_cold``.

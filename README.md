@@ -12,14 +12,14 @@ delay line with a 4-bit trim, and the macro finds its own trim code after reset.
    |                                                          ^
  +-v----------------------------------------------------------+------+
  | sopc_ctrl: reset synchroniser, calibration search, access gate,   |
- | decoder ahead of the one-hot row register, clock gates            |<-- SEARCH_Q[7:0]
+ | row address latches and the decoder behind them, clock gates      |<-- SEARCH_Q[7:0]
  +--+-----------+-----------------+----------------+----------+------+
     | ROW[15:0] | ACC_NEXT RD WR  | HSEL DIN CALRD | CAL_CODE (trim)
     |           | RSTB            |                |
     v           v                 |                v
  16 x        sopc_timing <-- RDONE -- sopc_replica <-- RWL
  wl_driver   PRE_N WLEN  <-- SAEIN -- sopc_delay_line: trimmed stage
-    |        WDEN CLEN   <-- RMATCH -    and match stage (code 2)
+    |        WDEN CLEN   <-- RMATCH -    and match stage (code 0)
     |        SAE
     v WL[15:0]
  +--------------------------+
@@ -67,10 +67,12 @@ follows the registered access (RD or WR), so the column lines are driven from th
 access of a burst and float from the edge of the first idle cycle, and CLEN does not
 toggle between accesses. A read then raises RWL, the replica bitline trips RDONE, and RDONE passes one
 buffer to two stages of one kind in `sopc_delay_line`, each a copy of the cell's read
-stack discharging a node loaded by four switched gates of 1, 2, 4 and 8 units. The
-trimmed stage takes the code and gives SAEIN, and the match stage, held at code 4, gives
-RMATCH. RMATCH raises WLEN and SAEIN ends it, so the two stages alone set the pulse, and
-each code adds one unit of gate (8.4 ps at tt in the model bench). SAE rises only after WLEN has been low for two
+stack discharging a node loaded by four switched gates of 1, 2, 4 and 8 units and a fixed
+gate of 8 units. The trimmed stage takes the code, has its fixed gate on and gives SAEIN,
+and the match stage, at code 0 with its fixed gate off, gives RMATCH. RMATCH raises WLEN
+and SAEIN ends it through one gate, so the two stages set nearly all of the pulse, whose
+offset at code 0 is the fixed gate's read-stack delay, and each code adds one unit of
+gate (8.28 ps at tt in the model bench). SAE rises only after WLEN has been low for two
 small inverters, when every word line is below 0.3 V, so the StrongARM latch decides on a
 frozen bitline differential through the still conducting read mux, and resolves into an
 output latch that RSTB clears. A write raises WLEN and WDEN for three timer stages (0.55 ns
@@ -262,9 +264,8 @@ that failed is on `signoff/pending`.
 ## Results
 
 The whole-circuit figures below come from `signoff sim signoff/sopclasram.toml top` at
-ss, ff, sf, fs and tt at 1.3 V on commit 4624c57, whose circuits commit 82662cf keeps, and
-at tt from `make power-groups` on the same commit (the `top_groups` bench, the same
-netlist with a supply for each group), with the array and every kit cell as their
+ss, ff, sf, fs and tt at 1.3 V on commit f7a568e, and at tt from `make power-groups` on
+the same commit (the `top_groups` bench, the same netlist with a supply for each group), with the array and every kit cell as their
 extracted layouts and the periphery as schematic transistors (the logic as its
 sky130_fd_sc_hd netlist), on the 36-cycle pattern and `bypass=1`. The row of access
 times on the kit's SPICE is the CI run of commit db48d9b, before the extracted count.
@@ -272,21 +273,23 @@ times on the kit's SPICE is the CI run of commit db48d9b, before the extracted c
 | row (top, extracted array and kit cells) | limit | tt | ss | ff | sf | fs | tt, 1.3 V |
 |---|---|---|---|---|---|---|---|
 | pattern errors (`top.errors`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| calibration code, first failing code | reported | 11, 7 | 9, 5 | 13, 9 | 7, 3 | 14, 10 | 9, 5 |
-| access time (ns) | 7 max | 4.14 | 6.54 | 3.13 | 5.42 | 5.21 | 9.40 (no limit) |
+| calibration code, first failing code | reported | 9, 5 | 10, 6 | 10, 6 | 10, 6 | 11, 7 | 11, 7 |
+| access time (ns) | 7 max | 4.14 | 6.55 | 3.14 | 5.45 | 5.24 | 9.39 (no limit) |
 | access time on the kit's SPICE (ns) | | 3.60 | 5.61 | 2.76 | 4.70 | 4.50 | 8.03 |
-| slowest read (idle cycles before it) | reported | 3 (3) | 3 (3) | 2 (1) | 3 (3) | 3 (3) | 3 (3) |
-| access after an access (ns) | reported | 4.13 | 6.53 | 3.13 | 5.42 | 5.20 | 9.36 |
-| dv at SAE (mV) | 100 min | 719.9 | 799.8 | 775.8 | 853.0 | 481.4 | 608.3 |
-| power (uW) | 300 max, tt | 328.1 | 260.8 | 418.1 | 250.9 | 275.7 | 164.0 |
+| slowest read (idle cycles before it) | reported | 4 (0) | 16 (0) | 3 (3) | 12 (0) | 3 (3) | 3 (3) |
+| access after an access (ns) | reported | 4.14 | 6.55 | 3.13 | 5.45 | 5.21 | 9.36 |
+| dv at SAE (mV) | 100 min | 707.9 | 711.6 | 787.9 | 986.0 | 507.0 | 439.0 |
+| power (uW) | 300 max, tt | 329.9 | 261.8 | 419.8 | 254.6 | 277.1 | 163.5 |
 
-The power row fails at tt, 28.1 uW over its limit, and stands on `signoff/pending` with the
+The power row fails at tt, 29.9 uW over its limit, and stands on `signoff/pending` with the
 own row `power_kit_layouts`, which holds the same figure. Every other row of the whole
 circuit holds at every corner. The slowest read is numbered among the pattern's reads:
 read 3 follows three idle cycles and read 2 one. Since START comes from the clock gate, a
-read after idle cycles is within 15 ps of one after an access at every corner (43 ps at
+read after idle cycles is within 27 ps of one after an access at every corner (32 ps at
 1.3 V). The extracted count slowed every read by 0.4 ns to 0.9 ns, and the read at ss has
-0.46 ns to spare against the 7 ns row.
+0.44 ns to spare against the 7 ns row. The whole circuit settles one code below the trim
+bench at ss (knee 6 against 7) and one above it at sf (6 against 5), and on the trim
+bench's code at tt, ff and fs.
 
 Power is judged at tt on the full count: a wire estimate on every periphery line, the
 macro's own clock buffer on VDD, every kit cell as its extracted layout, and a window of
@@ -294,28 +297,31 @@ macro's own clock buffer on VDD, every kit cell as its extracted layout, and a w
 splits it with a supply for each group (`top_groups` at tt, `bypass=1`, 0 errors in each
 run):
 
-| group | contents | 3326c7f, kit's SPICE (uW) | 02ea211, extracted (uW) | 4624c57, extracted (uW) |
-|---|---|---|---|---|
-| array | cells, precharge, CL drivers, write select gates | 89.5 | 93.5 | 93.3 |
-| column | write drivers, read mux, sense amplifiers, read select gates, search gates | 43.7 | 43.1 | 43.3 |
-| timer | `sopc_timing` | 63.6 | 73.0 | 73.1 |
-| replica and delay line | `sopc_replica` and `sopc_delay_line` | 10.1 | 9.9 | 10.5 |
-| word line drivers | 16 `sopc_wl_driver` | 16.2 | 16.5 | 16.5 |
-| logic | `sopc_ctrl` and the macro's clock buffer | 68.1 | 112.9 | 91.5 |
-| total | | 291.2 | 348.9 | 328.1 |
+| group | contents | 3326c7f, kit's SPICE (uW) | 02ea211, extracted (uW) | 4624c57, extracted (uW) | f7a568e, extracted (uW) |
+|---|---|---|---|---|---|
+| array | cells, precharge, CL drivers, write select gates | 89.5 | 93.5 | 93.3 | 93.7 |
+| column | write drivers, read mux, sense amplifiers, read select gates, search gates | 43.7 | 43.1 | 43.3 | 43.0 |
+| timer | `sopc_timing` | 63.6 | 73.0 | 73.1 | 72.0 |
+| replica and delay line | `sopc_replica` and `sopc_delay_line` | 10.1 | 9.9 | 10.5 | 13.1 |
+| word line drivers | 16 `sopc_wl_driver` | 16.2 | 16.5 | 16.5 | 16.5 |
+| logic | `sopc_ctrl` and the macro's clock buffer | 68.1 | 112.9 | 91.5 | 91.5 |
+| total | | 291.2 | 348.9 | 328.1 | 329.9 |
 
 Commit 3326c7f is the one-chain delay line on the kit's SPICE of the kit cells. The
 column 02ea211 is that design with every kit cell extracted and the timer included by the
-benches (run on a copy, `doc/failures.md`), and 4624c57 is the design now, with the row
-address latched while CLK is low. The extracted count added 44.8 uW to the logic and
-9.4 uW to the timer, whose kit gates carry their junctions and wiring, and the latched row
-address took 21.4 uW back from the logic. The three attempts on this count, the two that
-were not taken among them, are in `doc/failures.md` (Power on the extracted kit cells). The
-rest goes to the bitline restore (about 50 uW, most of it the written and half-selected
-columns of the writes), the sense amplifiers (about 39 uW), the column line drivers (about
-30 uW), the timer's lines and gates, and the word lines. The macro also lacks the 10%
-(270 uW) that the routed clock tree needs (`power_margin` and `clock_tree_race` on
-`signoff/pending`).
+benches (run on a copy, `doc/failures.md`), 4624c57 has the row address latched while CLK
+is low, and f7a568e is the design now, whose pulse offset at code 0 is a fixed gate of the
+delay line in place of a buffer on the cut. The extracted count added 44.8 uW to the logic
+and 9.4 uW to the timer, whose kit gates carry their junctions and wiring, and the latched
+row address took 21.4 uW back from the logic. The fixed gate, which holds the trim code
+across supply and temperature, costs 2.6 uW in the delay line's slower trimmed stage, of
+which the timer gave back 1.1 uW with its buffer. The three attempts on this count, the two
+that were not taken among them, are in `doc/failures.md` (Power on the extracted kit
+cells). The rest goes to the bitline restore (about 50 uW, most of it the written and
+half-selected columns of the writes), the sense amplifiers (about 39 uW), the column line
+drivers (about 30 uW), the timer's lines and gates, and the word lines. The macro also
+lacks the 10% (270 uW) that the routed clock tree needs (`power_margin` and
+`clock_tree_race` on `signoff/pending`).
 
 The bitcell rows come from `signoff sim signoff/sopclasram.toml BENCH --corner C` on the
 schematic bitcell with 50 fixed-seed samples, and leakage from `signoff run
@@ -337,28 +343,28 @@ with the earlier 4/0.5 um inputs. The CALRD skew is 75.3 mV at tt on the nominal
 so three sigma of offset stays under half of it.
 
 The trim design bench sweeps one column over all 16 codes with CALRD high (schematic,
-every code in `doc/tracking.md`). The code that its search picks matches the whole circuit
-at every corner.
+every code in `doc/tracking.md`). The code that its search picks is the whole circuit's at
+tt and ff and one code off it at ss and sf (Results, whole-circuit table).
 
-| trim (schematic, `signoff sim` on commit 4624c57) | tt | ss | ff | sf | fs |
+| trim (schematic, `signoff sim` on commit f7a568e) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| first failing code, code chosen (row `knee`, 3 to 11) | 7, 11 | 5, 9 | 9, 13 | 3, 7 | 10, 14 |
-| dv at the chosen code (mV) | 882 | 998 | 932 | 1211 | 635 |
-| word line below 0.3 V to SAE (ps, row `wl_cut`) | 554 | 934 | 419 | 803 | 665 |
-| write pulse (ns) | 0.55 | 0.86 | 0.39 | 0.76 | 0.66 |
-| CLK to the end of precharge (ns) | 1.27 | 2.06 | 0.95 | 1.72 | 1.59 |
-| CLK to SAE at code 15 (ns) | 3.40 | 5.45 | 2.56 | 4.55 | 4.21 |
-| precharge start after an idle cycle, less after a read (ps, row `pre_idle`) | -1.8 | 0.4 | -3.2 | 0.8 | -0.3 |
+| first failing code, code chosen (row `knee`, 3 to 11) | 5, 9 | 7, 11 | 6, 10 | 5, 9 | 7, 11 |
+| dv at the chosen code (mV) | 936 | 1023 | 946 | 890 | 629 |
+| word line below 0.3 V to SAE (ps, row `wl_cut`) | 550 | 936 | 414 | 805 | 657 |
+| write pulse (ns) | 0.54 | 0.85 | 0.38 | 0.78 | 0.66 |
+| CLK to the end of precharge (ns) | 1.27 | 2.06 | 0.95 | 1.72 | 1.60 |
+| CLK to SAE at code 15 (ns) | 3.43 | 5.42 | 2.59 | 4.52 | 4.28 |
+| precharge start after an idle cycle, less after a read (ps, row `pre_idle`) | 1.4 | 1.9 | -4.0 | 0.3 | 0.0 |
 
 The write pulse is at least three flip times of the cell (0.228 ns at ss and 0.179 ns at
 sf in the column bench on commit 82662cf). The planted fault `start_from_registered_access` puts START back
 on CLK and a registered access, and moves the precharge start after an idle cycle past
 the 50 ps of the row `pre_idle_tt`. The planted fault `rmatch_second_chain` takes RMATCH from RDONE through a
 buffer of its own in place of the match stage, so code 0 already passes and the trim bench
-at tt finds no failing code (row `knee_tt`). The knee sits at code 3 at sf, at the bottom
-of the row `knee`, since the extracted cut gates lengthen the pulse there most, and the
-match stage at code 4 moves it up two codes at every corner from where code 2 left it; its
-spread under mismatch is R21 (`trim_range_mismatch` on `signoff/pending`).
+at tt finds no failing code (row `knee_tt`). The knee sits between codes 5 and 7 at the
+five corners, since the pulse's offset at code 0 is the trimmed stage's fixed gate, a
+read-stack delay like the column's own, and the cut is one gate from SAEIN; its spread
+under mismatch is R21 (`trim_range_mismatch` on `signoff/pending`).
 
 The real-number model takes its parameters from the `model` bench, which reads the trim
 bench's column slice at codes 15, 0, 3, 6, 9 and 12, then at the codes inside the knee, and
@@ -366,24 +372,25 @@ the sense amplifier's flip with CALRD high, all on the schematic, in about 3 min
 corner. The model then runs reset, the calibration search and a read in Icarus. Its access
 time is CLK to Q through half supply, and the whole circuit's is CLK to the last Q bit
 within 10% of its final level, on the extracted array. The table is `make model-corners`
-on commit 4624c57; the model's delay line is the one chain's, RDONE to SAEIN, with a code 0
-delay of 0.209 ns and a step of 8.38 ps at tt. The model's 3.79 ns at tt stands 8.5% short
-of the whole circuit's 4.14 ns (`make power-groups` on commit 4624c57), inside the 15% of
-the goal `model_error_pct`, and it runs 7.6% to 8.6% short at the other corners.
+on commit f7a568e; the model's delay line is the one chain's, RDONE to SAEIN, with a code
+0 delay of 0.370 ns, which holds the fixed gate, and a step of 8.28 ps at tt. The model's
+3.81 ns at tt stands 8.0% short of the whole circuit's 4.14 ns (`make power-groups` on
+commit f7a568e), inside the 15% of the goal `model_error_pct`, and it runs 8.0% to 8.8% short
+at the other corners.
 
-| model (`make model-corners`, commit 4624c57) | tt | ss | ff | sf | fs |
+| model (`make model-corners`, commit f7a568e) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| access time, model (ns) | 3.79 | 6.04 | 2.86 | 5.01 | 4.78 |
-| access time, whole circuit (ns, top on commit 4624c57) | 4.14 | 6.54 | 3.13 | 5.42 | 5.21 |
-| code chosen, first failing code, model | 11, 7 | 9, 5 | 13, 9 | 8, 4 | 14, 10 |
-| dv at SAE at the chosen code, model (mV) | 441 | 150 | 478 | 101 | 274 |
-| CLK to RWL (ns) | 1.69 | 2.75 | 1.26 | 2.23 | 2.15 |
-| replica, RWL to RDONE (ns) | 0.109 | 0.176 | 0.078 | 0.135 | 0.149 |
-| delay line at code 0, RDONE to SAEIN (ns) | 0.209 | 0.313 | 0.158 | 0.256 | 0.270 |
-| delay line step (ps, row `dl_step` at tt) | 8.38 | 11.7 | 6.68 | 9.30 | 9.97 |
-| SAEIN to word line below 0.3 V (ns) | 0.717 | 1.11 | 0.554 | 0.975 | 0.838 |
-| SAEIN to SAE (ns) | 1.27 | 2.04 | 0.972 | 1.78 | 1.50 |
-| SAE to Q (ns) | 0.423 | 0.654 | 0.310 | 0.532 | 0.565 |
+| access time, model (ns) | 3.81 | 6.03 | 2.87 | 5.00 | 4.78 |
+| access time, whole circuit (ns, top on commit f7a568e) | 4.14 | 6.55 | 3.14 | 5.45 | 5.24 |
+| code chosen, first failing code, model | 9, 5 | 10, 6 | 10, 6 | 10, 6 | 10, 6 |
+| dv at SAE at the chosen code, model (mV) | 277 | 187 | 296 | 181 | 177 |
+| CLK to RWL (ns) | 1.69 | 2.74 | 1.26 | 2.23 | 2.15 |
+| replica, RWL to RDONE (ns) | 0.109 | 0.176 | 0.078 | 0.134 | 0.149 |
+| delay line at code 0, RDONE to SAEIN (ns) | 0.370 | 0.531 | 0.288 | 0.444 | 0.462 |
+| delay line step (ps, row `dl_step` at tt) | 8.28 | 11.4 | 6.35 | 8.63 | 10.4 |
+| SAEIN to word line below 0.3 V (ns) | 0.584 | 0.875 | 0.453 | 0.771 | 0.693 |
+| SAEIN to SAE (ns) | 1.14 | 1.81 | 0.867 | 1.58 | 1.35 |
+| SAE to Q (ns) | 0.423 | 0.654 | 0.309 | 0.531 | 0.562 |
 | threshold with CALRD high (mV) | 73.8 | 65.2 | 84.2 | 63.7 | 66.6 |
 
 The step lies inside the 8 ps to 20 ps that the architecture (section Budgets) plans at
@@ -393,32 +400,32 @@ puts bit 0 on the eight-unit gate, gives a step below 6 ps (model bench at tt on
 The model's differential is a straight line that meets the threshold at the slice's knee
 and grows as the slice does between its two longest pulses, so it stays below the whole
 circuit's, since the slice jumps by a few hundred mV within a code at the knee. The
-model's slice puts the knee at sf one code above the trim bench's, at code 4.
+model's slice puts the knee one code below the trim bench's at ss and fs and one code
+above it at sf.
 
 `make crossings` ran trim, column, sa_offset, wtp, rsnm and leak once at each of the 14
-crossings of process, supply, temperature and passives on commit 4624c57, and all 84 runs
-met their rows (`doc/crossings.md`), with three runs at a time beside the runs of `make
-power-groups`. The knee of the trim bench lies between codes 5 and 9 at every crossing.
+crossings of process, supply, temperature and passives on commit 4624c57, before the
+delay line's fixed gate, and all 84 runs met their rows (`doc/crossings.md`), with three
+runs at a time beside the runs of `make power-groups`; it has not been run since. The knee
+of the trim bench lay between codes 5 and 9 at every crossing.
 The timer's delays are ordered ff, tt, ss at both ends of the range: at 1.62 V, 0 C the end
 of precharge comes 1.27, 1.58 and 2.06 ns after CLK, the write pulse lasts 0.50, 0.66 and
 0.86 ns, and SAE at code 15 rises 3.44, 4.24 and 5.45 ns after CLK, and at 1.98 V, 70 C the
 same figures are 0.95, 1.11 and 1.39 ns, 0.39, 0.49 and 0.61 ns, and 2.56, 2.96 and
 3.64 ns.
 
-`make mismatch` runs 20 fixed-seed samples of the trim bench at tt, ss and ff on commit
-4624c57 (`doc/tracking.md`). Every one of the 60 samples found a failing code, none was
-clamped at code 15, and each gave at least 697 mV at the code that its search chose. The
-knee spread over 3 codes at tt (6 to 9), 5 at ss (2 to 7) and 3 at ff (8 to 11). The
-spread at ss and its one sample below code 3 are `trim_range_mismatch` on
-`signoff/pending`.
+Under mismatch, 20 fixed-seed samples of the trim bench at ss on commit f7a568e
+(`signoff sim benches/trim_records.toml trim --corner ss --samples 20`, `doc/tracking.md`)
+all found a failing code, none was clamped at code 15, and each gave at least 641 mV at
+the code that its search chose, with the knee between codes 5 and 8. `make mismatch` at tt
+and ff was last run on commit 4624c57, before the fixed gate (knee 6 to 9 and 8 to 11), and
+stands with R21 as `trim_range_mismatch` on `signoff/pending`.
 
-A code found at one extreme of supply and temperature does not always hold at the other:
-`make tracking` (trim at 1.98 V, 70 C and at 1.62 V, 0 C at tt, ss and ff, commit 4624c57,
-`doc/tracking.md`) gave at least 479.9 mV in five of the six cases, but the code found
-cold at tt is the hot knee and gives 0.9 mV there, and `make model-records` finds the same
-miss on the model (68 mV). The tracking bench shows it as the row `tracking_cold_to_hot`
-at tt (0.9 mV), which stands on `signoff/pending` with the
-other misses and their causes and attempts.
+A code found at one extreme of supply and temperature holds at the other: the tracking
+bench (`make tracking`, trim at 1.98 V, 70 C and at 1.62 V, 0 C at tt, ss and ff, commit
+f7a568e, `doc/tracking.md`) gave at least 739.7 mV in all six cases (rows
+`tracking_cold_to_hot` and `tracking_hot_to_cold`), and `make model-records`
+finds every case met on the model too, the weakest with 150 mV (tt, found hot).
 
 The logic rows come from `signoff sim signoff/sopclasram.toml logic --corner tt`, on the
 model.
@@ -520,8 +527,9 @@ of its subcircuit's model cards, so no more than four run at once (`doc/failures
 
 The leak bench solves the operating point of the two extracted arrays with KLU, about 2 to
 4 minutes a corner in CI. On one core, one corner with all 50 samples takes 46 s for wtp,
-49 s for rsnm and 469 s for sa_offset, the trim bench 4 to 5 minutes a corner and the
-model bench about 3 minutes.
+49 s for rsnm and 469 s for sa_offset, the trim bench 4 to 5 minutes a corner, the
+tracking bench, two trim runs, about 10 minutes a corner, and the model bench about 3
+minutes.
 
 ## Documents
 

@@ -56,13 +56,13 @@ CLK rising to the last Q bit within 10% of its final level, read after calibrati
 
 | corner | tt | ss | ff | sf | fs | tt, 1.3 V |
 |---|---|---|---|---|---|---|
-| access (ns), extracted, top on commit 4624c57 (tt: `make power-groups`) | 4.14 | 6.54 | 3.13 | 5.42 | 5.21 | 9.40 |
-| access (ns), model, `make model-corners` on commit 4624c57 | 3.79 | 6.04 | 2.86 | 5.01 | 4.78 | not run |
+| access (ns), extracted, top on commit f7a568e (tt: `make power-groups`) | 4.14 | 6.55 | 3.14 | 5.45 | 5.24 | 9.39 |
+| access (ns), model, `make model-corners` on commit f7a568e | 3.81 | 6.03 | 2.87 | 5.00 | 4.78 | not run |
 | limit (ns) | 7 | 7 | 7 | 7 | 7 | none |
 
 The pattern's reads include reads after one and after three idle cycles, and every access
 starts at the clock edge through a clock gate on the next access, so a read after idle
-cycles is within 15 ps of one after an access (43 ps at 1.3 V).
+cycles is within 27 ps of one after an access (32 ps at 1.3 V).
 
 The setup figure is an input constraint of `flow/sopc_ctrl/constraint.sdc`, met by the
 routed logic with a 5% derate at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
@@ -78,13 +78,13 @@ differential at SAE over all reads and bits is the row `dv_sae` (limit 100 mV).
 
 | corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| first failing code, code (extracted, top on commit 4624c57) | 7, 11 | 5, 9 | 9, 13 | 3, 7 | 10, 14 |
-| least dv at SAE (mV, extracted, top on commit 4624c57) | 719.9 | 799.8 | 775.8 | 853.0 | 481.4 |
-| first failing code, code (schematic, trim on commit 4624c57) | 7, 11 | 5, 9 | 9, 13 | 3, 7 | 10, 14 |
-| dv at the chosen code (mV, schematic, trim on commit 4624c57) | 882 | 998 | 932 | 1211 | 635 |
-| first failing code, code (model, `make model-corners` on commit 4624c57) | 7, 11 | 5, 9 | 9, 13 | 4, 8 | 10, 14 |
-| dv at the chosen code (mV, model) | 441 | 150 | 478 | 101 | 274 |
-| delay line step (ps, schematic slice in the model bench) | 8.38 | 11.7 | 6.68 | 9.30 | 9.97 |
+| first failing code, code (extracted, top on commit f7a568e) | 5, 9 | 6, 10 | 6, 10 | 6, 10 | 7, 11 |
+| least dv at SAE (mV, extracted, top on commit f7a568e) | 707.9 | 711.6 | 787.9 | 986.0 | 507.0 |
+| first failing code, code (schematic, trim on commit f7a568e) | 5, 9 | 7, 11 | 6, 10 | 5, 9 | 7, 11 |
+| dv at the chosen code (mV, schematic, trim on commit f7a568e) | 936 | 1023 | 946 | 890 | 629 |
+| first failing code, code (model, `make model-corners` on commit f7a568e) | 5, 9 | 6, 10 | 6, 10 | 6, 10 | 6, 10 |
+| dv at the chosen code (mV, model) | 277 | 187 | 296 | 181 | 177 |
+| delay line step (ps, schematic slice in the model bench) | 8.28 | 11.4 | 6.35 | 8.63 | 10.4 |
 
 ![Differential at SAE against the trim code](plots/dv_code.png)
 
@@ -93,42 +93,41 @@ at every corner, and the differential then rises steeply over one or two codes, 
 the word line drivers pass no pulse shorter than about 80 ps.
 
 The model fits a straight line to the differential above the knee, so its figure at the
-chosen code sits below the slice's. It picks the code of the whole circuit at tt, ss, ff
-and fs, and one code higher at sf.
+chosen code sits below the slice's. It picks the code of the trim bench at tt and ff, one
+code lower at ss and fs, and one code higher at sf.
 
-The code is found once, after reset. `make tracking` runs the trim bench at 1.98 V, 70 C
-and at 1.62 V, 0 C at tt, ss and ff, and reads each code found at one point at the other
-(schematic, trim, commit 4624c57, `doc/tracking.md`):
+The code is found once, after reset, and the part may then move across the whole range of
+supply and temperature. The tracking bench runs the trim bench at 1.98 V, 70 C and at
+1.62 V, 0 C at tt, ss and ff, and reads each code found at one point at the other
+(schematic, `make tracking` on commit f7a568e, rows `tracking_cold_to_hot` and
+`tracking_hot_to_cold`, `doc/tracking.md`):
 
 | corner | found at | code | dv at the other extreme (mV) | 100 mV |
 |---|---|---|---|---|
-| tt | 1.98 V, 70 C | 13 | 1227.2 | met |
-| tt | 1.62 V, 0 C | 9 | 0.9 | missed |
-| ss | 1.98 V, 70 C | 12 | 1325.4 | met |
-| ss | 1.62 V, 0 C | 9 | 479.9 | met |
-| ff | 1.98 V, 70 C | 13 | 1210.7 | met |
-| ff | 1.62 V, 0 C | 11 | 572.0 | met |
+| tt | 1.98 V, 70 C | 9 | 884.8 | met |
+| tt | 1.62 V, 0 C | 9 | 920.6 | met |
+| ss | 1.98 V, 70 C | 9 | 739.7 | met |
+| ss | 1.62 V, 0 C | 11 | 1125.1 | met |
+| ff | 1.98 V, 70 C | 10 | 896.6 | met |
+| ff | 1.62 V, 0 C | 10 | 945.7 | met |
 
 `make model-records` does the same on the model (parameters from the schematic slice at
-each point, commit 4624c57):
+each point, commit f7a568e):
 
 | corner | found at | code | first failing code | dv there (mV) | dv at the other extreme (mV) | 100 mV |
 |---|---|---|---|---|---|---|
-| tt | 1.98 V, 70 C | 13 | 9 | 498 | 493 | met |
-| tt | 1.62 V, 0 C | 9 | 5 | 275 | 68 | missed |
-| ss | 1.98 V, 70 C | 12 | 8 | 471 | 216 | met |
-| ss | 1.62 V, 0 C | 9 | 5 | 150 | 171 | met |
-| ff | 1.98 V, 70 C | 13 | 9 | 478 | 514 | met |
-| ff | 1.62 V, 0 C | 11 | 7 | 361 | 245 | met |
+| tt | 1.98 V, 70 C | 9 | 5 | 326 | 150 | met |
+| tt | 1.62 V, 0 C | 10 | 6 | 180 | 394 | met |
+| ss | 1.98 V, 70 C | 9 | 5 | 386 | 154 | met |
+| ss | 1.62 V, 0 C | 10 | 6 | 187 | 465 | met |
+| ff | 1.98 V, 70 C | 10 | 6 | 296 | 429 | met |
+| ff | 1.62 V, 0 C | 10 | 6 | 429 | 296 | met |
 
-A code found at 1.62 V, 0 C at tt fails at 1.98 V, 70 C, where the knee has moved up four
-codes to the code itself, so after a large rise of supply and temperature the part must
-be reset to calibrate again (row `tracking_cold_to_hot` on `signoff/pending`). The other five cases
-hold at least 479.9 mV on the transistors.
-
-Under mismatch (`make mismatch`, 20 samples at tt, ss and ff, schematic, commit 4624c57)
-every sample found a failing code without a clamp and gave at least 697 mV at its code.
-The knee spread over codes 6 to 9 at tt, 2 to 7 at ss and 8 to 11 at ff.
+Under mismatch at ss (20 fixed-seed samples, schematic, `signoff sim
+benches/trim_records.toml trim --corner ss --samples 20` on commit f7a568e) every sample
+found a failing code without a clamp and gave at least 641 mV at its code, with the knee
+between codes 5 and 8. At tt and ff the record (`make mismatch`) is of commit 4624c57,
+before the fixed gate: knee 6 to 9 and 8 to 11, at least 697 mV.
 
 ![One read at tt](plots/read_waveform.png)
 
@@ -161,15 +160,16 @@ samples at tt (schematic, `sa_offset`, CI run of commit db48d9b), and the CALRD 
 | figure | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | array leakage, word lines low, lines floating (nA, extracted) | 500 max | 2.6 | 1.5 | 79.3 | 1.5 | 133.3 |
-| average power, 50 MHz, alternating reads and writes, a new row on every access (uW, extracted, top on commit 4624c57, tt: `make power-groups`) | 300 max at tt | 328.1 | 260.8 | 418.1 | 250.9 | 275.7 |
+| average power, 50 MHz, alternating reads and writes, a new row on every access (uW, extracted, top on commit f7a568e, tt: `make power-groups`) | 300 max at tt | 329.9 | 261.8 | 419.8 | 254.6 | 277.1 |
 
 Power is judged at tt on the full count: a wire estimate on every periphery line, the
 macro's own clock buffer on VDD, every kit cell as its extracted layout, and a window that
 alternates a write with a read, each to a new row (README, Results). The macro misses the
-power row at tt by 28.1 uW on that count, and the row stands on `signoff/pending` with the
-attempts that brought it down from 348.9 uW. The timer's delays are own devices with
-junction areas. The CLK pin carries about 6.1 fF. The routed logic with its clock tree is
-not in these figures (`clock_tree_race` on `signoff/pending`).
+power row at tt by 29.9 uW on that count, and the row stands on `signoff/pending` with the
+attempts that brought it down from 348.9 uW to 328.1 uW, before the delay line's fixed
+gate, which holds the trim code across supply and temperature, added 1.8 uW. The timer's
+delays are own devices with junction areas. The CLK pin carries about 6.1 fF. The routed
+logic with its clock tree is not in these figures (`clock_tree_race` on `signoff/pending`).
 
 ## Area
 

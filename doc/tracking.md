@@ -2,37 +2,41 @@
 
 The self-timing develops the read column for a pulse that RMATCH starts and SAEIN ends,
 and SAE rises only once the word line is below 0.3 V. RMATCH and SAEIN come from one chain:
-RDONE passes one buffer to a match stage held at code 4 and to the trimmed stage, each a
-copy of the cell's read stack discharging a node loaded by gates that the code switches,
-so the pulse should follow the read current over supply and temperature, and mismatch
-ahead of the two stages moves both edges alike. The search finds its code once, after
+RDONE passes one buffer to a match stage at code 0 and to the trimmed stage, each a copy of
+the cell's read stack discharging a node loaded by gates that the code switches, and the
+trimmed stage alone carries a fixed gate of eight units, the pulse's offset at code 0. The
+cut is one gate from SAEIN, so the pulse follows the read current over supply and
+temperature, and mismatch ahead of the two stages moves both edges alike. The search finds its code once, after
 reset, and the part may then move across the whole range. These records show how far a
 code found at one extreme holds at the other and how far the knee of the search moves
-under mismatch. They take too long for CI, so they are make targets, and every figure
-below is from the schematic, with every kit cell as its extracted layout.
+under mismatch. The code reuse is the tracking bench, which CI runs at tt, ss and ff; the
+mismatch records take too long for CI and are a make target. Every figure below is from
+the schematic, with every kit cell as its extracted layout.
 
 ## Trim sweep at the corners
 
 `signoff sim signoff/sopclasram.toml trim --corner C`, one column with CALRD high, so a
 read passes only when the differential at SAE beats the skew. The figures are the trim runs
-of `signoff sim` at each corner on commit 4624c57. The search fails at the
-first failing code from 15 down and settles four codes above it.
+of `signoff sim` at each corner on commit f7a568e. The search fails at the first failing
+code from 15 down and settles four codes above it.
 
 | corner | dv at codes 0 to 15 (mV) | first failing code | code chosen | dv there (mV) | word line below 0.3 V to SAE (ps) | write pulse (ns) |
 |---|---|---|---|---|---|---|
-| tt | 0 1 1 1 1 1 1 1 242 621 777 882 999 1155 1177 1304 | 7 | 11 | 882 | 554 | 0.55 |
-| ss | 0 1 0 0 0 0 654 703 868 998 1152 1179 1325 1347 1380 1436 | 5 | 9 | 998 | 934 | 0.86 |
-| ff | 0 1 1 1 1 1 1 1 1 1 245 572 776 932 1041 1111 | 9 | 13 | 932 | 419 | 0.39 |
-| sf | 0 1 1 1 260 529 758 1211 1351 1381 1513 1499 1524 1518 1553 1548 | 3 | 7 | 1211 | 803 | 0.76 |
-| fs | 0 1 1 0 0 0 0 0 1 1 1 171 444 528 635 660 | 10 | 14 | 635 | 665 | 0.66 |
+| tt | 0 1 1 1 1 0 216 600 761 936 935 1091 1228 1378 1417 1470 | 5 | 9 | 936 | 550 | 0.54 |
+| ss | 0 1 0 0 0 0 0 54 556 740 888 1023 1163 1225 1317 1343 | 7 | 11 | 1023 | 936 | 0.85 |
+| ff | 0 1 1 1 1 1 1 86 587 832 946 1038 1161 1234 1364 1455 | 6 | 10 | 946 | 414 | 0.38 |
+| sf | 0 1 1 1 1 1 300 197 682 890 1158 1399 1397 1451 1494 1510 | 5 | 9 | 890 | 805 | 0.78 |
+| fs | 0 1 1 0 1 0 1 1 400 469 593 629 701 762 822 881 | 7 | 11 | 629 | 657 | 0.66 |
 
 Code 0 stays under 30 mV and code 15 is far above the skew at every corner. The word line
 drivers pass no pulse shorter than about 80 ps, so the lowest codes give no differential
-and one step at the knee is worth about 200 mV to 650 mV. The chosen code therefore holds
-635 mV to 1210 mV instead of a few steps above the skew. The knee sits at code 3 at sf,
-the bottom of the row `knee`, and at code 10 at fs.
+and one step at the knee is worth about 200 mV to 500 mV. The chosen code therefore holds
+629 mV to 1023 mV instead of a few steps above the skew. The knee sits between codes 5
+(tt, sf) and 7 (ss, fs), inside the row `knee` with two codes to spare at the bottom and
+four at the top. At sf code 6 passes with 300 mV and code 7 with 197 mV, just above that
+corner's skew, since the differential at the knee is not monotonic within a code or two.
 
-The high bitline sags by 401 mV to 561 mV within 1 ns of SAE (`kick_max_mv`), because the
+The high bitline sags by 401 mV to 564 mV within 1 ns of SAE (`kick_max_mv`), because the
 read mux stays conducting and the frozen bitlines carry the charge that the StrongARM
 input pair draws as TAIL falls. The sag is common to both lines and every read at or
 above the knee resolves correctly.
@@ -41,37 +45,36 @@ above the knee resolves correctly.
 
 The tracking bench (`tools/tracking.py`, a command bench of the sign-off) runs the trim
 bench at 1.98 V, 70 C and at 1.62 V, 0 C on a corner's models, takes the code chosen at each
-extreme and looks up its differential at the other; the rows `tracking_cold_to_hot` and
-`tracking_hot_to_cold` hold each at 100 mV or more at tt, ss and ff, and `make tracking`
-types its record. At tt on commit 5a7c1c7 it gave the codes and figures of the tt rows
-below (0.9 mV for the code found cold). The table is the six trim runs of commit 4624c57
-(`signoff sim signoff/sopclasram.toml trim --corner C --at vdd=V --at temp=T`), which the
-bench replaced:
+extreme and looks up its differential at the other. The rows `tracking_cold_to_hot` and
+`tracking_hot_to_cold` hold each at 100 mV or more at tt, ss and ff. `make tracking`
+(`signoff sim signoff/sopclasram.toml tracking --corner tt,ss,ff -j 3`, then
+`python3 tools/tracking.py --table build/tracking tt ss ff`) gave on commit f7a568e:
 
-| corner | code found at | code | dv at the other extreme (mV) | result |
-|---|---|---|---|---|
-| tt | 1.98 V, 70 C | 13 | 1227.2 | pass |
-| tt | 1.62 V, 0 C | 9 | 0.9 | FAIL |
-| ss | 1.98 V, 70 C | 12 | 1325.4 | pass |
-| ss | 1.62 V, 0 C | 9 | 479.9 | pass |
-| ff | 1.98 V, 70 C | 13 | 1210.7 | pass |
-| ff | 1.62 V, 0 C | 11 | 572.0 | pass |
+| corner | found at | code | first failing code there | dv at the other extreme (mV) | result |
+|---|---|---|---|---|---|
+| tt | 1.98 V, 70 C | 9 | 5 | 884.8 | pass |
+| tt | 1.62 V, 0 C | 9 | 5 | 920.6 | pass |
+| ss | 1.98 V, 70 C | 9 | 5 | 739.7 | pass |
+| ss | 1.62 V, 0 C | 11 | 7 | 1125.1 | pass |
+| ff | 1.98 V, 70 C | 10 | 6 | 896.6 | pass |
+| ff | 1.62 V, 0 C | 10 | 6 | 945.7 | pass |
 
-| run | dv at codes 0 to 15 (mV) | first failing code | code chosen | dv there (mV) | word line below 0.3 V to SAE (ps) | write pulse (ns) |
-|---|---|---|---|---|---|---|
-| tt, 1.98 V, 70 C | 0 1 1 0 1 1 1 1 1 1 533 749 854 990 1086 1128 | 9 | 13 | 990 | 472 | 0.49 |
-| tt, 1.62 V, 0 C | 0 1 0 1 0 1 102 493 741 828 1033 1016 1160 1227 1293 1367 | 5 | 9 | 828 | 715 | 0.66 |
-| ss, 1.98 V, 70 C | 0 1 1 1 1 1 1 1 1 480 664 807 924 1043 1123 1234 | 8 | 12 | 924 | 589 | 0.61 |
-| ss, 1.62 V, 0 C | 0 1 0 0 0 0 654 703 868 998 1152 1179 1325 1347 1380 1436 | 5 | 9 | 998 | 934 | 0.86 |
-| ff, 1.98 V, 70 C | 0 1 1 1 1 1 1 1 1 1 245 572 776 932 1041 1111 | 9 | 13 | 932 | 419 | 0.39 |
-| ff, 1.62 V, 0 C | 0 1 0 0 0 0 0 1 297 697 804 936 1092 1211 1290 1288 | 7 | 11 | 936 | 569 | 0.50 |
+| run | dv at codes 0 to 15 (mV) | first failing code | code chosen |
+|---|---|---|---|
+| tt, 1.98 V, 70 C | 0 1 1 1 1 1 195 499 785 921 1043 1144 1206 1304 1430 1499 | 5 | 9 |
+| tt, 1.62 V, 0 C | 0 1 1 0 0 1 336 435 633 885 865 992 1247 1283 1292 1352 | 5 | 9 |
+| ss, 1.98 V, 70 C | 0 1 1 1 1 1 386 644 811 924 1062 1125 1228 1350 1441 1507 | 5 | 9 |
+| ss, 1.62 V, 0 C | 0 1 0 0 0 0 0 54 556 740 888 1023 1163 1225 1317 1343 | 7 | 11 |
+| ff, 1.98 V, 70 C | 0 1 1 1 1 1 1 86 587 832 946 1038 1161 1234 1364 1455 | 6 | 10 |
+| ff, 1.62 V, 0 C | 0 1 0 0 0 1 1 227 627 669 897 981 1146 1250 1303 1382 | 6 | 10 |
 
-The knee moves by two to four codes between the extremes. At tt it moves from code 5
-cold to code 9 hot, so the code found cold (9) is the hot knee and gives 0.9 mV, a miss
-that stands on `signoff/pending` (row `tracking_cold_to_hot`). `make model-records` finds the same
-miss on the model (68 mV at tt). With the match stage at code 2 the knee at tt moved from
-4 to 7 and the code found cold held 512.8 mV hot, but the knee at sf fell to code 1
-(`doc/failures.md`, Knee on the extracted kit cells).
+The knee stays put between the extremes at tt and ff and moves two codes down from cold to
+hot at ss, so every code found at one extreme is at least four codes above the knee at the
+other, and the weakest case, the code found hot at ss read cold, gives 739.7 mV. The pulse
+at code 0 is now the trimmed stage's fixed gate, a read-stack delay, and the cut is one
+gate from SAEIN. With a buf_1 on the cut and the match stage at code 4 (commit 5a7c1c7) the
+knee moved from code 5 cold to code 9 hot at tt and the code found cold gave 0.9 mV hot
+(`doc/failures.md`, Code found cold read hot).
 
 ### Earlier record, one chain on the kit's SPICE
 
@@ -136,8 +139,30 @@ the step stay short.
 sample's own search chooses) and types the tables below with `tools/mismatch.py`. Each
 table gives, for each sample (schematic), the first failing code (-1 where no code
 failed), the chosen code, its differential at SAE and the least time from the word line
-below 0.3 V to SAE over the sweep (row `wl_cut`). These runs are of commit 4624c57,
-`signoff sim benches/trim_records.toml trim --corner tt,ss,ff --samples 20 -j 4`.
+below 0.3 V to SAE over the sweep (row `wl_cut`).
+
+On commit f7a568e, with the pulse's offset at code 0 as the trimmed stage's fixed gate,
+ss alone was run (`signoff sim benches/trim_records.toml trim --corner ss --samples 20
+-j 2`, then `python3 tools/mismatch.py build/mismatch_ss ss`):
+
+| ss sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| first failing code | 7 | 8 | 5 | 7 | 5 | 5 | 6 | 5 | 6 | 8 | 7 | 6 | 6 | 6 | 5 | 8 | 7 | 7 | 7 | 6 |
+| chosen code | 11 | 12 | 9 | 11 | 9 | 9 | 10 | 9 | 10 | 12 | 11 | 10 | 10 | 10 | 9 | 12 | 11 | 11 | 11 | 10 |
+| dv at the chosen code (mV) | 897 | 973 | 915 | 863 | 803 | 1019 | 1039 | 851 | 796 | 854 | 641 | 990 | 1049 | 927 | 716 | 1018 | 872 | 1009 | 1151 | 868 |
+| least word line to SAE (ps) | 953 | 947 | 954 | 961 | 925 | 978 | 956 | 940 | 949 | 954 | 928 | 917 | 924 | 950 | 979 | 959 | 937 | 891 | 928 | 938 |
+
+ss, 20 samples: knee spread 3 codes (5 to 8), chosen codes 9 to 12, least dv 641 mV, 0 with no failing code, 0 clamped at code 15, 0 under 100 mV
+
+At ss every sample found a failing code, none was clamped, and the least differential at
+the chosen code was 641 mV; the knee spread over 3 codes (5 to 8), where it spread over 5
+(2 to 7) with one sample below code 3 before the fixed gate. tt and ff have not been run on
+this design (`trim_range_mismatch` on `signoff/pending`).
+
+### Earlier record, match stage at code 4 and a buf_1 on the cut
+
+These runs are of commit 4624c57, `signoff sim benches/trim_records.toml trim --corner
+tt,ss,ff --samples 20 -j 4`.
 
 | tt sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -169,8 +194,8 @@ ff, 20 samples: knee spread 3 codes (8 to 11), chosen codes 12 to 15, least dv 7
 Every one of the 60 samples found a failing code, none was clamped at code 15 and none
 raised CAL_FAIL, and the least differential at the chosen code was 697 mV (tt). The knee
 spread over 3 codes at tt and at ff, and over 5 at ss, where one sample put it at code 2,
-short of three codes above code 0 (`trim_range_mismatch` on `signoff/pending`). One ff
-sample chose code 15 from a knee at code 11, at the top of the range.
+short of three codes above code 0. One ff sample chose code 15 from a knee at code 11, at
+the top of the range.
 
 ### Earlier record, one chain on the kit's SPICE
 

@@ -520,7 +520,9 @@ cores, and from its 73rd minute the leak crossings on three cores.
 A whole-circuit run took 30 to 39 minutes with four side by side (the fs run and the
 1.3 V run, which start in the second wave, 32 and 36 minutes), and the top bench's
 `minutes` covers them. The run of commit 82662cf stayed inside the 75 minutes that CI must
-stay under with the array extracted. Each whole-circuit
+stay under with the array extracted; the clean-clone run of commit 4948669, with the
+tracking bench, still had its first wave of four whole-circuit runs going 54 minutes in,
+so it is over (`ci_run_time` on `signoff/pending`). Each whole-circuit
 run costs about 0.17 s a time point with 33,000 equations, a read about 350 points and a
 write about 200, and holds 4.5 GB, because ngspice gives every kit transistor its own copy
 of its subcircuit's model cards, so no more than four run at once (`doc/failures.md`).

@@ -49,7 +49,7 @@ XWDEN WPH VSS VSS VDD VDD WDEN sky130_fd_sc_hd__buf_4
 * almost no differential and each code above adds one step of the trimmed stage. The cut
 * is one gate straight from SAEIN, so that the delay line's stages, which follow the read
 * current, set nearly all of the pulse. It is a nor2 with its inputs tied, whose second
-* input lengthens the pulse by about 12 ps at tt against an inverter.
+* input lengthened the pulse by one to two codes against an inv_1 (trim at tt, both ends).
 XCUT2 SAEIN SAEIN VSS VSS VDD VDD CUTN sky130_fd_sc_hd__nor2_1
 XWLEN RMATCH RWL CUTN WPH VSS VSS VDD VDD WLEN_X sky130_fd_sc_hd__a31o_1
 XWLENB WLEN_X VSS VSS VDD VDD WLEN sky130_fd_sc_hd__buf_8

@@ -947,9 +947,11 @@ With eight units the whole circuit drew 329.86 uW at tt (make power-groups: arra
 column 43.0, timer 72.0, replica and delay line 13.1, word line drivers 16.5, logic
 91.5 uW; code 9, first failing code 5, 4.14 ns, 0 errors), 1.8 uW above the 328.1 uW of
 the design before. The timer lost 1.1 uW with the buf_1, and the replica and delay line
-gained 2.6 uW: the trimmed stage switches 17 units at code 9 where it switched 11 and the
-match stage 4, and its node falls more slowly through the plain output inverter. So the
+gained 2.6 uW: the trimmed stage switches 17 units at code 9 where the two stages switched
+15 (11 and 4). Two units account for well under 1 uW; the rest was not split further, and
+a slower fall of the node through the plain output inverter is the likely share. So the
 tracking rows hold at tt, ss and ff with the knee inside the row `knee` at every corner,
 and the power row, already missed, is missed by 1.8 uW more. A stage with half the read
-stack and half the gates would give the same delays for half the switched gate and has not
-been run; it raises the current mismatch of each stage by about 1.4 times (R21).
+stack and half the gates should give the same delays for half the switched gate; it has
+not been run, and it would raise the current mismatch of each stage by about 1.4 times
+(R21).

@@ -6,9 +6,15 @@ VENV     := build/venv
 SIGNOFF  ?= signoff
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# A whole-circuit run holds about 4.3 GB, since every kit transistor carries its own copy
+# A whole-circuit run holds about 4.2 GB, since every kit transistor carries its own copy
 # of the binned models, so more than four at once can exhaust a 24 GB machine.
 JOBS     ?= 4
+# The sign-off runs the whole-circuit configuration on JOBS cores and, beside it, the other
+# configurations one after another, each on the cores given after its colon: the trim and
+# tracking runs hold about 1 GB each, the array's leak runs 4.2 GB.
+MAIN_CONFIG := signoff/sopclasram.toml
+LANE        := signoff/sopclasram_timing.toml:3 signoff/sopc_array.toml:1
+LANE_CONFIGS := $(foreach entry,$(LANE),$(firstword $(subst :, ,$(entry))))
 RTL      := rtl/sopc_clock_gate.sv rtl/sopc_access_latch.sv rtl/sopc_ctrl.sv
 
 comma    := ,
@@ -91,7 +97,14 @@ pytest: venv logic
 	$(VENV)/bin/python -m pytest -q tests
 
 signoff: logic layout generated
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || status=1; done; \
+	$(if $(filter-out $(MAIN_CONFIG) $(LANE_CONFIGS),$(CONFIGS)),$(error configurations in no lane: $(filter-out $(MAIN_CONFIG) $(LANE_CONFIGS),$(CONFIGS))))
+	@status=0; \
+	( lane=0; for entry in $(LANE); do \
+	    $(SIGNOFF) run -j $${entry##*:} $${entry%:*} || lane=1; done; exit $$lane ) \
+	  > build/signoff-lane.log 2>&1 & lane_pid=$$!; \
+	$(SIGNOFF) run -j $(JOBS) $(MAIN_CONFIG) || status=1; \
+	wait $$lane_pid || status=1; \
+	echo "== beside it: $(LANE_CONFIGS)"; cat build/signoff-lane.log; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest signoff
@@ -103,7 +116,7 @@ TRACKING_CORNERS := tt,ss,ff
 
 tracking: logic layout generated
 	@status=0; \
-	$(SIGNOFF) sim signoff/sopclasram.toml tracking --corner $(TRACKING_CORNERS) -j 3 \
+	$(SIGNOFF) sim signoff/sopclasram_timing.toml tracking --corner $(TRACKING_CORNERS) -j 3 \
 	  --out build/tracking || status=1; \
 	$(PYTHON) tools/tracking.py --table build/tracking $(subst $(comma), ,$(TRACKING_CORNERS)) || status=1; \
 	exit $$status

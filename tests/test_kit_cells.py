@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import kit_cells  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-CONFIG = ROOT / "signoff" / "sopclasram.toml"
+CONFIG = ROOT / "signoff" / "parts" / "sopclasram_cells.toml"
 
 
 def test_cells_not_listed_as_extracted():

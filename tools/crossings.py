@@ -51,7 +51,7 @@ def passives_note(out):
 def limits():
     """Bench figure -> (row, min, max) from the locked rows and the project's own."""
     rows = {}
-    for name in ("signoff/sopclasram.limits.toml", "signoff/sopclasram.toml"):
+    for name in ("signoff/sopclasram.limits.toml", "signoff/sopclasram.toml", "signoff/sopclasram_timing.toml"):
         for row in tomllib.loads((ROOT / name).read_text()).get("spec", []):
             if row.get("stretch") or "." not in row["figure"]:
                 continue

@@ -44,7 +44,7 @@ XWPH PH WR D2N VSS VSS VDD VDD WPH sky130_fd_sc_hd__and3_1
 XWDEN WPH VSS VSS VDD VDD WDEN sky130_fd_sc_hd__buf_4
 
 * WORD LINE ENABLE
-* RMATCH raises WLEN and the trimmed SAEIN ends it. The delay line's fixed gate sets the
+* RMATCH raises WLEN and the trimmed SAEIN ends it. The delay line's two stages set the
 * pulse at code 0 short of what the word line drivers pass, so the lowest codes develop
 * almost no differential and each code above adds one step of the trimmed stage. The cut
 * is one gate straight from SAEIN, so that the delay line's stages, which follow the read

@@ -149,7 +149,7 @@ built yet, the case stands on ``signoff/pending``.
      - RMATCH raises WLEN and the trimmed SAEIN ends it, and SAE rises only once WLEN
        has been low for one delay gate, so the amplifier decides on a frozen bitline
        differential. The read mux stays conducting through the decision (R16).
-     - The row ``wl_cut`` of ``signoff/sopclasram.toml`` holds ``trim.t_wl_sae_min_ps``
+     - The row ``wl_cut`` of ``signoff/sopclasram_timing.toml`` holds ``trim.t_wl_sae_min_ps``
        (word line below 0.3 V to SAE rising) above zero at every corner, and the planted
        fault ``sae_set_from_saein`` is caught by its copy at tt, ``wl_cut_tt``. ``top`` prints ``dv_sae_mv`` at the
        rising SAE, and ``trim`` prints the kickback sag ``kick_max_mv``.
@@ -170,11 +170,12 @@ built yet, the case stands on ``signoff/pending``.
      - serious
      - Each delay stage slows only its falling output, through a copy of the cell's
        read stack, and returns unstarved. In the one chain of R21 the code switches the
-       gates that this stack discharges, the pulse's offset at code 0 is a fixed gate on
-       the trimmed stage, and the cut is one gate from SAEIN (R26).
+       gates that this stack discharges, the pulse at code 0 is read-stack delay on gate
+       loads, and the cut is one gate from SAEIN (R26).
      - The tracking bench (rows ``tracking_cold_to_hot`` and ``tracking_hot_to_cold``
        at tt, ss and ff, ``make tracking``, ``doc/tracking.md``): every code found at
-       one extreme gave at least 739.7 mV at the other (ss, found hot).
+       one extreme gave at least 652.0 mV at the other (tt, found cold; CI run of commit
+       b370da6).
    * - R14
      - Power at tt was 314 uW against 300 uW, and nothing showed which group spent it.
      - serious
@@ -194,8 +195,9 @@ built yet, the case stands on ``signoff/pending``.
        fifth faster. The top bench starts its pattern on CAL_DONE, stops the run after
        it, and plays 32 accesses instead of 40. A profile shows 0.17 s a time point,
        set by 33,000 equations and 0.76 MB for each kit transistor, so four runs fit at
-       once and each takes 30 to 55 minutes. The CI run that landed commit 82662cf
-       took 56 minutes, inside the 75 asked for.
+       once and each takes 30 to 60 minutes. The trim and tracking rows run in a
+       configuration of their own beside them; the clean-clone CI run of commit b370da6
+       took 84 minutes against the 75 asked for (``ci_run_time``).
      - The README gives every bench's run time from the CI run on a clean clone.
    * - R16
      - A read mux opened at the sense edge leaves about 2 fF on each latch input
@@ -263,11 +265,12 @@ built yet, the case stands on ``signoff/pending``.
        RMATCH and SAEIN come from two independent chains.
      - serious
      - RDONE passes one buffer to two stages of one kind, each a copy of the cell's read
-       stack discharging a node that switched gates load: the match stage, at code 0,
-       gives RMATCH, and the trimmed stage, with a fixed gate of eight units, gives SAEIN,
-       so only the two stages set the pulse under mismatch. A code adds one unit of gate,
-       8.3 ps at tt and 11.4 ps at ss, which puts the nominal knee at code 5 (tt, sf) to
-       7 (ss, fs). The trim bench loads its word line with the extracted 37.8 fF.
+       stack discharging a node that gates load: the match stage, with one and a half
+       units held on, gives RMATCH, and the trimmed stage, whose code holds its gates on,
+       gives SAEIN, so only the two stages set the pulse under mismatch. A code adds one
+       unit of gate, 9.1 ps at tt and 11.8 ps at ss, which puts the nominal knee at code 5
+       (tt, ss, sf) to 7 (ff, fs). The trim bench loads its word line with the extracted
+       37.8 fF.
      - ``make mismatch`` (20 samples at tt, ss and ff, ``doc/tracking.md``): every sample
        found a failing code, none clamped, at least 697 mV at the chosen code, and a knee
        spread of 3, 5 and 3 codes. The own row ``knee`` holds the first failing code of
@@ -296,8 +299,8 @@ built yet, the case stands on ``signoff/pending``.
      - With every kit cell extracted, the macro drew 348.9 uW at tt and the knee fell to
        code 1 at sf.
      - serious
-     - Row address latched while CLK is low; the fixed gate of R26 holds the knee.
-     - ``power_kit_layouts`` and ``knee``, 329.9 uW pending.
+     - Row address latched while CLK is low; the match stage of R26 holds the knee.
+     - ``power_kit_layouts`` and ``knee``, 325.1 uW pending.
    * - R25
      - The documents gave CE, WE, A and D 0 ns of hold at the pins, where the logic is
        clocked behind the macro's clock buffer.
@@ -309,5 +312,6 @@ built yet, the case stands on ``signoff/pending``.
      - At tt a code found at 1.62 V, 0 C failed at 1.98 V, 70 C: a kit buffer set part
        of the pulse.
      - serious
-     - The cut is one gate from SAEIN; a fixed read-stack gate sets the offset.
+     - The cut is one gate from SAEIN; read-stack stages on gate loads set the pulse,
+       with no gate held off in the match stage.
      - ``tracking_cold_to_hot``, ``tracking_hot_to_cold``.

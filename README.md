@@ -66,13 +66,13 @@ the CL drivers hold every column line low. CLEN
 follows the registered access (RD or WR), so the column lines are driven from the first
 access of a burst and float from the edge of the first idle cycle, and CLEN does not
 toggle between accesses. A read then raises RWL, the replica bitline trips RDONE, and RDONE passes one
-buffer to two stages of one kind in `sopc_delay_line`, each a copy of the cell's read
-stack discharging a node loaded by four switched gates of 1, 2, 4 and 8 units and a fixed
-gate of 8 units. The trimmed stage takes the code, has its fixed gate on and gives SAEIN,
-and the match stage, at code 0 with its fixed gate off, gives RMATCH. RMATCH raises WLEN
-and SAEIN ends it through one gate, so the two stages set nearly all of the pulse, whose
-offset at code 0 is the fixed gate's read-stack delay, and each code adds one unit of
-gate (8.28 ps at tt in the model bench). SAE rises only after WLEN has been low for two
+buffer to two stages in `sopc_delay_line`, each a copy of the cell's read stack
+discharging a node that gates load. The trimmed stage carries four gates of 1, 2, 4 and 8
+units, each held on by a set bit of the code, and gives SAEIN; the match stage carries one
+gate of one and a half units held on and gives RMATCH. RMATCH raises WLEN and SAEIN ends
+it through one gate, so the two stages set nearly all of the pulse: at code 0 the trimmed
+stage's 15 units held off against the match stage's gate held on, and each code adds one
+unit held on (9.07 ps at tt in the model bench). SAE rises only after WLEN has been low for two
 small inverters, when every word line is below 0.3 V, so the StrongARM latch decides on a
 frozen bitline differential through the still conducting read mux, and resolves into an
 output latch that RSTB clears. A write raises WLEN and WDEN for three timer stages (0.55 ns
@@ -148,7 +148,7 @@ simulated netlist does not have, because ngspice ignores such a line without a w
 | `benches/` | ngspice decks, one a bench, and the configurations of the records outside CI |
 | `tools/` | measurements that read ngspice raw files, the pattern of the top bench, and the scripts of the records |
 | `tests/` | pytest tests of the measurements, inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `signoff/` | sign-off configurations, the locked limits and the pending list: `sopclasram.toml` holds the specification's rows and the whole circuit, `sopclasram_timing.toml` the trim and tracking rows, `sopc_array.toml` the drawn array, and `parts/sopclasram_cells.toml` the cells and benches that the first two share |
 | `doc/` | design review, design failures, and the records below |
 
 Generated netlists are committed beside their generators and typed again into `build/gen`
@@ -192,7 +192,7 @@ pin under the slice, 2.2 fF to 8.5 fF on the ROW lines, 8.7 fF on WLEN, 8 fF on
 each trim bit and 30 fF from the clock buffer to the logic and the timer
 (`python3 circuits/gen_top.py --wires`). The kit's SPICE of sky130_fd_sc_hd has W and L
 alone, so every kit cell that the macro or a bench places is listed in
-`signoff/sopclasram.toml` with `parasitics = "c"`, and the sign-off simulates it as its
+`signoff/parts/sopclasram_cells.toml` with `parasitics = "c"`, and the sign-off simulates it as its
 layout extracted by Magic, with junction areas and the cell's own wiring. The sign-off
 gives a kit cell inside a listed schematic the kit's SPICE instead, so `sopc_timing`,
 which places kit gates, is included by the top netlist, the trim bench and the model
@@ -257,69 +257,70 @@ that failed is on `signoff/pending`.
 |---|---|
 | `make` | synthesises the logic, types the netlists and runs the top bench at tt (`CORNER=ss` for another corner) |
 | `make flow` | runs `sopc_ctrl` through the stock OpenROAD flow into `build/flow` and prints the routed figures |
-| `make test` | the above, pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | the above, pytest, then `signoff run` on every configuration in `signoff/`: `sopclasram.toml` on four cores and beside it `sopclasram_timing.toml` on three and then `sopc_array.toml` on one; it prints `signoff/pending` |
 | `.ci/run` | sets up a virtual environment under `build/` for pytest and matplotlib and calls `make test` |
 | `signoff sim signoff/sopclasram.toml BENCH --corner tt` | one bench at one corner while designing |
 
 ## Results
 
-The whole-circuit figures below come from `signoff sim signoff/sopclasram.toml top` at
-ss, ff, sf, fs and tt at 1.3 V on commit f7a568e, and at tt from `make power-groups` on
-the same commit (the `top_groups` bench, the same netlist with a supply for each group), with the array and every kit cell as their
-extracted layouts and the periphery as schematic transistors (the logic as its
+The whole-circuit figures below come from the top bench at tt, ss, ff, sf, fs and tt at
+1.3 V in the clean-clone CI run of commit b370da6 (`signoff run signoff/sopclasram.toml`),
+with the array and every kit cell as their extracted layouts and the periphery as schematic transistors (the logic as its
 sky130_fd_sc_hd netlist), on the 36-cycle pattern and `bypass=1`. The row of access
 times on the kit's SPICE is the CI run of commit db48d9b, before the extracted count.
 
 | row (top, extracted array and kit cells) | limit | tt | ss | ff | sf | fs | tt, 1.3 V |
 |---|---|---|---|---|---|---|---|
 | pattern errors (`top.errors`) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| calibration code, first failing code | reported | 9, 5 | 10, 6 | 10, 6 | 10, 6 | 11, 7 | 11, 7 |
-| access time (ns) | 7 max | 4.14 | 6.55 | 3.14 | 5.45 | 5.24 | 9.39 (no limit) |
+| calibration code, first failing code | reported | 9, 5 | 9, 5 | 11, 7 | 9, 5 | 11, 7 | 10, 6 |
+| access time (ns) | 7 max | 4.03 | 6.40 | 3.05 | 5.32 | 5.09 | 9.19 (no limit) |
 | access time on the kit's SPICE (ns) | | 3.60 | 5.61 | 2.76 | 4.70 | 4.50 | 8.03 |
-| slowest read (idle cycles before it) | reported | 4 (0) | 16 (0) | 3 (3) | 12 (0) | 3 (3) | 3 (3) |
-| access after an access (ns) | reported | 4.14 | 6.55 | 3.13 | 5.45 | 5.21 | 9.36 |
-| dv at SAE (mV) | 100 min | 707.9 | 711.6 | 787.9 | 986.0 | 507.0 | 439.0 |
-| power (uW) | 300 max, tt | 329.9 | 261.8 | 419.8 | 254.6 | 277.1 | 163.5 |
+| slowest read (idle cycles before it) | reported | 3 (3) | 2 (1) | 2 (1) | 6 (0) | 3 (3) | 3 (3) |
+| access after an access (ns) | reported | 4.02 | 6.38 | 3.05 | 5.32 | 5.06 | 9.18 |
+| dv at SAE (mV) | 100 min | 724.7 | 778.1 | 827.1 | 1049.4 | 545.3 | 670.6 |
+| power (uW) | 300 max, tt | 325.1 | 259.0 | 414.8 | 251.7 | 274.0 | 163.5 |
 
-The power row fails at tt, 29.9 uW over its limit, and stands on `signoff/pending` with the
+The power row fails at tt, 25.1 uW over its limit, and stands on `signoff/pending` with the
 own row `power_kit_layouts`, which holds the same figure. Every other row of the whole
 circuit holds at every corner. The slowest read is numbered among the pattern's reads:
 read 3 follows three idle cycles and read 2 one. Since START comes from the clock gate, a
-read after idle cycles is within 27 ps of one after an access at every corner (32 ps at
-1.3 V). The extracted count slowed every read by 0.4 ns to 0.9 ns, and the read at ss has
-0.44 ns to spare against the 7 ns row. The whole circuit settles one code below the trim
-bench at ss (knee 6 against 7) and one above it at sf (6 against 5), and on the trim
-bench's code at tt, ff and fs.
+read after idle cycles is within 23 ps of one after an access at every corner (10 ps at
+1.3 V). The access times stand 0.3 ns to 0.8 ns above the kit's SPICE row at the five
+corners, and the read at ss has
+0.60 ns to spare against the 7 ns row. The whole circuit settles on the trim bench's code
+at every corner.
 
 Power is judged at tt on the full count: a wire estimate on every periphery line, the
 macro's own clock buffer on VDD, every kit cell as its extracted layout, and a window of
 16 cycles that alternate a write with a read, each to a new row. `make power-groups`
 splits it with a supply for each group (`top_groups` at tt, `bypass=1`, 0 errors in each
-run):
+run). On commit b370da6 it settled one code above the top bench (10, 6 against 9, 5) and
+drew 325.7 uW against the top bench's 325.1 uW in CI:
 
-| group | contents | 3326c7f, kit's SPICE (uW) | 02ea211, extracted (uW) | 4624c57, extracted (uW) | f7a568e, extracted (uW) |
+| group | contents | 3326c7f, kit's SPICE (uW) | 02ea211, extracted (uW) | 4624c57, extracted (uW) | b370da6, extracted (uW) |
 |---|---|---|---|---|---|
-| array | cells, precharge, CL drivers, write select gates | 89.5 | 93.5 | 93.3 | 93.7 |
-| column | write drivers, read mux, sense amplifiers, read select gates, search gates | 43.7 | 43.1 | 43.3 | 43.0 |
-| timer | `sopc_timing` | 63.6 | 73.0 | 73.1 | 72.0 |
-| replica and delay line | `sopc_replica` and `sopc_delay_line` | 10.1 | 9.9 | 10.5 | 13.1 |
-| word line drivers | 16 `sopc_wl_driver` | 16.2 | 16.5 | 16.5 | 16.5 |
+| array | cells, precharge, CL drivers, write select gates | 89.5 | 93.5 | 93.3 | 95.3 |
+| column | write drivers, read mux, sense amplifiers, read select gates, search gates | 43.7 | 43.1 | 43.3 | 41.4 |
+| timer | `sopc_timing` | 63.6 | 73.0 | 73.1 | 72.1 |
+| replica and delay line | `sopc_replica` and `sopc_delay_line` | 10.1 | 9.9 | 10.5 | 8.7 |
+| word line drivers | 16 `sopc_wl_driver` | 16.2 | 16.5 | 16.5 | 16.7 |
 | logic | `sopc_ctrl` and the macro's clock buffer | 68.1 | 112.9 | 91.5 | 91.5 |
-| total | | 291.2 | 348.9 | 328.1 | 329.9 |
+| total | | 291.2 | 348.9 | 328.1 | 325.7 |
 
 Commit 3326c7f is the one-chain delay line on the kit's SPICE of the kit cells. The
 column 02ea211 is that design with every kit cell extracted and the timer included by the
 benches (run on a copy, `doc/failures.md`), 4624c57 has the row address latched while CLK
-is low, and f7a568e is the design now, whose pulse offset at code 0 is a fixed gate of the
-delay line in place of a buffer on the cut. The extracted count added 44.8 uW to the logic
-and 9.4 uW to the timer, whose kit gates carry their junctions and wiring, and the latched
-row address took 21.4 uW back from the logic. The fixed gate, which holds the trim code
-across supply and temperature, costs 2.6 uW in the delay line's slower trimmed stage, of
-which the timer gave back 1.1 uW with its buffer. The three attempts on this count, the two
+is low, and b370da6 is the design now, with the cut one gate from SAEIN and a match stage
+that carries one and a half units of gate held on and none held off. The extracted count
+added 44.8 uW to the logic and 9.4 uW to the timer, whose kit gates carry their junctions
+and wiring, and the latched row address took 21.4 uW back from the logic. The replica and
+delay line draw 8.7 uW, 4.4 uW less than with the match stage's gates held off and the
+trimmed stage's fixed gate (13.1 uW on commit f7a568e). The attempts on this count, those
 that were not taken among them, are in `doc/failures.md` (Power on the extracted kit
-cells). The rest goes to the bitline restore (about 50 uW, most of it the written and
-half-selected columns of the writes), the sense amplifiers (about 39 uW), the column line
-drivers (about 30 uW), the timer's lines and gates, and the word lines. The macro also
+cells, Gates held off in the match stage). The rest goes to the bitline restore (about
+50 uW, most of it the written and half-selected columns of the writes), the sense
+amplifiers (about 39 uW), the column line drivers (about 30 uW), the timer's lines and
+gates, and the word lines. The macro also
 lacks the 10% (270 uW) that the routed clock tree needs (`power_margin` and
 `clock_tree_race` on `signoff/pending`).
 
@@ -344,17 +345,17 @@ so three sigma of offset stays under half of it.
 
 The trim design bench sweeps one column over all 16 codes with CALRD high (schematic,
 every code in `doc/tracking.md`). The code that its search picks is the whole circuit's at
-tt and ff and one code off it at ss and sf (Results, whole-circuit table).
+every corner (Results, whole-circuit table).
 
-| trim (schematic, `signoff sim` on commit f7a568e) | tt | ss | ff | sf | fs |
+| trim (schematic, CI run of commit b370da6) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| first failing code, code chosen (row `knee`, 3 to 11) | 5, 9 | 7, 11 | 6, 10 | 5, 9 | 7, 11 |
-| dv at the chosen code (mV) | 936 | 1023 | 946 | 890 | 629 |
-| word line below 0.3 V to SAE (ps, row `wl_cut`) | 550 | 936 | 414 | 805 | 657 |
-| write pulse (ns) | 0.54 | 0.85 | 0.38 | 0.78 | 0.66 |
-| CLK to the end of precharge (ns) | 1.27 | 2.06 | 0.95 | 1.72 | 1.60 |
-| CLK to SAE at code 15 (ns) | 3.43 | 5.42 | 2.59 | 4.52 | 4.28 |
-| precharge start after an idle cycle, less after a read (ps, row `pre_idle`) | 1.4 | 1.9 | -4.0 | 0.3 | 0.0 |
+| first failing code, code chosen (row `knee`, 3 to 11) | 5, 9 | 5, 9 | 7, 11 | 5, 9 | 7, 11 |
+| dv at the chosen code (mV) | 875 | 1035 | 989 | 1251 | 686 |
+| word line below 0.3 V to SAE (ps, row `wl_cut`) | 551 | 936 | 412 | 805 | 657 |
+| write pulse (ns) | 0.55 | 0.86 | 0.38 | 0.76 | 0.66 |
+| CLK to the end of precharge (ns) | 1.27 | 2.06 | 0.95 | 1.72 | 1.59 |
+| CLK to SAE at code 15 (ns) | 3.32 | 5.29 | 2.50 | 4.39 | 4.13 |
+| precharge start after an idle cycle, less after a read (ps, row `pre_idle`) | 0.7 | 0.1 | -4.7 | 0.4 | 0.0 |
 
 The write pulse is at least three flip times of the cell (0.228 ns at ss and 0.179 ns at
 sf in the column bench on commit 82662cf). The planted fault `start_from_registered_access` puts START back
@@ -362,9 +363,11 @@ on CLK and a registered access, and moves the precharge start after an idle cycl
 the 50 ps of the row `pre_idle_tt`. The planted fault `rmatch_second_chain` takes RMATCH from RDONE through a
 buffer of its own in place of the match stage, so code 0 already passes and the trim bench
 at tt finds no failing code (row `knee_tt`). The knee sits between codes 5 and 7 at the
-five corners, since the pulse's offset at code 0 is the trimmed stage's fixed gate, a
-read-stack delay like the column's own, and the cut is one gate from SAEIN; its spread
-under mismatch is R21 (`trim_range_mismatch` on `signoff/pending`).
+five corners, since both edges of the pulse are read-stack delays on gate loads, like the
+column's own, and the cut is one gate from SAEIN; its spread under mismatch is R21
+(`trim_range_mismatch` on `signoff/pending`). In the CI run of commit b370da6 the planted
+faults gave -230.7 ps on `wl_cut_tt` (`sae_set_from_saein`), 334.5 ps on `pre_idle_tt`
+(`start_from_registered_access`) and no failing code on `knee_tt` (`rmatch_second_chain`).
 
 The real-number model takes its parameters from the `model` bench, which reads the trim
 bench's column slice at codes 15, 0, 3, 6, 9 and 12, then at the codes inside the knee, and
@@ -372,40 +375,39 @@ the sense amplifier's flip with CALRD high, all on the schematic, in about 3 min
 corner. The model then runs reset, the calibration search and a read in Icarus. Its access
 time is CLK to Q through half supply, and the whole circuit's is CLK to the last Q bit
 within 10% of its final level, on the extracted array. The table is `make model-corners`
-on commit f7a568e; the model's delay line is the one chain's, RDONE to SAEIN, with a code
-0 delay of 0.370 ns, which holds the fixed gate, and a step of 8.28 ps at tt. The model's
-3.81 ns at tt stands 8.0% short of the whole circuit's 4.14 ns (`make power-groups` on
-commit f7a568e), inside the 15% of the goal `model_error_pct`, and it runs 8.0% to 8.8% short
-at the other corners.
+on commit b370da6; the model's delay line is the one chain's, RDONE to SAEIN, with a code
+0 delay of 0.250 ns and a step of 9.07 ps at tt. The model's 3.69 ns at tt stands 8.3%
+short of the whole circuit's 4.03 ns (the goal `model_error_pct`, 8.30% in the CI run of
+commit b370da6, inside its 15%), and it runs 8.3% to 8.7% short at the other corners.
 
-| model (`make model-corners`, commit f7a568e) | tt | ss | ff | sf | fs |
+| model (`make model-corners`, commit b370da6) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| access time, model (ns) | 3.81 | 6.03 | 2.87 | 5.00 | 4.78 |
-| access time, whole circuit (ns, top on commit f7a568e) | 4.14 | 6.55 | 3.14 | 5.45 | 5.24 |
-| code chosen, first failing code, model | 9, 5 | 10, 6 | 10, 6 | 10, 6 | 10, 6 |
-| dv at SAE at the chosen code, model (mV) | 277 | 187 | 296 | 181 | 177 |
-| CLK to RWL (ns) | 1.69 | 2.74 | 1.26 | 2.23 | 2.15 |
+| access time, model (ns) | 3.69 | 5.88 | 2.79 | 4.88 | 4.64 |
+| access time, whole circuit (ns, top in the CI run of commit b370da6) | 4.03 | 6.40 | 3.05 | 5.32 | 5.09 |
+| code chosen, first failing code, model | 9, 5 | 9, 5 | 11, 7 | 9, 5 | 10, 6 |
+| dv at SAE at the chosen code, model (mV) | 384 | 270 | 456 | 129 | 221 |
+| CLK to RWL (ns) | 1.69 | 2.74 | 1.26 | 2.23 | 2.16 |
 | replica, RWL to RDONE (ns) | 0.109 | 0.176 | 0.078 | 0.134 | 0.149 |
-| delay line at code 0, RDONE to SAEIN (ns) | 0.370 | 0.531 | 0.288 | 0.444 | 0.462 |
-| delay line step (ps, row `dl_step` at tt) | 8.28 | 11.4 | 6.35 | 8.63 | 10.4 |
-| SAEIN to word line below 0.3 V (ns) | 0.584 | 0.875 | 0.453 | 0.771 | 0.693 |
-| SAEIN to SAE (ns) | 1.14 | 1.81 | 0.867 | 1.58 | 1.35 |
-| SAE to Q (ns) | 0.423 | 0.654 | 0.309 | 0.531 | 0.562 |
+| delay line at code 0, RDONE to SAEIN (ns) | 0.250 | 0.370 | 0.191 | 0.309 | 0.314 |
+| delay line step (ps, row `dl_step` at tt) | 9.07 | 11.8 | 7.26 | 9.49 | 11.4 |
+| SAEIN to word line below 0.3 V (ns) | 0.584 | 0.894 | 0.454 | 0.780 | 0.688 |
+| SAEIN to SAE (ns) | 1.14 | 1.83 | 0.869 | 1.58 | 1.35 |
+| SAE to Q (ns) | 0.423 | 0.655 | 0.311 | 0.531 | 0.562 |
 | threshold with CALRD high (mV) | 73.8 | 65.2 | 84.2 | 63.7 | 66.6 |
 
 The step lies inside the 8 ps to 20 ps that the architecture (section Budgets) plans at
 ss. The row `dl_step` holds it between 6 ps and 20 ps at tt, three quarters of the 8 ps
 that the trimmed stage is sized for, where the planted fault `dl_trim_bits_swapped`, which
-puts bit 0 on the eight-unit gate, gives a step below 6 ps (model bench at tt on a patched copy).
+puts bit 0 on the eight-unit gate, gives 4.54 ps (model bench at tt on a patched copy, CI run of commit b370da6).
 The model's differential is a straight line that meets the threshold at the slice's knee
 and grows as the slice does between its two longest pulses, so it stays below the whole
 circuit's, since the slice jumps by a few hundred mV within a code at the knee. The
-model's slice puts the knee one code below the trim bench's at ss and fs and one code
-above it at sf.
+model's slice puts the knee one code below the trim bench's at fs and on it at the other
+corners.
 
 `make crossings` ran trim, column, sa_offset, wtp, rsnm and leak once at each of the 14
 crossings of process, supply, temperature and passives on commit 4624c57, before the
-delay line's fixed gate, and all 84 runs met their rows (`doc/crossings.md`), with three
+delay line's last two changes, and all 84 runs met their rows (`doc/crossings.md`), with three
 runs at a time beside the runs of `make power-groups`; it has not been run since. The knee
 of the trim bench lay between codes 5 and 9 at every crossing.
 The timer's delays are ordered ff, tt, ss at both ends of the range: at 1.62 V, 0 C the end
@@ -414,18 +416,19 @@ of precharge comes 1.27, 1.58 and 2.06 ns after CLK, the write pulse lasts 0.50,
 same figures are 0.95, 1.11 and 1.39 ns, 0.39, 0.49 and 0.61 ns, and 2.56, 2.96 and
 3.64 ns.
 
-Under mismatch, 20 fixed-seed samples of the trim bench at ss on commit f7a568e
+Under mismatch, 20 fixed-seed samples of the trim bench at ss on commit b370da6
 (`signoff sim benches/trim_records.toml trim --corner ss --samples 20`, `doc/tracking.md`)
-all found a failing code, none was clamped at code 15, and each gave at least 641 mV at
-the code that its search chose, with the knee between codes 5 and 8. `make mismatch` at tt
-and ff was last run on commit 4624c57, before the fixed gate (knee 6 to 9 and 8 to 11), and
-stands with R21 as `trim_range_mismatch` on `signoff/pending`.
+all found a failing code, none was clamped at code 15, and each gave at least 737 mV at
+the code that its search chose, with the knee between codes 3 and 6. `make mismatch` at tt
+and ff was last run on commit 4624c57, before the delay line's last two changes (knee 6 to
+9 and 8 to 11), and stands with R21 as `trim_range_mismatch` on `signoff/pending`.
 
 A code found at one extreme of supply and temperature holds at the other: the tracking
-bench (`make tracking`, trim at 1.98 V, 70 C and at 1.62 V, 0 C at tt, ss and ff, commit
-f7a568e, `doc/tracking.md`) gave at least 739.7 mV in all six cases (rows
-`tracking_cold_to_hot` and `tracking_hot_to_cold`), and `make model-records`
-finds every case met on the model too, the weakest with 150 mV (tt, found hot).
+bench (trim at 1.98 V, 70 C and at 1.62 V, 0 C at tt, ss and ff, in the CI run of commit
+b370da6, `doc/tracking.md`) gave at least 652.0 mV in all six cases (rows
+`tracking_cold_to_hot` and `tracking_hot_to_cold`, tt, found cold), and `make
+model-records` on the same commit finds every case met on the model too, the weakest with
+262 mV (ff, found cold).
 
 The logic rows come from `signoff sim signoff/sopclasram.toml logic --corner tt`, on the
 model.
@@ -503,35 +506,36 @@ after CLK, which took a window of five stages and left the read at ss at 7.18 ns
 
 ## Run times
 
-The CI run that landed commit 82662cf passed in 3358 s (56 minutes). Its log is not kept
-here, so the steps below are those of the last run whose log was read: a `.ci/run` on a
-clean clone of commit db48d9b with an empty HOME took 4659 s (78 minutes), and both
-configurations ended in SIGNOFF PASS. From its 26th to its 52nd minute
-the crossing runs of trim, column, sa_offset, wtp and rsnm shared the machine on three more
-cores, and from its 73rd minute the leak crossings on three cores.
+A `.ci/run` on a clean clone of commit b370da6 with an empty HOME took 5017 s (84 minutes)
+here. `sopclasram` ended in SIGNOFF OPEN, with only the two power rows failing, both on
+`signoff/pending`, and `sopclasram_timing` and `sopc_array` in SIGNOFF PASS. `make signoff`
+runs `sopclasram` on four cores and, beside it, `sopclasram_timing` on three and then
+`sopc_array` on one. The minutes below count from the start of `.ci/run`.
 
-| step | wall time | result |
+| step | minutes | result |
 |---|---|---|
-| pytest, synthesis, layout, generated netlists | under 2 min | 173 tests passed |
-| `signoff run signoff/sopc_array.toml` | 3 min | SIGNOFF PASS (DRC, LVS, extraction, leak at five corners, planted layout fault) |
-| specification checks of `signoff/sopclasram.toml`, four simulations side by side | 4191 s | 24 of 24 rows met, goal `model_error_pct` 8.97% |
-| planted faults `sae_set_from_saein`, `start_from_registered_access`, `rmatch_second_chain` (trim at tt), `search_code_margin` (logic), `dl_trim_bits_swapped` (model at tt) | 284 s | all five caught: `wl_cut_tt` -188.9 ps, `pre_idle_tt` 178.4 ps, `knee_tt` -1, 1324 failures in each simulator, `dl_step` 4.08 ps |
+| pytest, synthesis, layout, generated netlists | 0 to 1 | 189 tests passed |
+| `sopclasram`, whole-circuit runs at tt, ss, ff and sf | 1 to 44 | ff 37, tt 42, ss and sf 43 minutes |
+| `sopclasram`, whole-circuit runs at fs and at tt, 1.3 V | 38 to 81 | 39 and 37 minutes |
+| `sopclasram`, wtp, rsnm, leak, model, logic, flow and sa_offset on the two cores left | 44 to 61 | |
+| `sopclasram`, planted faults `search_code_margin` (logic) and `dl_trim_bits_swapped` (model at tt) | 81 to 84 | both caught: 1324 failures in each simulator, `dl_step` 4.54 ps |
+| `sopclasram_timing`, trim at five corners and tracking at tt, ss and ff | 0 to 16 | 8 of 8 rows met |
+| `sopclasram_timing`, planted faults `sae_set_from_saein`, `start_from_registered_access`, `rmatch_second_chain` (trim at tt) | 16 to 21 | all caught: `wl_cut_tt` -230.7 ps, `pre_idle_tt` 334.5 ps, `knee_tt` -1 |
+| `sopc_array`: DRC, LVS, extraction, leak at five corners, planted layout fault | 21 to 40 | SIGNOFF PASS |
 
-A whole-circuit run took 30 to 39 minutes with four side by side (the fs run and the
-1.3 V run, which start in the second wave, 32 and 36 minutes), and the top bench's
-`minutes` covers them. The run of commit 82662cf stayed inside the 75 minutes that CI must
-stay under with the array extracted; the clean-clone run of commit 4948669, with the
-tracking bench, still had its first wave of four whole-circuit runs going 54 minutes in,
-so it is over (`ci_run_time` on `signoff/pending`). Each whole-circuit
-run costs about 0.17 s a time point with 33,000 equations, a read about 350 points and a
-write about 200, and holds 4.5 GB, because ngspice gives every kit transistor its own copy
-of its subcircuit's model cards, so no more than four run at once (`doc/failures.md`).
+The two waves of whole-circuit runs set the time, since only four fit in memory: each holds
+4.2 GB, because ngspice gives every kit transistor its own copy of its subcircuit's model
+cards, and costs about 0.1 s a time point with 30,600 equations, a read about 350 points
+and a write about 200 (`doc/failures.md`). Their run times vary with the machine: 37 to 43
+minutes here, 56 and 59 minutes for the two of the first wave that ended in a run of
+commit 4948669 on this machine (`doc/failures.md`, CI past its 120 minutes). So CI stays
+above the 75 minutes that it must stay under (`ci_run_time` on `signoff/pending`), and the
+top bench's `minutes` (90) covers each run.
 
 The leak bench solves the operating point of the two extracted arrays with KLU, about 2 to
-4 minutes a corner in CI. On one core, one corner with all 50 samples takes 46 s for wtp,
-49 s for rsnm and 469 s for sa_offset, the trim bench 4 to 5 minutes a corner, the
-tracking bench, two trim runs, about 10 minutes a corner, and the model bench about 3
-minutes.
+4 minutes a corner. On one core, one corner with all 50 samples takes 46 s for wtp, 49 s
+for rsnm and 469 s for sa_offset, the trim bench 4 to 5 minutes a corner, the tracking
+bench, two trim runs, about 8 minutes a corner, and the model bench about 3 minutes.
 
 ## Documents
 

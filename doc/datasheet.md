@@ -56,13 +56,13 @@ CLK rising to the last Q bit within 10% of its final level, read after calibrati
 
 | corner | tt | ss | ff | sf | fs | tt, 1.3 V |
 |---|---|---|---|---|---|---|
-| access (ns), extracted, top on commit f7a568e (tt: `make power-groups`) | 4.14 | 6.55 | 3.14 | 5.45 | 5.24 | 9.39 |
-| access (ns), model, `make model-corners` on commit f7a568e | 3.81 | 6.03 | 2.87 | 5.00 | 4.78 | not run |
+| access (ns), extracted, top in the CI run of commit b370da6 | 4.03 | 6.40 | 3.05 | 5.32 | 5.09 | 9.19 |
+| access (ns), model, `make model-corners` on commit b370da6 | 3.69 | 5.88 | 2.79 | 4.88 | 4.64 | not run |
 | limit (ns) | 7 | 7 | 7 | 7 | 7 | none |
 
 The pattern's reads include reads after one and after three idle cycles, and every access
 starts at the clock edge through a clock gate on the next access, so a read after idle
-cycles is within 27 ps of one after an access (32 ps at 1.3 V).
+cycles is within 23 ps of one after an access (10 ps at 1.3 V).
 
 The setup figure is an input constraint of `flow/sopc_ctrl/constraint.sdc`, met by the
 routed logic with a 5% derate at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
@@ -78,13 +78,13 @@ differential at SAE over all reads and bits is the row `dv_sae` (limit 100 mV).
 
 | corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| first failing code, code (extracted, top on commit f7a568e) | 5, 9 | 6, 10 | 6, 10 | 6, 10 | 7, 11 |
-| least dv at SAE (mV, extracted, top on commit f7a568e) | 707.9 | 711.6 | 787.9 | 986.0 | 507.0 |
-| first failing code, code (schematic, trim on commit f7a568e) | 5, 9 | 7, 11 | 6, 10 | 5, 9 | 7, 11 |
-| dv at the chosen code (mV, schematic, trim on commit f7a568e) | 936 | 1023 | 946 | 890 | 629 |
-| first failing code, code (model, `make model-corners` on commit f7a568e) | 5, 9 | 6, 10 | 6, 10 | 6, 10 | 6, 10 |
-| dv at the chosen code (mV, model) | 277 | 187 | 296 | 181 | 177 |
-| delay line step (ps, schematic slice in the model bench) | 8.28 | 11.4 | 6.35 | 8.63 | 10.4 |
+| first failing code, code (extracted, top in the CI run of commit b370da6) | 5, 9 | 5, 9 | 7, 11 | 5, 9 | 7, 11 |
+| least dv at SAE (mV, extracted, top in the CI run of commit b370da6) | 724.7 | 778.1 | 827.1 | 1049.4 | 545.3 |
+| first failing code, code (schematic, trim in the CI run of commit b370da6) | 5, 9 | 5, 9 | 7, 11 | 5, 9 | 7, 11 |
+| dv at the chosen code (mV, schematic, trim in the CI run of commit b370da6) | 875 | 1035 | 989 | 1251 | 686 |
+| first failing code, code (model, `make model-corners` on commit b370da6) | 5, 9 | 5, 9 | 7, 11 | 5, 9 | 6, 10 |
+| dv at the chosen code (mV, model) | 384 | 270 | 456 | 129 | 221 |
+| delay line step (ps, schematic slice in the model bench) | 9.07 | 11.8 | 7.26 | 9.49 | 11.4 |
 
 ![Differential at SAE against the trim code](plots/dv_code.png)
 
@@ -93,41 +93,41 @@ at every corner, and the differential then rises steeply over one or two codes, 
 the word line drivers pass no pulse shorter than about 80 ps.
 
 The model fits a straight line to the differential above the knee, so its figure at the
-chosen code sits below the slice's. It picks the code of the trim bench at tt and ff, one
-code lower at ss and fs, and one code higher at sf.
+chosen code sits below the slice's. It picks the code of the trim bench at tt, ss, ff and
+sf, and one code lower at fs.
 
 The code is found once, after reset, and the part may then move across the whole range of
 supply and temperature. The tracking bench runs the trim bench at 1.98 V, 70 C and at
 1.62 V, 0 C at tt, ss and ff, and reads each code found at one point at the other
-(schematic, `make tracking` on commit f7a568e, rows `tracking_cold_to_hot` and
-`tracking_hot_to_cold`, `doc/tracking.md`):
+(schematic, the tracking bench in the clean-clone CI run of commit b370da6, rows
+`tracking_cold_to_hot` and `tracking_hot_to_cold`, `doc/tracking.md`):
 
 | corner | found at | code | dv at the other extreme (mV) | 100 mV |
 |---|---|---|---|---|
-| tt | 1.98 V, 70 C | 9 | 884.8 | met |
-| tt | 1.62 V, 0 C | 9 | 920.6 | met |
-| ss | 1.98 V, 70 C | 9 | 739.7 | met |
-| ss | 1.62 V, 0 C | 11 | 1125.1 | met |
-| ff | 1.98 V, 70 C | 10 | 896.6 | met |
-| ff | 1.62 V, 0 C | 10 | 945.7 | met |
+| tt | 1.98 V, 70 C | 10 | 1032.7 | met |
+| tt | 1.62 V, 0 C | 8 | 652.0 | met |
+| ss | 1.98 V, 70 C | 10 | 1117.3 | met |
+| ss | 1.62 V, 0 C | 9 | 827.3 | met |
+| ff | 1.98 V, 70 C | 11 | 1183.5 | met |
+| ff | 1.62 V, 0 C | 9 | 723.1 | met |
 
 `make model-records` does the same on the model (parameters from the schematic slice at
-each point, commit f7a568e):
+each point, commit b370da6):
 
 | corner | found at | code | first failing code | dv there (mV) | dv at the other extreme (mV) | 100 mV |
 |---|---|---|---|---|---|---|
-| tt | 1.98 V, 70 C | 9 | 5 | 326 | 150 | met |
-| tt | 1.62 V, 0 C | 10 | 6 | 180 | 394 | met |
-| ss | 1.98 V, 70 C | 9 | 5 | 386 | 154 | met |
-| ss | 1.62 V, 0 C | 10 | 6 | 187 | 465 | met |
-| ff | 1.98 V, 70 C | 10 | 6 | 296 | 429 | met |
-| ff | 1.62 V, 0 C | 10 | 6 | 429 | 296 | met |
+| tt | 1.98 V, 70 C | 10 | 6 | 465 | 365 | met |
+| tt | 1.62 V, 0 C | 9 | 5 | 305 | 364 | met |
+| ss | 1.98 V, 70 C | 10 | 6 | 418 | 323 | met |
+| ss | 1.62 V, 0 C | 9 | 5 | 270 | 329 | met |
+| ff | 1.98 V, 70 C | 11 | 7 | 456 | 369 | met |
+| ff | 1.62 V, 0 C | 9 | 5 | 264 | 262 | met |
 
 Under mismatch at ss (20 fixed-seed samples, schematic, `signoff sim
-benches/trim_records.toml trim --corner ss --samples 20` on commit f7a568e) every sample
-found a failing code without a clamp and gave at least 641 mV at its code, with the knee
-between codes 5 and 8. At tt and ff the record (`make mismatch`) is of commit 4624c57,
-before the fixed gate: knee 6 to 9 and 8 to 11, at least 697 mV.
+benches/trim_records.toml trim --corner ss --samples 20` on commit b370da6) every sample
+found a failing code without a clamp and gave at least 737 mV at its code, with the knee
+between codes 3 and 6. At tt and ff the record (`make mismatch`) is of commit 4624c57,
+before the delay line's last two changes: knee 6 to 9 and 8 to 11, at least 697 mV.
 
 ![One read at tt](plots/read_waveform.png)
 
@@ -160,14 +160,13 @@ samples at tt (schematic, `sa_offset`, CI run of commit db48d9b), and the CALRD 
 | figure | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | array leakage, word lines low, lines floating (nA, extracted) | 500 max | 2.6 | 1.5 | 79.3 | 1.5 | 133.3 |
-| average power, 50 MHz, alternating reads and writes, a new row on every access (uW, extracted, top on commit f7a568e, tt: `make power-groups`) | 300 max at tt | 329.9 | 261.8 | 419.8 | 254.6 | 277.1 |
+| average power, 50 MHz, alternating reads and writes, a new row on every access (uW, extracted, top in the CI run of commit b370da6) | 300 max at tt | 325.1 | 259.0 | 414.8 | 251.7 | 274.0 |
 
 Power is judged at tt on the full count: a wire estimate on every periphery line, the
 macro's own clock buffer on VDD, every kit cell as its extracted layout, and a window that
 alternates a write with a read, each to a new row (README, Results). The macro misses the
-power row at tt by 29.9 uW on that count, and the row stands on `signoff/pending` with the
-attempts that brought it down from 348.9 uW to 328.1 uW, before the delay line's fixed
-gate, which holds the trim code across supply and temperature, added 1.8 uW. The timer's
+power row at tt by 25.1 uW on that count, and the row stands on `signoff/pending` with the
+attempts that brought it down from 348.9 uW. The timer's
 delays are own devices with junction areas. The CLK pin carries about 6.1 fF. The routed
 logic with its clock tree is not in these figures (`clock_tree_race` on `signoff/pending`).
 

@@ -955,3 +955,60 @@ and the power row, already missed, is missed by 1.8 uW more. A stage with half t
 stack and half the gates should give the same delays for half the switched gate; it has
 not been run, and it would raise the current mismatch of each stage by about 1.4 times
 (R21).
+
+## Gates held off in the match stage
+
+The repair above left the whole circuit at 329.86 uW at tt, 1.8 uW above the design before
+it. The match stage carried the trimmed stage's five gates, all held off (23 units), and
+the trimmed stage switched its fixed gate of eight units in every read on top of its code.
+A gate held off still loads its node with its overlap and its depleted channel, about a
+third of what the same gate held on gives: without its gates the match stage ran 136 ps
+faster at tt (trim, RWL to WLEN 586.8 ps against 722.6 ps), as much as nine or ten units
+held on give (about 14 ps a unit, from the fixed gate at 8, 6 and 4 units in variant 1
+below). So most of the gate that the two stages switched set no part of the pulse.
+
+Measured with trim at tt (schematic, every kit cell extracted), each variant once:
+
+1. Match stage with no gate, the trimmed stage's fixed gate at 8, 6 and 4 units: no failing
+   code at all, code 0 gave 1513, 1275 and 906 mV. The offset that the held-off gates gave
+   the match stage is larger than the whole fixed gate. Not taken.
+2. Match stage with one gate held on and none held off, the trimmed stage without its fixed
+   gate: with 1, 1.5 and 2 units the knee sat at codes 4, 5 and 6, and the code chosen gave
+   855, 875 and 876 mV. Taken with 1.5 units, which keeps the knee at tt at code 5.
+
+On the design taken (commit b370da6) the trim knee sat at codes 5, 5, 7, 5 and 7 at tt, ss,
+ff, sf and fs, against 5, 7, 6, 5 and 7 before, and the tracking bench met all six cases,
+the weakest 652.0 mV (tt, found cold), against 739.7 mV (ss, found hot) before, since the
+knee now moves one or two codes from cold to hot at every corner where it stood still at
+tt and ff. In the clean-clone CI run the whole circuit drew 325.1 uW at tt, 4.7 uW less
+than commit f7a568e and 3.0 uW under the 328.1 uW of the design before the tracking repair,
+with 0 errors at every corner, 6.40 ns at ss and at least 545.3 mV at SAE (fs). `make
+power-groups` put the replica and delay line at 8.7 uW against 13.1 uW. The power row is
+still missed by 25.1 uW.
+
+## CI past its 120 minutes with the tracking bench
+
+The CI run of commit 4948669 did not end inside its 7200 s, where the run that landed
+commit 82662cf took 3358 s. In a clean-clone run of commit 4948669 here, the first wave of
+four whole-circuit runs took 56 minutes (ff) and 59 minutes (ss); the run was stopped with
+the session, before tt and sf had ended. The design did not slow the runs: the top bench at
+tt on commit 0c52935 and on commit f7a568e side by side took 2530 s and 2641 s, and their
+first 300 ns took 3803 and 3811 accepted time points and 397 s and 404 s of analysis. The
+schedule did. One sign-off run on four cores holds the six whole-circuit runs for two
+waves, since only four fit in memory, and the cell, trim and tracking benches and the
+planted faults, which start in the order of their rows, waited behind them for the two
+cores that the second wave leaves, and ran past its end; the array's configuration ran
+after all of it. The tracking bench added six trim runs to that queue.
+
+The trim and tracking rows and their three planted faults now stand in
+`signoff/sopclasram_timing.toml`, and `make signoff` runs it on three cores beside the
+whole-circuit configuration, then the array's configuration on one core. A trim run holds
+about 1 GB and a whole-circuit or leak run 4.2 GB, so the machine holds four whole-circuit
+runs and three trim runs at once (20 GB seen in use). The clean-clone CI run of commit
+b370da6 then took 5017 s: the timing configuration passed in its first 16 minutes and its
+planted faults by minute 21, the array's configuration by minute 40, the cell benches of
+the whole-circuit configuration ran from minute 44 to 61 on the two cores of the second
+wave, and the second wave itself (fs 39 minutes, tt at 1.3 V 37 minutes) ended at minute
+81. The whole-circuit runs of the first wave took 37 to 43 minutes in this run against 56
+and 59 in the run of commit 4948669, so the machine's speed still moves CI by about half an
+hour, and the 75 minutes of `ci_run_time` stay out of reach with two waves.

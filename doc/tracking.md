@@ -2,9 +2,9 @@
 
 The self-timing develops the read column for a pulse that RMATCH starts and SAEIN ends,
 and SAE rises only once the word line is below 0.3 V. RMATCH and SAEIN come from one chain:
-RDONE passes one buffer to a match stage at code 0 and to the trimmed stage, each a copy of
-the cell's read stack discharging a node loaded by gates that the code switches, and the
-trimmed stage alone carries a fixed gate of eight units, the pulse's offset at code 0. The
+RDONE passes one buffer to a match stage and to the trimmed stage, each a copy of the
+cell's read stack discharging a node that gates load: the match stage carries one and a
+half units held on, and the trimmed stage four gates that the code holds on. The
 cut is one gate from SAEIN, so the pulse follows the read current over supply and
 temperature, and mismatch ahead of the two stages moves both edges alike. The search finds its code once, after
 reset, and the part may then move across the whole range. These records show how far a
@@ -15,28 +15,27 @@ the schematic, with every kit cell as its extracted layout.
 
 ## Trim sweep at the corners
 
-`signoff sim signoff/sopclasram.toml trim --corner C`, one column with CALRD high, so a
+`signoff sim signoff/sopclasram_timing.toml trim --corner C`, one column with CALRD high, so a
 read passes only when the differential at SAE beats the skew. The figures are the trim runs
-of `signoff sim` at each corner on commit f7a568e. The search fails at the first failing
-code from 15 down and settles four codes above it.
+of the clean-clone CI run of commit b370da6 (`signoff run signoff/sopclasram_timing.toml`).
+The search fails at the first failing code from 15 down and settles four codes above it.
 
 | corner | dv at codes 0 to 15 (mV) | first failing code | code chosen | dv there (mV) | word line below 0.3 V to SAE (ps) | write pulse (ns) |
 |---|---|---|---|---|---|---|
-| tt | 0 1 1 1 1 0 216 600 761 936 935 1091 1228 1378 1417 1470 | 5 | 9 | 936 | 550 | 0.54 |
-| ss | 0 1 0 0 0 0 0 54 556 740 888 1023 1163 1225 1317 1343 | 7 | 11 | 1023 | 936 | 0.85 |
-| ff | 0 1 1 1 1 1 1 86 587 832 946 1038 1161 1234 1364 1455 | 6 | 10 | 946 | 414 | 0.38 |
-| sf | 0 1 1 1 1 1 300 197 682 890 1158 1399 1397 1451 1494 1510 | 5 | 9 | 890 | 805 | 0.78 |
-| fs | 0 1 1 0 1 0 1 1 400 469 593 629 701 762 822 881 | 7 | 11 | 629 | 657 | 0.66 |
+| tt | 0 1 1 1 1 1 183 487 778 875 1020 1164 1250 1304 1453 1476 | 5 | 9 | 875 | 551 | 0.55 |
+| ss | 0 1 0 0 0 0 430 514 860 1035 1117 1129 1231 1297 1366 1425 | 5 | 9 | 1035 | 936 | 0.86 |
+| ff | 0 1 1 1 1 1 1 1 488 723 846 989 1113 1222 1343 1440 | 7 | 11 | 989 | 412 | 0.38 |
+| sf | 0 1 0 1 1 1 683 748 1098 1251 1413 1419 1466 1488 1519 1525 | 5 | 9 | 1251 | 805 | 0.76 |
+| fs | 0 1 0 1 0 1 0 49 449 558 592 686 787 833 878 905 | 7 | 11 | 686 | 657 | 0.66 |
 
 Code 0 stays under 30 mV and code 15 is far above the skew at every corner. The word line
 drivers pass no pulse shorter than about 80 ps, so the lowest codes give no differential
-and one step at the knee is worth about 200 mV to 500 mV. The chosen code therefore holds
-629 mV to 1023 mV instead of a few steps above the skew. The knee sits between codes 5
-(tt, sf) and 7 (ss, fs), inside the row `knee` with two codes to spare at the bottom and
-four at the top. At sf code 6 passes with 300 mV and code 7 with 197 mV, just above that
-corner's skew, since the differential at the knee is not monotonic within a code or two.
+and one step at the knee is worth about 200 mV to 700 mV. The chosen code therefore holds
+686 mV to 1251 mV instead of a few steps above the skew. The knee sits between codes 5
+(tt, ss, sf) and 7 (ff, fs), inside the row `knee` with two codes to spare at the bottom and
+four at the top.
 
-The high bitline sags by 401 mV to 564 mV within 1 ns of SAE (`kick_max_mv`), because the
+The high bitline sags by 402 mV to 565 mV within 1 ns of SAE (`kick_max_mv`), because the
 read mux stays conducting and the frozen bitlines carry the charge that the StrongARM
 input pair draws as TAIL falls. The sag is common to both lines and every read at or
 above the knee resolves correctly.
@@ -47,31 +46,32 @@ The tracking bench (`tools/tracking.py`, a command bench of the sign-off) runs t
 bench at 1.98 V, 70 C and at 1.62 V, 0 C on a corner's models, takes the code chosen at each
 extreme and looks up its differential at the other. The rows `tracking_cold_to_hot` and
 `tracking_hot_to_cold` hold each at 100 mV or more at tt, ss and ff. `make tracking`
-(`signoff sim signoff/sopclasram.toml tracking --corner tt,ss,ff -j 3`, then
-`python3 tools/tracking.py --table build/tracking tt ss ff`) gave on commit f7a568e:
+(`signoff sim signoff/sopclasram_timing.toml tracking --corner tt,ss,ff -j 3`, then
+`python3 tools/tracking.py --table build/tracking tt ss ff`) and the clean-clone CI run of
+commit b370da6 gave:
 
 | corner | found at | code | first failing code there | dv at the other extreme (mV) | result |
 |---|---|---|---|---|---|
-| tt | 1.98 V, 70 C | 9 | 5 | 884.8 | pass |
-| tt | 1.62 V, 0 C | 9 | 5 | 920.6 | pass |
-| ss | 1.98 V, 70 C | 9 | 5 | 739.7 | pass |
-| ss | 1.62 V, 0 C | 11 | 7 | 1125.1 | pass |
-| ff | 1.98 V, 70 C | 10 | 6 | 896.6 | pass |
-| ff | 1.62 V, 0 C | 10 | 6 | 945.7 | pass |
+| tt | 1.98 V, 70 C | 10 | 6 | 1032.7 | pass |
+| tt | 1.62 V, 0 C | 8 | 4 | 652.0 | pass |
+| ss | 1.98 V, 70 C | 10 | 6 | 1117.3 | pass |
+| ss | 1.62 V, 0 C | 9 | 5 | 827.3 | pass |
+| ff | 1.98 V, 70 C | 11 | 7 | 1183.5 | pass |
+| ff | 1.62 V, 0 C | 9 | 5 | 723.1 | pass |
 
 | run | dv at codes 0 to 15 (mV) | first failing code | code chosen |
 |---|---|---|---|
-| tt, 1.98 V, 70 C | 0 1 1 1 1 1 195 499 785 921 1043 1144 1206 1304 1430 1499 | 5 | 9 |
-| tt, 1.62 V, 0 C | 0 1 1 0 0 1 336 435 633 885 865 992 1247 1283 1292 1352 | 5 | 9 |
-| ss, 1.98 V, 70 C | 0 1 1 1 1 1 386 644 811 924 1062 1125 1228 1350 1441 1507 | 5 | 9 |
-| ss, 1.62 V, 0 C | 0 1 0 0 0 0 0 54 556 740 888 1023 1163 1225 1317 1343 | 7 | 11 |
-| ff, 1.98 V, 70 C | 0 1 1 1 1 1 1 86 587 832 946 1038 1161 1234 1364 1455 | 6 | 10 |
-| ff, 1.62 V, 0 C | 0 1 0 0 0 1 1 227 627 669 897 981 1146 1250 1303 1382 | 6 | 10 |
+| tt, 1.98 V, 70 C | 0 1 1 1 1 1 1 322 652 844 958 1045 1146 1284 1391 1460 | 6 | 10 |
+| tt, 1.62 V, 0 C | 0 1 1 1 0 114 508 593 848 975 1033 1221 1233 1346 1411 1442 | 4 | 8 |
+| ss, 1.98 V, 70 C | 0 1 1 1 1 1 1 154 711 827 946 1024 1158 1252 1386 1468 | 6 | 10 |
+| ss, 1.62 V, 0 C | 0 1 0 0 0 0 430 514 860 1035 1117 1129 1231 1297 1366 1425 | 5 | 9 |
+| ff, 1.98 V, 70 C | 0 1 1 1 1 1 1 1 488 723 846 989 1113 1222 1343 1440 | 7 | 11 |
+| ff, 1.62 V, 0 C | 0 1 0 0 0 1 430 479 733 846 1072 1183 1249 1361 1343 1404 | 5 | 9 |
 
-The knee stays put between the extremes at tt and ff and moves two codes down from cold to
-hot at ss, so every code found at one extreme is at least four codes above the knee at the
-other, and the weakest case, the code found hot at ss read cold, gives 739.7 mV. The pulse
-at code 0 is now the trimmed stage's fixed gate, a read-stack delay, and the cut is one
+The knee moves up one or two codes from cold to hot (two at tt and ff, one at ss), at most
+half of the four codes that the search keeps above it, so every code found at one extreme
+is at least two codes above the knee at the other, and the weakest case, the code found cold at tt read hot, gives
+652.0 mV. Both edges of the pulse are read-stack delays on gate loads and the cut is one
 gate from SAEIN. With a buf_1 on the cut and the match stage at code 4 (commit 5a7c1c7) the
 knee moved from code 5 cold to code 9 hot at tt and the code found cold gave 0.9 mV hot
 (`doc/failures.md`, Code found cold read hot).
@@ -141,9 +141,28 @@ table gives, for each sample (schematic), the first failing code (-1 where no co
 failed), the chosen code, its differential at SAE and the least time from the word line
 below 0.3 V to SAE over the sweep (row `wl_cut`).
 
-On commit f7a568e, with the pulse's offset at code 0 as the trimmed stage's fixed gate,
-ss alone was run (`signoff sim benches/trim_records.toml trim --corner ss --samples 20
--j 2`, then `python3 tools/mismatch.py build/mismatch_ss ss`):
+On commit b370da6 ss alone was run (`signoff sim benches/trim_records.toml trim --corner
+ss --samples 20 -j 2`, then `python3 tools/mismatch.py build/mismatch_ss ss`):
+
+| ss sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| first failing code | 6 | 4 | 4 | 5 | 3 | 5 | 5 | 5 | 5 | 6 | 5 | 6 | 4 | 6 | 5 | 5 | 6 | 5 | 5 | 4 |
+| chosen code | 10 | 8 | 8 | 9 | 7 | 9 | 9 | 9 | 9 | 10 | 9 | 10 | 8 | 10 | 9 | 9 | 10 | 9 | 9 | 8 |
+| dv at the chosen code (mV) | 1057 | 915 | 1037 | 855 | 913 | 933 | 1112 | 1048 | 969 | 1143 | 991 | 848 | 960 | 737 | 854 | 1199 | 1055 | 1136 | 955 | 851 |
+| least word line to SAE (ps) | 954 | 953 | 961 | 954 | 926 | 979 | 961 | 939 | 945 | 952 | 919 | 919 | 920 | 958 | 972 | 950 | 941 | 894 | 935 | 934 |
+
+ss, 20 samples: knee spread 3 codes (3 to 6), chosen codes 7 to 10, least dv 737 mV, 0 with no failing code, 0 clamped at code 15, 0 under 100 mV
+
+At ss every sample found a failing code, none was clamped, and the least differential at
+the chosen code was 737 mV. The knee spread over 3 codes (3 to 6), two codes lower than on
+commit f7a568e (5 to 8), since the nominal knee at ss moved from code 7 to code 5, and
+sample 5 sits at code 3, the bottom of the row `knee`. tt and ff have not been run on this
+design (`trim_range_mismatch` on `signoff/pending`).
+
+### Earlier record, the trimmed stage's fixed gate
+
+On commit f7a568e, with the pulse's offset at code 0 as the trimmed stage's fixed gate and
+the match stage's gates held off, ss alone was run the same way:
 
 | ss sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -156,8 +175,7 @@ ss, 20 samples: knee spread 3 codes (5 to 8), chosen codes 9 to 12, least dv 641
 
 At ss every sample found a failing code, none was clamped, and the least differential at
 the chosen code was 641 mV; the knee spread over 3 codes (5 to 8), where it spread over 5
-(2 to 7) with one sample below code 3 before the fixed gate. tt and ff have not been run on
-this design (`trim_range_mismatch` on `signoff/pending`).
+(2 to 7) with one sample below code 3 before the fixed gate.
 
 ### Earlier record, match stage at code 4 and a buf_1 on the cut
 

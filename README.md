@@ -510,7 +510,10 @@ A `.ci/run` on a clean clone of commit b370da6 with an empty HOME took 5017 s (8
 here. `sopclasram` ended in SIGNOFF OPEN, with only the two power rows failing, both on
 `signoff/pending`, and `sopclasram_timing` and `sopc_array` in SIGNOFF PASS. `make signoff`
 runs `sopclasram` on four cores and, beside it, `sopclasram_timing` on three and then
-`sopc_array` on one. The minutes below count from the start of `.ci/run`.
+`sopc_array` on one. A second clean-clone run, of commit 33a0c35, which changes documents,
+`signoff/pending` and a comment after commit b370da6, took 4572 s (76 minutes) with the
+same verdicts and the same whole-circuit figures. The minutes below are those of the run of
+commit b370da6, counted from the start of `.ci/run`.
 
 | step | minutes | result |
 |---|---|---|

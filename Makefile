@@ -22,7 +22,7 @@ comma    := ,
 export TMPDIR := /tmp
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all logic layout generated regenerate top power-groups flow venv test pytest signoff crossings tracking mismatch clean logic-bench logic-power model-tt model-corners model-records
+.PHONY: all logic layout implants generated regenerate top power-groups flow venv test pytest signoff crossings tracking mismatch clean logic-bench logic-power model-tt model-corners model-records
 
 all: top
 
@@ -53,6 +53,12 @@ build/gds/sopc_array.gds: layout/sopc_array.py
 	$(PYTHON_EXE) layout/sopc_array.py $@
 
 layout: build/gds/sopc_array.gds
+
+# IMPLANT RULES
+# nsd.5a and psd.5a on the drawn array, which the kit's KLayout deck that the sign-off runs
+# does not hold; pytest runs the same check.
+implants: layout
+	$(PYTHON_EXE) tools/implant_rules.py build/gds/sopc_array.gds
 
 # GENERATED NETLISTS
 # The committed copies are compared with these by the sign-off's rebuilt check.

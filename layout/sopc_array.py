@@ -28,6 +28,15 @@ WORD_PAD = 0.3  # word line poly contact
 OUT_RISER = 3.38
 IN_PAD = 4.4  # kept 0.11 um clear of the pull-up's psdm
 
+# IMPLANTS ALONG THE CELL'S BOTTOM EDGE
+# x spans of the left half where they meet y = 0: psdm over the p-tap, nsdm over the
+# pull-down and the pull-up's n-tap; and the height of the p-tap's psdm.
+PTAP_PSDM = (0.0, 0.475)
+LOW_NSDM = (0.475, PULLUP[1] + 0.125)
+PTAP_PSDM_TOP = 0.555
+# The kit's least enclosure of diffusion or tap by its implant (nsd.5a, psd.5a).
+IMPLANT_ENCLOSURE = 0.125
+
 # ROWS OF CONTACTS AND GATES
 STEP = 0.24
 LEVEL = [0.185 + STEP * i for i in range(6)]
@@ -116,9 +125,9 @@ def bitcell(layout):
     cell.box("li", pullup - 0.085, 0.0, pullup + 0.085, PULLUP_LEVEL[0])
 
     # IMPLANTS AND WELL
-    cell.box("psdm", 0.0, 0.0, 0.475, 0.555)
-    cell.box("nsdm", 0.475, 0.0, PULLDOWN[1] + 0.125, HEIGHT)
-    cell.box("nsdm", PULLDOWN[1] + 0.125, 0.0, PULLUP[1] + 0.125, 0.42)
+    cell.box("psdm", PTAP_PSDM[0], 0.0, PTAP_PSDM[1], PTAP_PSDM_TOP)
+    cell.box("nsdm", LOW_NSDM[0], 0.0, PULLDOWN[1] + 0.125, HEIGHT)
+    cell.box("nsdm", PULLDOWN[1] + 0.125, 0.0, LOW_NSDM[1], 0.42)
     cell.box("psdm", PULLUP[0] - 0.125, 0.44, PULLUP[1] + 0.125, PULLUP_LEVEL[2] + 0.27)
     cell.box("nwell", PULLUP[0] - 0.18, 0.0, CENTRE, HEIGHT)
 
@@ -241,6 +250,25 @@ def array(layout, bitcell_cell):
         span = (left + PULLUP[0] - 0.18, left + WIDTH - PULLUP[0] + 0.18)
         top.box("nwell", span[0], -0.18, span[1], 0.0, False)
         top.box("nwell", span[0], ROWS * HEIGHT, span[1], ROWS * HEIGHT + 0.18, False)
+
+    # IMPLANT EDGES
+    # Inside the array each cell's implants meet its neighbour's. The diffusion and taps
+    # that run to the array's outline (the pull-downs, the n-taps and the p-taps) need the
+    # implant to reach past it, as the well does: rows 0 and 15 both turn the cell's bottom
+    # edge outward, and columns 0 and 15 its p-tap side.
+    extra, top_edge = IMPLANT_ENCLOSURE, ROWS * HEIGHT
+    for column in range(COLUMNS):
+        left = column * WIDTH
+        for y0, y1 in ((-extra, 0.0), (top_edge, top_edge + extra)):
+            for layer, span in (("psdm", PTAP_PSDM), ("nsdm", LOW_NSDM)):
+                for x0, x1 in (span, (WIDTH - span[1], WIDTH - span[0])):
+                    top.box(layer, left + x0, y0, left + x1, y1, False)
+    for pair in range(ROWS // 2 + 1):
+        y = 2 * pair * HEIGHT
+        y0 = -extra if pair == 0 else y - PTAP_PSDM_TOP
+        y1 = top_edge + extra if pair == ROWS // 2 else y + PTAP_PSDM_TOP
+        top.box("psdm", -extra, y0, 0.0, y1, False)
+        top.box("psdm", right_edge, y0, right_edge + extra, y1, False)
 
     top.label("met1", "VSS", -0.1, centre(VSS_RAIL))
     top.label("met1", "VDD", -0.1, centre(VDD_RAIL))

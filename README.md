@@ -113,6 +113,14 @@ Every port is labelled in the top cell: WL0 to WL15 on met1 at the left edge, th
 lines on met2 at the top edge, and VDD and VSS on the straps. Each cell holds its own
 substrate and well taps.
 
+Inside the array each cell's implants meet its neighbour's. On the array's outline, where
+the pull-downs, the n-taps and the p-taps run to the cell's edge, the implants reach
+0.125 um past it, the kit's least enclosure of diffusion or tap by nsdm and psdm (nsd.5a,
+psd.5a), as the n-well reaches 0.18 um past it. The kit's KLayout deck that the sign-off's
+drc runs holds neither rule, and Magic draws its implants from its own layers, so
+`tools/implant_rules.py` checks the two on the flattened array (`make implants`, and in
+pytest with a planted copy of the generator that leaves the edges out).
+
 | figure | value |
 |---|---|
 | bitcell | 9.30 um x 2.10 um, 19.5 um2 |
@@ -139,6 +147,7 @@ simulated netlist does not have, because ngspice ignores such a line without a w
 | `cells/gen_array.py` | types `sopc_array.spice` and the cell states under `benches/state/` |
 | `layout/sopc_array.py` | draws the bitcell and tiles it into the array's GDS in `build/gds/` (`make layout`) |
 | `layout/sopc_array_png.py` | draws the pictures of the array under `doc/` |
+| `tools/implant_rules.py` | checks the implant enclosure rules nsd.5a and psd.5a on a GDS (`make implants`) |
 | `rtl/` | `sopc_ctrl` and its clock gate in SystemVerilog |
 | `model/` | real-number model of the array, the self-timing and the sense amplifiers around `sopc_ctrl`, and its runner `run_model.py` |
 | `synth/sopc_ctrl.tcl` | Yosys script that maps the logic to sky130_fd_sc_hd |
@@ -257,6 +266,7 @@ that failed is on `signoff/pending`.
 |---|---|
 | `make` | synthesises the logic, types the netlists and runs the top bench at tt (`CORNER=ss` for another corner) |
 | `make flow` | runs `sopc_ctrl` through the stock OpenROAD flow into `build/flow` and prints the routed figures |
+| `make implants` | checks nsd.5a and psd.5a on the drawn array |
 | `make test` | the above, pytest, then `signoff run` on every configuration in `signoff/`: `sopclasram.toml` on four cores and beside it `sopclasram_timing.toml` on three and then `sopc_array.toml` on one; it prints `signoff/pending` |
 | `.ci/run` | sets up a virtual environment under `build/` for pytest and matplotlib and calls `make test` |
 | `signoff sim signoff/sopclasram.toml BENCH --corner tt` | one bench at one corner while designing |
@@ -539,6 +549,13 @@ The leak bench solves the operating point of the two extracted arrays with KLU, 
 4 minutes a corner. On one core, one corner with all 50 samples takes 46 s for wtp, 49 s
 for rsnm and 469 s for sa_offset, the trim bench 4 to 5 minutes a corner, the tracking
 bench, two trim runs, about 8 minutes a corner, and the model bench about 3 minutes.
+
+## Known issues
+
+Misses of the kit's rules or of the project's own limits that the sign-off does not show
+are listed here, by the name of the check that finds them. None is listed now: on the
+array as drawn, `make implants` finds 0 of `sopc_array/nsd.5a` and 0 of
+`sopc_array/psd.5a`. Rows of the specification that are not met are on `signoff/pending`.
 
 ## Documents
 

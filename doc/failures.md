@@ -1,6 +1,7 @@
 # Design failures
 
-Each entry is a failure met in simulation, with its cause and the fix. Runs are named by
+Each entry is a failure met in simulation or in a check of the layout, with its cause and
+the fix. Runs are named by
 bench and corner (`signoff sim signoff/sopclasram.toml BENCH --corner C`).
 
 ## Delay line step three times too coarse
@@ -1012,3 +1013,15 @@ wave, and the second wave itself (fs 39 minutes, tt at 1.3 V 37 minutes) ended a
 81. The whole-circuit runs of the first wave took 37 to 43 minutes in this run against 56
 and 59 in the run of commit 4948669, so the machine's speed still moves CI by about half an
 hour, and the 75 minutes of `ci_run_time` stay out of reach with two waves.
+
+## Implants short of the array's outline
+
+The bitcell's nsdm and psdm end at its edge, where the next cell's take over. On the
+array's outline nothing took over, so the pull-downs and n-taps on the top and bottom
+edges (128 places) and the p-taps on all four sides (52 places) had no enclosure by their
+implant, against the kit's 0.125 um (nsd.5a, psd.5a). The kit's KLayout deck that the
+sign-off's drc runs holds neither rule, and Magic draws its implants from its own layers,
+so the array passed the sign-off's drc. The array now draws implant edges 0.125 um past
+its outline over those places, and `tools/implant_rules.py` checks both rules in pytest
+(0 and 0 on the array; 128 and 52 on the planted copy without the edges). The extracted
+netlist is the same byte for byte, so the leak and whole-circuit figures do not move.

@@ -28,14 +28,15 @@ WORD_PAD = 0.3  # word line poly contact
 OUT_RISER = 3.38
 IN_PAD = 4.4  # kept 0.11 um clear of the pull-up's psdm
 
+# The kit's least enclosure of diffusion or tap by its implant (nsd.5a, psd.5a).
+IMPLANT_ENCLOSURE = 0.125
+
 # IMPLANTS ALONG THE CELL'S BOTTOM EDGE
 # x spans of the left half where they meet y = 0: psdm over the p-tap, nsdm over the
 # pull-down and the pull-up's n-tap; and the height of the p-tap's psdm.
 PTAP_PSDM = (0.0, 0.475)
-LOW_NSDM = (0.475, PULLUP[1] + 0.125)
+LOW_NSDM = (0.475, PULLUP[1] + IMPLANT_ENCLOSURE)
 PTAP_PSDM_TOP = 0.555
-# The kit's least enclosure of diffusion or tap by its implant (nsd.5a, psd.5a).
-IMPLANT_ENCLOSURE = 0.125
 
 # ROWS OF CONTACTS AND GATES
 STEP = 0.24
@@ -126,9 +127,10 @@ def bitcell(layout):
 
     # IMPLANTS AND WELL
     cell.box("psdm", PTAP_PSDM[0], 0.0, PTAP_PSDM[1], PTAP_PSDM_TOP)
-    cell.box("nsdm", LOW_NSDM[0], 0.0, PULLDOWN[1] + 0.125, HEIGHT)
-    cell.box("nsdm", PULLDOWN[1] + 0.125, 0.0, LOW_NSDM[1], 0.42)
-    cell.box("psdm", PULLUP[0] - 0.125, 0.44, PULLUP[1] + 0.125, PULLUP_LEVEL[2] + 0.27)
+    cell.box("nsdm", LOW_NSDM[0], 0.0, PULLDOWN[1] + IMPLANT_ENCLOSURE, HEIGHT)
+    cell.box("nsdm", PULLDOWN[1] + IMPLANT_ENCLOSURE, 0.0, LOW_NSDM[1], 0.42)
+    cell.box("psdm", PULLUP[0] - IMPLANT_ENCLOSURE, 0.44, PULLUP[1] + IMPLANT_ENCLOSURE,
+             PULLUP_LEVEL[2] + 0.27)
     cell.box("nwell", PULLUP[0] - 0.18, 0.0, CENTRE, HEIGHT)
 
     # WORD LINE POLY

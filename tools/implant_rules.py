@@ -59,11 +59,12 @@ def findings(gds, cell_name=None):
         if len(tops) != 1:
             raise ImplantError(f"{path} has {len(tops)} top cells; name one with --cell")
         cell = tops[0]
-    if flat(layout, cell, DIFF).is_empty():
+    diff = flat(layout, cell, DIFF)
+    if diff.is_empty():
         raise ImplantError(f"{path}: cell {cell.name} holds no diffusion")
 
     dbu = layout.dbu
-    difftap = flat(layout, cell, DIFF) + flat(layout, cell, TAP)
+    difftap = diff + flat(layout, cell, TAP)
     difftap.merge()
     limit = int(round(ENCLOSURE / dbu))
     result = {}

@@ -522,8 +522,12 @@ here. `sopclasram` ended in SIGNOFF OPEN, with only the two power rows failing, 
 runs `sopclasram` on four cores and, beside it, `sopclasram_timing` on three and then
 `sopc_array` on one. A second clean-clone run, of commit 33a0c35, which changes documents,
 `signoff/pending` and a comment after commit b370da6, took 4572 s (76 minutes) with the
-same verdicts and the same whole-circuit figures. The minutes below are those of the run of
-commit b370da6, counted from the start of `.ci/run`.
+same verdicts and the same whole-circuit figures. The clean-clone run of commit 9203115,
+which adds the array's implant edges and their check, took 5792 s (97 minutes), with
+200 tests passed, the same verdicts and the same power at tt (325.1 uW); its first wave of
+whole-circuit runs took about 50 minutes. Commit 6c67a69 after it changes no geometry and
+was not run through CI. The minutes below are those of the run of commit b370da6, counted
+from the start of `.ci/run`.
 
 | step | minutes | result |
 |---|---|---|
